@@ -1,0 +1,33 @@
+XSCHEMRC := xschem/xschemrc
+CELLS := lna_cascode lna_load match_caps bias_gm bias_mirror lna_power
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlists match test signoff sim clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# one cell a call, in sequence, so xschem never starts ten runs in one second
+build/spice/%.spice: xschem/%.sch | build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' -o build/spice $<
+	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+
+build/spice $(HOME)/.xschem:
+	mkdir -p $@
+
+match: netlists
+	$(PYTHON) -m guestband.sizing
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/guestband_lna.toml
+
+sim: netlists
+	signoff sim signoff/guestband_lna.toml function --corner tt --samples 0
+
+clean:
+	rm -rf build spec

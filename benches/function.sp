@@ -1,0 +1,41 @@
+* guestband_lna function: whole amplifier, both tones at once, window 1.0 to 1.2 us after the enable edge
+.include $ROOT/spice/guestband_lna.spice
+.include $ROOT/benches/bias_nodeset.inc
+
+* SUPPLY AND ENABLE
+* EN rises at 0.2 us with a 1 ns edge through 1 kohm.
+Vdd vdd 0 {vdd}
+Ven enin 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
+Ren enin en 1k
+
+* PORT AND LOAD
+* Each tone is 4 mV open circuit, 2 mV incident (-44 dBm).
+Vs915 mid 0 dc 0 sin(0 4m 0.915e9)
+Vs2440 src mid dc 0 sin(0 4m 2.44e9)
+Rs src rfin 50
+xdut vdd 0 en rfin rfout guestband_lna
+Cmixer rfout 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ON-STATE REFERENCE
+op
+let drop_ref = v(vdd) - v(rfout)
+
+* TWO TONES
+save v(vdd) v(rfout) v(src) i(Vdd)
+tran 10p 1.45u 0 10p
+wrdata function.txt rfout src
+meas tran drop_win avg par('v(vdd)-v(rfout)') from=1.2u to=1.4u
+let ibias_ma = -1e3*i(Vdd)[length(i(Vdd))-1]
+print ibias_ma
+let ratio = drop_win/drop_ref
+if abs(ratio - 1) > 0.1
+  echo "bias check failed: drain current in the window over on-state op is $&ratio"
+  quit 1
+end
+.endc
+.end

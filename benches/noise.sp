@@ -1,0 +1,45 @@
+* guestband_lna noise: output noise and source share at both band centres
+.include $ROOT/spice/guestband_lna.spice
+.include $ROOT/benches/bias_nodeset.inc
+* KLU breaks .noise, so this bench keeps the sparse solver.
+.options sparse
+
+* SUPPLY AND ENABLE
+Vdd vdd 0 {vdd}
+Ven enin 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
+Ren enin en 1k
+
+* PORT AND LOAD
+Vs src 0 dc 0 ac 1
+Rs src rfin 50
+xdut vdd 0 en rfin rfout guestband_lna
+Cmixer rfout 0 100f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* BIAS CHECK
+tran 2n 3u
+meas tran idd_wake avg i(Vdd) from=2.5u to=3u
+op
+let idd_on = -i(Vdd)
+let ibias_ma = 1e3*idd_on
+print ibias_ma
+let ratio = -idd_wake/idd_on
+if abs(ratio - 1) > 0.1
+  echo "bias check failed: power-up current over on-state op is $&ratio"
+  quit 1
+end
+
+* NOISE AND TRANSFER
+noise v(rfout) Vs lin 2 0.915e9 2.44e9
+setplot noise1
+let onoise_psd = onoise_spectrum^2
+wrdata noise_out.txt onoise_psd
+ac lin 2 0.915e9 2.44e9
+let transfer = mag(v(rfout)/v(src))
+wrdata noise_gain.txt transfer
+.endc
+.end

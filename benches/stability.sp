@@ -1,0 +1,40 @@
+* guestband_lna stability: two-port S-parameters from 0.1 to 10 GHz
+.include $ROOT/spice/guestband_lna.spice
+.include $ROOT/benches/bias_nodeset.inc
+
+* SUPPLY AND ENABLE
+Vdd vdd 0 {vdd}
+Ven enin 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
+Ren enin en 1k
+
+* PORTS
+* Port 2 sits behind a fixture DC block, so its 50 ohm does not pull RFOUT down. The 100 fF mixer load stays on.
+Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+xdut vdd 0 en rfin rfout guestband_lna
+Cmixer rfout 0 100f
+Cblock rfout p2 1u
+Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* BIAS CHECK
+tran 2n 3u
+meas tran idd_wake avg i(Vdd) from=2.5u to=3u
+op
+let idd_on = -i(Vdd)
+let ibias_ma = 1e3*idd_on
+print ibias_ma
+let ratio = -idd_wake/idd_on
+if abs(ratio - 1) > 0.1
+  echo "bias check failed: power-up current over on-state op is $&ratio"
+  quit 1
+end
+
+* S-PARAMETERS
+sp dec 40 0.1e9 10e9
+wrdata sparams.txt S_1_1 S_1_2 S_2_1 S_2_2
+.endc
+.end

@@ -1,0 +1,30 @@
+* guestband_lna startup: on-state op, then a 100 us supply ramp with EN high
+.include $ROOT/spice/guestband_lna.spice
+.include $ROOT/benches/bias_nodeset.inc
+
+* SUPPLY AND ENABLE
+* EN is tied to the ramping supply through 1 kohm.
+Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+Ren vdd en 1k
+
+* PORT AND LOAD
+Rs rfin 0 50
+xdut vdd 0 en rfin rfout guestband_lna
+Cmixer rfout 0 100f
+
+.control
+set num_threads=1
+
+* ON-STATE REFERENCE
+* The drain current is read across RL, so the ratio needs no RL value.
+op
+let drop_ref = v(vdd) - v(rfout)
+
+* SLOW RAMP
+tran 50n 110u
+meas tran drop_ramp avg par('v(vdd)-v(rfout)') from=105u to=110u
+let ramp_ratio = drop_ramp/drop_ref
+let ibias_ma = -1e3*i(Vdd)[length(i(Vdd))-1]
+print ibias_ma ramp_ratio
+.endc
+.end

@@ -1,0 +1,16 @@
+* guestband_core: the drawn unit (cascode, load, match capacitors, bias and power-down)
+.subckt guestband_core VDD VSS EN RFIN RFOUT NA NB NG NS
+
+* ENABLE AND ONE-SHOT
+xpower VDD VSS EN ITM ENI ENIB FC FCB lna_power
+
+* BIAS
+xbias VDD VSS ENI ENIB IREP IVC ITM bias_gm
+xmirror VDD VSS IREP IVC NA VCAS ENI ENIB FC FCB bias_mirror
+
+* SIGNAL PATH
+xcaps RFIN NA NB NG match_caps
+xcascode RFOUT NG NS VCAS VSS lna_cascode
+xload VDD RFOUT VSS lna_load
+
+.ends guestband_core
