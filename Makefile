@@ -3,7 +3,7 @@ CELLS := lna_cascode lna_load match_caps bias_gm bias_mirror lna_power
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists match test signoff sim clean
+.PHONY: all netlists match match-check test signoff sim clean
 
 all: netlists
 
@@ -11,7 +11,7 @@ netlists: $(NETLISTS)
 
 # one cell a call, in sequence, so xschem never starts ten runs in one second
 build/spice/%.spice: xschem/%.sch | build/spice $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' --tcl 'set undo_type memory' -o build/spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 
 build/spice $(HOME)/.xschem:
@@ -19,6 +19,10 @@ build/spice $(HOME)/.xschem:
 
 match: netlists
 	$(PYTHON) -m guestband.sizing
+
+# the committed match values must be what the routine gives for the cells as drawn
+match-check: netlists
+	$(PYTHON) -m guestband.sizing --check
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -32,13 +32,13 @@ if abs(ratio - 1) > 0.1
 end
 
 * SMALL SIGNAL
-ac lin 2 0.915e9 2.44e9
+ac lin 3 0.915e9 2.44e9
 let zin = v(rfin)/(-i(Vs))
 let gamma = (zin - 50)/(zin + 50)
 let gain_915_db = db(v(rfout)[0])
-let gain_2440_db = db(v(rfout)[1])
+let gain_2440_db = db(v(rfout)[2])
 let s11_915_db = db(gamma[0])
-let s11_2440_db = db(gamma[1])
+let s11_2440_db = db(gamma[2])
 print gain_915_db gain_2440_db s11_915_db s11_2440_db
 .endc
 .end

@@ -34,11 +34,11 @@ if abs(ratio - 1) > 0.1
 end
 
 * NOISE AND TRANSFER
-noise v(rfout) Vs lin 2 0.915e9 2.44e9
+noise v(rfout) Vs lin 3 0.915e9 2.44e9
 setplot noise1
 let onoise_psd = onoise_spectrum^2
 wrdata noise_out.txt onoise_psd
-ac lin 2 0.915e9 2.44e9
+ac lin 3 0.915e9 2.44e9
 let transfer = mag(v(rfout)/v(src))
 wrdata noise_gain.txt transfer
 .endc

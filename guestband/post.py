@@ -1,0 +1,190 @@
+import argparse
+import os
+from pathlib import Path
+import sys
+
+import numpy as np
+
+from . import measure
+from .spicedata import SpiceDataError, read_wrdata
+
+F_LOW = 915e6
+F_HIGH = 2.44e9
+REFERENCE_DELAY = 5e-6          # after the edge
+WAKE_PERIODS_PER_BLOCK = 24
+CURRENT_BAND = 0.02
+GAIN_BAND_DB = 1.0
+FUNCTION_START = 1.0e-6         # after the edge
+FUNCTION_LENGTH = 0.2e-6
+ZERO_CELSIUS = 273.15
+BOLTZMANN = 1.380649e-23
+RS = 50.0
+MIN_RL_DROP = 0.01              # V at the reference point
+
+
+class PostError(Exception):
+    pass
+
+
+def _print(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def stability_figures(folder):
+    data = read_wrdata(Path(folder) / "sparams.txt",
+                       ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
+    s = np.stack([np.stack([data["S_1_1"], data["S_1_2"]], axis=-1),
+                  np.stack([data["S_2_1"], data["S_2_2"]], axis=-1)], axis=-2)
+    k_min, delta_max = measure.stability(np.real(data["frequency"]), s)
+    return {"k_min": k_min, "delta_max": delta_max}
+
+
+def _check_span(time, edge, name):
+    reference = edge + REFERENCE_DELAY
+    block = WAKE_PERIODS_PER_BLOCK / F_HIGH
+    if time[0] > edge:
+        raise PostError(f"{name} data starts at {time[0]:.6g} s, after the edge at {edge:.6g} s")
+    if time[-1] < reference + block:
+        raise PostError(f"{name} data ends at {time[-1]:.6g} s, short of the "
+                        f"{reference:.6g} s reference and one block after it")
+    return reference
+
+
+def _current_settle(time, drop, edge, reference):
+    """Settle of the drain current read across RL, averaged over 2.44 GHz periods.
+
+    The RL scale drops out of the relative band.
+    """
+    period = 1.0 / F_HIGH
+    times, current = measure.period_average(time, drop, period, edge, time[-1])
+    # A dead bias leaves only leakage across RL, and a relative band around that
+    # would report a settled current.
+    at_reference = float(np.interp(reference, times, current))
+    if not at_reference >= MIN_RL_DROP:
+        raise PostError(f"drop across RL is {at_reference * 1e3:.3g} mV at "
+                        f"{reference * 1e6:.4g} us, below {MIN_RL_DROP * 1e3:g} mV, so the bias is dead")
+    return measure.settle_time(times, current, edge, reference, CURRENT_BAND, "relative",
+                               width=period)
+
+
+def wake_figures(folder, edge):
+    data = read_wrdata(Path(folder) / "wake.txt", ["time", "vdd", "rfout", "src"])
+    time = data["time"]
+    reference = _check_span(time, edge, "wake")
+    id_settle = _current_settle(time, data["vdd"] - data["rfout"], edge, reference)
+
+    gain_times, out = measure.block_amplitude(
+        time, data["rfout"], F_HIGH, edge, time[-1], WAKE_PERIODS_PER_BLOCK)
+    _, source = measure.block_amplitude(
+        time, data["src"], F_HIGH, edge, time[-1], WAKE_PERIODS_PER_BLOCK)
+    gain = measure.gain_db(out, source)
+    gain_settle = measure.settle_time(gain_times, gain, edge, reference, GAIN_BAND_DB, "db",
+                                      width=WAKE_PERIODS_PER_BLOCK / F_HIGH)
+
+    return {"id_settle_us": id_settle * 1e6, "gain_settle_us": gain_settle * 1e6}
+
+
+def rewake_figures(folder, edge):
+    data = read_wrdata(Path(folder) / "rewake.txt", ["time", "vdd", "rfout"])
+    time = data["time"]
+    reference = _check_span(time, edge, "rewake")
+    id_settle = _current_settle(time, data["vdd"] - data["rfout"], edge, reference)
+    return {"id_settle_us": id_settle * 1e6}
+
+
+def function_figures(folder, edge):
+    data = read_wrdata(Path(folder) / "function.txt", ["time", "rfout", "src"])
+    start = edge + FUNCTION_START
+    stop = start + FUNCTION_LENGTH
+    figures = {}
+    for name, freq in (("gain_915_db", F_LOW), ("gain_2440_db", F_HIGH)):
+        out = measure.tone_amplitude(data["time"], data["rfout"], freq, start, stop)
+        source = measure.tone_amplitude(data["time"], data["src"], freq, start, stop)
+        figures[name] = measure.gain_db(out, source)
+    figures["gain_min_db"] = measure.worst(list(figures.values()), "min")
+    return figures
+
+
+def _at(freq, values, centre, what):
+    index = np.flatnonzero(np.isclose(freq, centre, rtol=1e-6, atol=0.0))
+    if index.size != 1:
+        raise PostError(f"{what} has no single point at {centre:.6g} Hz")
+    return values[index[0]]
+
+
+def noise_figures(folder, temp_c):
+    """NF at both centres from the output noise PSD and the source-to-output gain.
+
+    noise_out.txt holds onoise_psd in V^2/Hz and noise_gain.txt holds transfer,
+    |v(rfout)/v(src)| with src the open-circuit source voltage behind RS.
+    """
+    if temp_c is None or not np.isfinite(temp_c):
+        raise PostError("no temperature given and SIGNOFF_TEMP is unset")
+    folder = Path(folder)
+    noise = read_wrdata(folder / "noise_out.txt", ["frequency", "onoise_psd"])
+    gain = read_wrdata(folder / "noise_gain.txt", ["frequency", "transfer"])
+    temp_k = temp_c + ZERO_CELSIUS
+    figures = {}
+    for name, centre in (("nf_915_db", F_LOW), ("nf_2440_db", F_HIGH)):
+        n_out = _at(np.real(noise["frequency"]), noise["onoise_psd"], centre, "noise_out.txt")
+        transfer = _at(np.real(gain["frequency"]), np.abs(gain["transfer"]), centre,
+                       "noise_gain.txt")
+        n_source = 4 * BOLTZMANN * temp_k * RS * transfer ** 2
+        figures[name] = measure.noise_figure_db(n_out, n_source, temp_k)
+    return figures
+
+
+# COMMAND LINE
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m guestband.post")
+    commands = parser.add_subparsers(dest="command", required=True)
+    default = os.environ.get("SIGNOFF_DIR")
+
+    def folder_argument(command):
+        command.add_argument("folder", nargs="?", default=default,
+                             help="bench folder, $SIGNOFF_DIR when left out")
+
+    command = commands.add_parser("stability")
+    folder_argument(command)
+
+    for name in ("wake", "rewake", "function"):
+        command = commands.add_parser(name)
+        folder_argument(command)
+        command.add_argument("--edge", type=float, required=True, help="enable edge in s")
+
+    command = commands.add_parser("noise")
+    folder_argument(command)
+    command.add_argument("--temp-c", type=float, default=os.environ.get("SIGNOFF_TEMP"),
+                         help="simulation temperature in C, $SIGNOFF_TEMP when left out")
+    return parser
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    if not arguments.folder:
+        print("error: no bench folder given and SIGNOFF_DIR is unset", file=sys.stderr)
+        return 2
+    try:
+        if arguments.command == "stability":
+            figures = stability_figures(arguments.folder)
+        elif arguments.command == "wake":
+            figures = wake_figures(arguments.folder, arguments.edge)
+        elif arguments.command == "rewake":
+            figures = rewake_figures(arguments.folder, arguments.edge)
+        elif arguments.command == "function":
+            figures = function_figures(arguments.folder, arguments.edge)
+        else:
+            figures = noise_figures(arguments.folder, arguments.temp_c)
+    except (SpiceDataError, measure.MeasureError, PostError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    _print(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,354 @@
+import argparse
+import os
+from pathlib import Path
+import re
+import subprocess
+import sys
+import tempfile
+
+import numpy as np
+
+from . import llc
+from .spicedata import SpiceDataError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+VCAS = 1.1
+C_LOAD = 100e-15
+DRAIN_CURRENT = 4.2e-3
+CURRENT_TOLERANCE = 0.01
+GATE_SWEEP = (0.2, 1.2, 0.002)  # V
+NGSPICE_TIMEOUT = 300           # s
+FIXED_C1_LIMIT_DB = -25.0
+WIRE_LOADS = ("cw_rfin", "cw_na", "cw_nb", "cw_ng", "cw_ns")
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class SizingError(Exception):
+    pass
+
+
+# SPICE TEXT
+
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumk])?$", re.IGNORECASE)
+
+
+def parse_spice_number(text):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise SizingError(f"cannot read {text!r} as a SPICE number")
+    value = float(match.group(1))
+    if match.group(2):
+        value *= SUFFIXES[match.group(2).lower()]
+    return value
+
+
+def read_params(path, required=()):
+    """Values of the .param lines of a file; any other non-comment line fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        words = text.split(None, 1)
+        if words[0].lower() != ".param" or len(words) < 2:
+            raise SizingError(f"{path}:{number}: not a .param line: {text}")
+        assignments = re.findall(r"(\S+?)\s*=\s*(\S+)", words[1])
+        rest = re.sub(r"(\S+?)\s*=\s*(\S+)", "", words[1]).strip()
+        if not assignments or rest:
+            raise SizingError(f"{path}:{number}: cannot read {words[1]!r}")
+        for name, value in assignments:
+            try:
+                values[name.lower()] = parse_spice_number(value)
+            except SizingError as error:
+                raise SizingError(f"{path}:{number}: {error}") from None
+    missing = [name for name in required if name not in values]
+    if missing:
+        raise SizingError(f"{path}: missing {', '.join(missing)}")
+    return values
+
+
+def _netlist_lines(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file")
+    lines = []
+    for raw in path.read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return [line.strip() for line in lines if line.strip() and not line.startswith("*")]
+
+
+def mim_instances(path):
+    """{instance: (nodes, W, L, MF)} of every cap_mim_m3_1 in a netlist."""
+    found = {}
+    for line in _netlist_lines(path):
+        words = line.split()
+        if len(words) < 4 or words[3].lower() != MIM_MODEL:
+            continue
+        parameters = {}
+        for word in words[4:]:
+            if "=" not in word:
+                raise SizingError(f"{path}: cannot read {word!r} on {words[0]}")
+            name, value = word.split("=", 1)
+            parameters[name.lower()] = parse_spice_number(value)
+        try:
+            width, length = parameters["w"], parameters["l"]
+        except KeyError:
+            raise SizingError(f"{path}: {words[0]} has no W or L") from None
+        copies = parameters.get("mf", 1.0)
+        if "m" in parameters and parameters["m"] != copies:
+            raise SizingError(f"{path}: {words[0]} has m={parameters['m']:g} but MF={copies:g}")
+        if copies != int(copies):
+            raise SizingError(f"{path}: {words[0]} has MF={copies:g}")
+        found[words[0].upper()] = ((words[1].upper(), words[2].upper()), width, length, int(copies))
+    return found
+
+
+def match_caps(path):
+    """Cc and C1 in F with their sizes, from the match_caps netlist."""
+    instances = mim_instances(path)
+    result = {}
+    for name in ("XCC", "XC1"):
+        if name not in instances:
+            raise SizingError(f"{path}: no cap_mim_m3_1 instance {name}")
+        _, width, length, copies = instances[name]
+        result[name] = (llc.mim_capacitance(width, length, copies), width, length, copies)
+    return result
+
+
+def gate_source_mim(path):
+    """Total cap_mim_m3_1 between NG and NS inside lna_cascode (Cex)."""
+    total = 0.0
+    for nodes, width, length, copies in mim_instances(path).values():
+        if set(nodes) == {"NG", "NS"}:
+            total += llc.mim_capacitance(width, length, copies)
+    return total
+
+
+def _require_subckt(path, name):
+    for line in _netlist_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            return
+    raise SizingError(f"{path}: no .subckt {name} line, so the cell cannot be instanced "
+                      "(netlist it with top_is_subckt set)")
+
+
+# DEVICE RUN
+
+def device_deck(cascode, load, library, bands=llc.BANDS, sweep=GATE_SWEEP, c_load=C_LOAD):
+    """ngspice deck for the bias search and the two-port Y of (NG, NS)."""
+    lib_line = f".lib {library} tt" if library else ""
+    low, high, step = sweep
+    # one single-point run a band, since "ac lin 2" drops the last point
+    ac_runs = ""
+    for port, other in (("vng", "vns"), ("vns", "vng")):
+        ac_runs += f"alter @{port}[acmag] = 1\nalter @{other}[acmag] = 0\n"
+        for index, freq in enumerate(bands):
+            ac_runs += f"ac lin 1 {freq:g} {freq:g}\nwrdata {port}_{index}.txt i(vng) i(vns)\n"
+    return f"""* lna_cascode gate-port admittance at its bias point
+{lib_line}
+.include {cascode}
+.include {load}
+xcell rfout ng ns vcas 0 lna_cascode
+xload vdd rfout 0 lna_load
+cload rfout 0 {c_load:g}
+vdd vdd 0 {VDD:g}
+vcas vcas 0 {VCAS:g}
+vng ng 0 dc {low:g} ac 0
+vns ns 0 dc 0 ac 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vng {low:g} {high:g} {step:g}
+let idd = -i(vdd)
+wrdata sweep.txt idd
+meas dc vgate when idd={DRAIN_CURRENT:g}
+alter vng dc = $&vgate
+op
+let idd = -i(vdd)
+let vgate = v(ng)
+wrdata bias.txt idd vgate
+{ac_runs}.endc
+.end
+"""
+
+
+def run_device(cascode, load, library, bands=llc.BANDS, sweep=GATE_SWEEP, c_load=C_LOAD):
+    """Return (Device, gate bias in V, drain current in A) from one ngspice run."""
+    for path, name in ((cascode, "lna_cascode"), (load, "lna_load")):
+        _require_subckt(path, name)
+    with tempfile.TemporaryDirectory(prefix="guestband_sizing_") as folder:
+        folder = Path(folder)
+        (folder / "device.cir").write_text(
+            device_deck(Path(cascode).resolve(), Path(load).resolve(), library, bands, sweep, c_load))
+        try:
+            run = subprocess.run(["ngspice", "-b", "device.cir"], cwd=folder, text=True,
+                                 capture_output=True, timeout=NGSPICE_TIMEOUT)
+        except FileNotFoundError:
+            raise SizingError("ngspice is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SizingError(f"ngspice ran past {NGSPICE_TIMEOUT} s") from None
+        log = run.stdout + run.stderr
+        if run.returncode != 0:
+            raise SizingError(f"ngspice exited {run.returncode}:\n{log[-2000:]}")
+        try:
+            sweep_data = read_wrdata(folder / "sweep.txt", ["idd"])
+            bias = read_wrdata(folder / "bias.txt", ["idd", "vgate"])
+            runs = {(port, index): read_wrdata(folder / f"{port}_{index}.txt",
+                                               ["frequency", "i(vng)", "i(vns)"])
+                    for port in ("vng", "vns") for index in range(len(bands))}
+        except SpiceDataError as error:
+            raise SizingError(f"{error}\n{log[-2000:]}") from None
+
+    current = float(bias["idd"][0])
+    vgate = float(bias["vgate"][0])
+    currents = sweep_data["idd"]
+    if not (currents.min() < DRAIN_CURRENT < currents.max()):
+        raise SizingError(f"the gate sweep {sweep[0]:g} to {sweep[1]:g} V gives "
+                          f"{currents.min() * 1e3:.3g} to {currents.max() * 1e3:.3g} mA, "
+                          f"never {DRAIN_CURRENT * 1e3:g} mA")
+    if abs(current / DRAIN_CURRENT - 1) > CURRENT_TOLERANCE:
+        raise SizingError(f"drain current {current * 1e3:.4g} mA at NG = {vgate:.4g} V, "
+                          f"not {DRAIN_CURRENT * 1e3:g} mA")
+
+    # Branch current flows into the source's positive node, so the current into
+    # the cell port is its negative.
+    y = np.empty((len(bands), 2, 2), dtype=complex)
+    for index, freq in enumerate(bands):
+        for column, port in enumerate(("vng", "vns")):
+            run = runs[port, index]
+            if run["frequency"].size != 1 or not np.isclose(run["frequency"][0].real, freq,
+                                                            rtol=1e-9):
+                raise SizingError(f"ac run at {freq:g} Hz wrote {run['frequency']}")
+            y[index, 0, column] = -run["i(vng)"][0]
+            y[index, 1, column] = -run["i(vns)"][0]
+    return llc.Device(np.array(bands, dtype=float), y), vgate, current
+
+
+# REPORT
+
+def _mim_text(size):
+    width, length, copies = size
+    return f"W={width:.2f} L={length:.2f} MF={copies}"
+
+
+def match_values_text(solution, network, c1_size, cc_size, spread_db, vgate, current):
+    match = solution.match
+    f1, f2 = llc.BANDS
+    device = network.device
+    a, b = network.coil
+    lines = [
+        "* Generated by guestband/sizing.py, do not edit.",
+        "* Rerun python3 -m guestband.sizing after a change to lna_cascode, match_caps or the wire loads.",
+        f".param lg={match.lg:.6e} l1={match.l1:.6e} ls={match.ls:.6e}",
+        f".param coil_a={a:.6e} coil_b={b:.6e}",
+        f"* c1 {match.c1:.4e} F from XC1 {_mim_text(c1_size)}",
+        f"* cc {network.cc:.4e} F from XCc {_mim_text(cc_size)}",
+        f"* cex {network.cex:.4e} F inside lna_cascode",
+        f"* bias NG {vgate:.4f} V, drain current {current * 1e3:.3f} mA",
+        f"* device gate capacitance {device.gate_capacitance(f1):.4e} F at 915 MHz, "
+        f"{device.gate_capacitance(f2):.4e} F at 2.44 GHz",
+        f"* predicted s11 {solution.s11_db[0]:.2f} dB at 915 MHz, "
+        f"{solution.s11_db[1]:.2f} dB at 2.44 GHz",
+        f"* worst s11 with Cc, C1 and Cex at +-11.5% {spread_db[0]:.2f} dB at 915 MHz, "
+        f"{spread_db[1]:.2f} dB at 2.44 GHz",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m guestband.sizing")
+    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "spice",
+                        help="folder with lna_cascode, lna_load and match_caps netlists")
+    parser.add_argument("--wire-loads", type=Path, default=ROOT / "spice" / "wire_loads.spice")
+    parser.add_argument("--output", type=Path, default=ROOT / "spice" / "match_values.spice")
+    parser.add_argument("--check", action="store_true",
+                        help="compare with the output file instead of writing it")
+    return parser
+
+
+def kit_library():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SizingError("PDK_ROOT is not set")
+    library = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise SizingError(f"{library}: no such file")
+    return library
+
+
+def size(arguments):
+    library = kit_library()
+
+    # inputs
+    netlists = arguments.netlists
+    loads = read_params(arguments.wire_loads, WIRE_LOADS + ("cw_rfout",))
+    caps = match_caps(netlists / "match_caps.spice")
+    cex = gate_source_mim(netlists / "lna_cascode.spice")
+    device, vgate, current = run_device(netlists / "lna_cascode.spice",
+                                        netlists / "lna_load.spice", library,
+                                        c_load=C_LOAD + loads["cw_rfout"])
+    network = llc.Network(
+        device=device, cc=caps["XCC"][0], cex=cex,
+        shunts=llc.Shunts(*(loads[name] for name in WIRE_LOADS)))
+    print(f"bias: NG = {vgate:.4f} V, drain current {current * 1e3:.3f} mA")
+    for f in llc.BANDS:
+        print(f"gate capacitance at {f / 1e6:g} MHz: {device.gate_capacitance(f) * 1e12:.4f} pF")
+
+    # free C1
+    free = llc.solve_llc(network).match
+    c1_size = llc.mim_square(free.c1)
+    print(f"free solve: lg = {free.lg * 1e9:.4f} nH, l1 = {free.l1 * 1e9:.4f} nH, "
+          f"c1 = {free.c1 * 1e12:.4f} pF, ls = {free.ls * 1e9:.4f} nH")
+    print(f"c1 as cap_mim_m3_1: {_mim_text(c1_size)} "
+          f"({llc.mim_capacitance(*c1_size) * 1e12:.4f} pF)")
+
+    # drawn C1
+    drawn_c1, *drawn_size = caps["XC1"]
+    fixed = llc.solve_llc_fixed_c1(network, drawn_c1)
+    match = fixed.match
+    print(f"drawn c1 = {drawn_c1 * 1e12:.4f} pF ({_mim_text(drawn_size)}): "
+          f"lg = {match.lg * 1e9:.4f} nH, l1 = {match.l1 * 1e9:.4f} nH, "
+          f"ls = {match.ls * 1e9:.4f} nH, s11 {fixed.s11_db[0]:.2f} dB at 915 MHz, "
+          f"{fixed.s11_db[1]:.2f} dB at 2.44 GHz")
+    if max(fixed.s11_db) > FIXED_C1_LIMIT_DB:
+        raise SizingError(f"with the drawn C1 the match leaves s11 above {FIXED_C1_LIMIT_DB:g} dB; "
+                          f"set C1 in xschem/match_caps.sch to {_mim_text(c1_size)}")
+
+    spread = llc.mim_spread_s11(match, network)
+    print(f"MIM spread: worst s11 {spread[0]:.2f} dB at 915 MHz, {spread[1]:.2f} dB at 2.44 GHz")
+    if not llc.spread_accepted(spread):
+        raise SizingError(f"the match fails {llc.ACCEPT_S11_DB:g} dB over the MIM spread")
+
+    text = match_values_text(fixed, network, drawn_size, caps["XCC"][1:], spread, vgate, current)
+    if arguments.check:
+        if not arguments.output.is_file() or arguments.output.read_text() != text:
+            raise SizingError(f"{arguments.output} is not what the sizing run gives now; "
+                              "rerun python3 -m guestband.sizing")
+        print(f"{arguments.output} is up to date")
+        return
+    arguments.output.write_text(text)
+    print(f"wrote {arguments.output}")
+
+
+def main(argv=None):
+    arguments = _parser().parse_args(argv)
+    try:
+        size(arguments)
+    except (SizingError, llc.MatchError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

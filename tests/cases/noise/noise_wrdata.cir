@@ -1,0 +1,18 @@
+* 50 ohm source into a matched 50 ohm load and an ideal buffer, written as the noise bench writes it
+Vs src 0 dc 0 ac 1
+Rs src a 50
+Rload a 0 50
+E1 rfout 0 a 0 10
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(rfout) Vs lin 2 0.915e9 2.44e9
+setplot noise1
+let onoise_psd = onoise_spectrum^2
+wrdata noise_out.txt onoise_psd
+ac lin 3 0.915e9 2.44e9
+let transfer = mag(v(rfout)/v(src))
+wrdata noise_gain.txt transfer
+.endc
+.end

@@ -1,0 +1,229 @@
+import math
+from pathlib import Path
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+import skrf
+
+from guestband import post
+from guestband.spicedata import read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+F_LOW, F_HIGH = 915e6, 2.44e9
+
+
+def write_wrdata(path, columns):
+    """Real columns in the layout of ngspice wrdata with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    header = "".join(f" {name:<15}" for name in names)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, fmt="% .8e", delimiter=" ", header=header, comments="")
+
+
+def figures(output):
+    result = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def run(capsys, *arguments):
+    code = post.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    return code, figures(captured.out) if code == 0 else captured.err
+
+
+# STABILITY
+
+def test_stability_figures_of_a_real_sp_run(tmp_path, capsys):
+    shutil.copy(CASES / "sp_tee.txt", tmp_path / "sparams.txt")
+    code, result = run(capsys, "stability", tmp_path)
+    assert code == 0
+    data = read_wrdata(CASES / "sp_tee.txt")
+    s = np.array([[[a, b], [c, d]] for a, b, c, d in
+                  zip(data["S_1_1"], data["S_1_2"], data["S_2_1"], data["S_2_2"])])
+    network = skrf.Network(frequency=skrf.Frequency.from_f(data["frequency"], unit="Hz"), s=s)
+    assert result["k_min"] == pytest.approx(np.min(network.stability), rel=1e-5)
+    assert result["delta_max"] == pytest.approx(
+        np.max(np.abs(s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0])), rel=1e-5)
+
+
+def test_stability_without_s22_fails(tmp_path, capsys):
+    lines = (CASES / "sp_tee.txt").read_text().splitlines()
+    (tmp_path / "sparams.txt").write_text(
+        "\n".join(line.replace("S_2_2", "S_3_3") for line in lines) + "\n")
+    code, error = run(capsys, "stability", tmp_path)
+    assert code == 1 and "S_2_2" in error
+
+
+def test_missing_folder_fails(tmp_path, capsys, monkeypatch):
+    code, error = run(capsys, "stability", tmp_path / "absent")
+    assert code == 1 and "no such file" in error
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["stability"]) == 2
+
+
+# WAKE
+
+EDGE = 0.2e-6
+TAU_CURRENT = 100e-9
+TAU_GAIN = 200e-9
+SOURCE_OPEN = 0.02
+GAIN = 10 ** (15 / 20)
+RL_DROP = 0.63
+
+
+def wake_case(folder, stop=EDGE + 5.06e-6, current_scale=1.0, bump=True):
+    t = np.arange(0.0, stop, 1 / F_HIGH / 8)
+    after = np.clip(t - EDGE, 0.0, None)
+    current = current_scale * (1 - np.exp(-after / TAU_CURRENT))
+    if bump:
+        current = current * np.where((t > EDGE + 700e-9) & (t < EDGE + 720e-9), 1.05, 1.0)
+    gain = GAIN * (1 - np.exp(-after / TAU_GAIN))
+    tone = np.sin(2 * np.pi * F_HIGH * t)
+    vdd = np.full_like(t, 1.8)
+    write_wrdata(folder / "wake.txt", {
+        "time": t,
+        "vdd": vdd,
+        "rfout": vdd - RL_DROP * current - gain * SOURCE_OPEN / 2 * tone,
+        "src": SOURCE_OPEN * tone,
+    })
+
+
+def test_wake_settle_times_are_the_last_exits(tmp_path, capsys):
+    wake_case(tmp_path)
+    code, result = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 0
+    # the 5% bump ends 720 ns after the edge, long after the first entry at tau ln 50
+    assert result["id_settle_us"] == pytest.approx(0.720, abs=0.001)
+    # gain within 1 dB once 1 - exp(-t/tau) > 10^(-1/20), one 24-period block of slack
+    expected = -TAU_GAIN * math.log(1 - 10 ** (-1 / 20))
+    assert result["gain_settle_us"] == pytest.approx(expected * 1e6, abs=0.0099)
+
+
+def test_wake_current_without_the_bump_settles_at_tau_ln_50(tmp_path, capsys):
+    wake_case(tmp_path, bump=False)
+    code, result = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 0
+    assert result["id_settle_us"] == pytest.approx(TAU_CURRENT * math.log(50) * 1e6, abs=0.001)
+
+
+def test_wake_fails_short_of_five_microseconds(tmp_path, capsys):
+    wake_case(tmp_path, stop=EDGE + 4.9e-6)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and "short of" in error
+
+
+def test_wake_fails_for_a_dead_bias(tmp_path, capsys):
+    wake_case(tmp_path, current_scale=0.0, bump=False)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and "bias is dead" in error
+
+
+# FUNCTION
+
+def function_case(folder, gain_low_db, gain_high_db, edge=0.3e-6):
+    t = np.arange(edge + 0.98e-6, edge + 1.22e-6, 1 / F_HIGH / 16)
+    low = 0.004 * np.sin(2 * np.pi * F_LOW * t + 0.3)
+    high = 0.006 * np.cos(2 * np.pi * F_HIGH * t)
+    write_wrdata(folder / "function.txt", {
+        "time": t,
+        "rfout": 1.2 - 10 ** (gain_low_db / 20) * low / 2 - 10 ** (gain_high_db / 20) * high / 2,
+        "src": low + high,
+    })
+    return edge
+
+
+@pytest.mark.parametrize("low, high", [(24.0, 15.0), (12.0, 16.5)])
+def test_function_gains_and_the_lesser(tmp_path, capsys, low, high):
+    edge = function_case(tmp_path, low, high)
+    code, result = run(capsys, "function", tmp_path, "--edge", edge)
+    assert code == 0
+    assert result["gain_915_db"] == pytest.approx(low, abs=0.02)
+    assert result["gain_2440_db"] == pytest.approx(high, abs=0.02)
+    assert result["gain_min_db"] == pytest.approx(min(low, high), abs=0.02)
+
+
+def test_function_fails_when_the_window_is_not_in_the_data(tmp_path, capsys):
+    edge = function_case(tmp_path, 24.0, 15.0)
+    code, error = run(capsys, "function", tmp_path, "--edge", edge + 0.1e-6)
+    assert code == 1 and "outside" in error
+
+
+def test_function_fails_without_rfout(tmp_path, capsys):
+    t = np.linspace(0, 2e-6, 11)
+    write_wrdata(tmp_path / "function.txt", {"time": t, "src": t})
+    code, error = run(capsys, "function", tmp_path, "--edge", 0.3e-6)
+    assert code == 1 and "rfout" in error
+
+
+# REWAKE
+
+def rewake_case(folder, edge=2.0e-6, low=50e-9, stop=7.3e-6):
+    t = np.arange(0.0, stop, 1 / F_HIGH / 8)
+    after = np.clip(t - (edge + low), 0.0, None)
+    current = np.where((t > edge) & (t < edge + low), 0.3, 1 - 0.7 * np.exp(-after / TAU_CURRENT))
+    current = np.where(t <= edge, 1.0, current)
+    vdd = np.full_like(t, 1.8)
+    write_wrdata(folder / "rewake.txt", {"time": t, "vdd": vdd, "rfout": vdd - RL_DROP * current})
+
+
+def test_rewake_settles_after_the_low_pulse(tmp_path, capsys):
+    rewake_case(tmp_path)
+    code, result = run(capsys, "rewake", tmp_path, "--edge", 2.0e-6)
+    assert code == 0
+    expected = 50e-9 + TAU_CURRENT * math.log(0.7 / 0.02)
+    assert result["id_settle_us"] == pytest.approx(expected * 1e6, abs=0.001)
+
+
+def test_rewake_fails_short_of_five_microseconds(tmp_path, capsys):
+    rewake_case(tmp_path, stop=6.9e-6)
+    code, error = run(capsys, "rewake", tmp_path, "--edge", 2.0e-6)
+    assert code == 1 and "short of" in error
+
+
+# NOISE
+
+def test_noise_figure_of_a_matched_resistor_at_27_c(capsys):
+    code, result = run(capsys, "noise", CASES / "noise", "--temp-c", 27)
+    assert code == 0
+    expected = 10 * math.log10(1 + 300.15 / 290)
+    assert result["nf_915_db"] == pytest.approx(expected, abs=1e-4)
+    assert result["nf_2440_db"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_noise_takes_the_corner_temperature(capsys, monkeypatch):
+    # The stored PSD comes from a 27 C run, so at 85 C the source share grows
+    # and Nout/Nsource drops to 2*300.15/358.15.
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    code, result = run(capsys, "noise", CASES / "noise")
+    assert code == 0
+    ratio = 2 * 300.15 / 358.15
+    expected = 10 * math.log10(1 + (ratio - 1) * 358.15 / 290)
+    assert result["nf_915_db"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_noise_without_a_temperature_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    code, error = run(capsys, "noise", CASES / "noise")
+    assert code == 1 and "temperature" in error
+
+
+def test_noise_without_the_gain_file_fails(tmp_path, capsys):
+    shutil.copy(CASES / "noise" / "noise_out.txt", tmp_path)
+    code, error = run(capsys, "noise", tmp_path, "--temp-c", 27)
+    assert code == 1 and "noise_gain.txt" in error
+
+
+def test_command_line_exit_codes(tmp_path):
+    good = subprocess.run([sys.executable, "-m", "guestband.post", "noise", str(CASES / "noise"),
+                           "--temp-c", "27"], cwd=ROOT, capture_output=True, text=True)
+    assert good.returncode == 0 and good.stdout.startswith("nf_915_db = ")
+    bad = subprocess.run([sys.executable, "-m", "guestband.post", "wake", str(tmp_path),
+                          "--edge", "1e-6"], cwd=ROOT, capture_output=True, text=True)
+    assert bad.returncode == 1 and "wake.txt" in bad.stderr
