@@ -22,15 +22,17 @@ set wr_vecnames
 * ON-STATE REFERENCE
 op
 let drop_ref = v(vdd) - v(rfout)
+set drop_ref = "$&drop_ref"
 
 * GLITCH AND RE-WAKE
 save v(vdd) v(rfout) i(Vdd)
 tran 1n 7.3u 0 2n
 wrdata rewake.txt vdd rfout
-meas tran drop_end avg par('v(vdd)-v(rfout)') from=7.0u to=7.3u
+let drop = v(vdd) - v(rfout)
+meas tran drop_end avg drop from=7.0u to=7.3u
 let ibias_ma = -1e3*i(Vdd)[length(i(Vdd))-1]
 print ibias_ma
-let ratio = drop_end/drop_ref
+let ratio = drop_end/$drop_ref
 if abs(ratio - 1) > 0.1
   echo "bias check failed: drain current after the re-wake over on-state op is $&ratio"
   quit 1

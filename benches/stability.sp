@@ -12,7 +12,7 @@ Ren enin en 1k
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 xdut vdd 0 en rfin rfout guestband_lna
 Cmixer rfout 0 100f
-Cblock rfout p2 1u
+Cblock rfout p2 1n
 Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
@@ -21,15 +21,17 @@ set wr_singlescale
 set wr_vecnames
 
 * BIAS CHECK
-tran 2n 3u
-meas tran idd_wake avg i(Vdd) from=2.5u to=3u
+* A wake from sleep must land within 10% of the on-state op.
 op
 let idd_on = -i(Vdd)
 let ibias_ma = 1e3*idd_on
 print ibias_ma
-let ratio = -idd_wake/idd_on
+set idd_ref = "$&idd_on"
+tran 2n 3u
+meas tran idd_wake avg i(Vdd) from=2.5u to=3u
+let ratio = -idd_wake/$idd_ref
 if abs(ratio - 1) > 0.1
-  echo "bias check failed: power-up current over on-state op is $&ratio"
+  echo "bias check failed: wake current over on-state op is $&ratio"
   quit 1
 end
 

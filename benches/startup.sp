@@ -19,11 +19,13 @@ set num_threads=1
 * The drain current is read across RL, so the ratio needs no RL value.
 op
 let drop_ref = v(vdd) - v(rfout)
+set drop_ref = "$&drop_ref"
 
 * SLOW RAMP
 tran 50n 110u
-meas tran drop_ramp avg par('v(vdd)-v(rfout)') from=105u to=110u
-let ramp_ratio = drop_ramp/drop_ref
+let drop = v(vdd) - v(rfout)
+meas tran drop_ramp avg drop from=105u to=110u
+let ramp_ratio = drop_ramp/$drop_ref
 let ibias_ma = -1e3*i(Vdd)[length(i(Vdd))-1]
 print ibias_ma ramp_ratio
 .endc

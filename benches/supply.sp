@@ -20,6 +20,7 @@ option abstol=1e-15
 * ON-STATE REFERENCE
 op
 let idd_ref = -i(Vdd)
+set idd_ref = "$&idd_ref"
 
 * ENABLED AND DISABLED CURRENT
 tran 2n 8.5u
@@ -29,7 +30,7 @@ let idd_on_ma = -1e3*idd_on_avg
 let idd_off_ua = -1e6*idd_off_avg
 let ibias_ma = idd_on_ma
 print ibias_ma idd_on_ma idd_off_ua
-let ratio = -idd_on_avg/idd_ref
+let ratio = -idd_on_avg/$idd_ref
 if abs(ratio - 1) > 0.1
   echo "bias check failed: enabled current over on-state op is $&ratio"
   quit 1

@@ -22,15 +22,17 @@ set wr_vecnames
 * ON-STATE REFERENCE
 op
 let drop_ref = v(vdd) - v(rfout)
+set drop_ref = "$&drop_ref"
 
 * WAKE
 save v(vdd) v(rfout) v(src) i(Vdd)
 tran 10p 5.4u 0 10p
 wrdata wake.txt vdd rfout src
-meas tran drop_end avg par('v(vdd)-v(rfout)') from=5.2u to=5.4u
+let drop = v(vdd) - v(rfout)
+meas tran drop_end avg drop from=5.2u to=5.4u
 let ibias_ma = -1e3*i(Vdd)[length(i(Vdd))-1]
 print ibias_ma
-let ratio = drop_end/drop_ref
+let ratio = drop_end/$drop_ref
 if abs(ratio - 1) > 0.1
   echo "bias check failed: drain current at 5 us over on-state op is $&ratio"
   quit 1
