@@ -3,7 +3,7 @@ CELLS := lna_cascode lna_load match_caps bias_gm bias_mirror lna_power
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists match match-check test signoff sim clean
+.PHONY: all netlists match match-check test signoff sim plots clean
 
 all: netlists
 
@@ -32,6 +32,11 @@ signoff: netlists
 
 sim: netlists
 	signoff sim signoff/guestband_lna.toml function --corner tt --samples 0
+
+# datasheet curves at tt from the schematic
+plots: netlists
+	signoff sim signoff/guestband_lna.toml sweep --corner tt --samples 0
+	$(PYTHON) -m guestband.plots
 
 clean:
 	rm -rf build spec
