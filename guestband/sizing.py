@@ -188,6 +188,8 @@ def run_device(cascode, load, library, bands=llc.BANDS, sweep=GATE_SWEEP, c_load
         _require_subckt(path, name)
     with tempfile.TemporaryDirectory(prefix="guestband_sizing_") as folder:
         folder = Path(folder)
+        # the kit's models are read in the HSPICE compatibility mode, as the sign-off runs read them
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
         (folder / "device.cir").write_text(
             device_deck(Path(cascode).resolve(), Path(load).resolve(), library, bands, sweep, c_load))
         try:
