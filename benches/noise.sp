@@ -36,8 +36,10 @@ if abs(ratio - 1) > 0.1
 end
 
 * NOISE AND TRANSFER
-noise v(rfout) Vs lin 3 0.915e9 2.44e9
+noise v(rfout) Vs lin 3 0.915e9 2.44e9 1
 setplot noise1
+* one point a summary keeps every element's share for the budget
+wrdata noise_terms.txt all
 let onoise_psd = onoise_spectrum^2
 wrdata noise_out.txt onoise_psd
 ac lin 3 0.915e9 2.44e9

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 from pathlib import Path
 import sys
 
@@ -20,6 +21,7 @@ ZERO_CELSIUS = 273.15
 BOLTZMANN = 1.380649e-23
 RS = 50.0
 MIN_RL_DROP = 0.01              # V at the reference point
+BUDGET_TOLERANCE = 0.01         # share of the total the element terms may miss
 
 
 class PostError(Exception):
@@ -137,6 +139,68 @@ def noise_figures(folder, temp_c):
     return figures
 
 
+def _element(name):
+    """Instance path of a whole-element noise vector, or None for a generator or another vector."""
+    match = (re.fullmatch(r"onoise\.m\.(.+)\.msky130_fd_pr__\w+", name)
+             or re.fullmatch(r"onoise_r\.(.+)", name)
+             or re.fullmatch(r"onoise_(\w+)", name))
+    if not match:
+        return None
+    path = match.group(1)
+    if re.search(r"_(thermal|1overf)$", path) or path == "spectrum":
+        return None
+    return path
+
+
+def _budget_group(path):
+    if path == "rs":
+        return "source"
+    if re.search(r"\.xcascode\.xm1(\.|$)", path):
+        return "m1"
+    if re.search(r"\.xcascode\.xm2(\.|$)", path):
+        return "m2"
+    if re.search(r"\.xload\.", path):
+        return "load"
+    if re.match(r"xdut\.x(lg|l1|ls)\.", path):
+        return "coils"
+    return "bias"
+
+
+def noise_budget(folder, temp_c):
+    """F - 1 of each group of elements at both centres, referred to a 290 K source.
+
+    noise_terms.txt holds every vector of the noise plot, run with one point a summary, so each
+    element's output noise density (V/sqrt(Hz)) is there next to onoise_spectrum.
+    """
+    if temp_c is None or not np.isfinite(temp_c):
+        raise PostError("no temperature given and SIGNOFF_TEMP is unset")
+    path = Path(folder) / "noise_terms.txt"
+    data = read_wrdata(path)
+    if "onoise_spectrum" not in data or "onoise_rs" not in data:
+        raise PostError(f"{path} lacks onoise_spectrum or onoise_rs")
+    temp_k = temp_c + ZERO_CELSIUS
+    freq = np.real(data["frequency"])
+    figures = {}
+    for band, centre in (("915", F_LOW), ("2440", F_HIGH)):
+        groups = {}
+        for name, values in data.items():
+            element = _element(name)
+            if element is None:
+                continue
+            density = _at(freq, np.real(values), centre, path.name)
+            group = _budget_group(element)
+            groups[group] = groups.get(group, 0.0) + density ** 2
+        total = _at(freq, np.real(data["onoise_spectrum"]), centre, path.name) ** 2
+        if abs(sum(groups.values()) - total) > BUDGET_TOLERANCE * total:
+            raise PostError(f"{path.name}: the element terms do not add up to the total at {centre:g} Hz")
+        source = groups.pop("source")
+        if not source > 0:
+            raise PostError(f"{path.name}: no source noise at {centre:g} Hz")
+        for group in ("coils", "m1", "m2", "load", "bias"):
+            figures[f"fterm_{group}_{band}"] = groups.get(group, 0.0) * temp_k / (source * 290.0)
+    return figures
+
+
 # COMMAND LINE
 
 def _parser():
@@ -160,6 +224,8 @@ def _parser():
     folder_argument(command)
     command.add_argument("--temp-c", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                          help="simulation temperature in C, $SIGNOFF_TEMP when left out")
+    command.add_argument("--budget", action="store_true",
+                         help="also print the F - 1 terms of each group from noise_terms.txt")
     return parser
 
 
@@ -179,6 +245,8 @@ def main(argv=None):
             figures = function_figures(arguments.folder, arguments.edge)
         else:
             figures = noise_figures(arguments.folder, arguments.temp_c)
+            if arguments.budget:
+                figures.update(noise_budget(arguments.folder, arguments.temp_c))
     except (SpiceDataError, measure.MeasureError, PostError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
