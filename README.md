@@ -69,7 +69,15 @@ capacitance seen by the network is 1.14 pF at 915 MHz and 1.10 pF at 2.44 GHz.
 
 Read from the on-state op of the whole amplifier (schematic), at the corners of the ac bench.
 
-HEADROOM_TABLE
+| Corner | Supply current (mA) | RFOUT (V) | M1 drain (V) | M2 drain-source (V) | VCAS (V) | M1 gate (V) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 4.41 | 1.192 | 0.381 | 0.810 | 1.205 | 0.749 |
+| ss_cold, 1.62 V, -40 C | 3.16 | 1.137 | 0.297 | 0.840 | 1.159 | 0.799 |
+| ss_hot, 1.62 V, 85 C | 4.23 | 0.937 | 0.406 | 0.531 | 1.264 | 0.749 |
+| ff_hot, 1.98 V, 85 C | 6.12 | 1.234 | 0.465 | 0.769 | 1.258 | 0.707 |
+
+The tightest stack is at ss_hot, where RL is at its high corner. M2 still has 0.53 V across it, which
+leaves room for the 915 MHz swing (about 25 dB of gain on a -44 dBm tone in the function bench).
 
 ## Use
 
