@@ -31,8 +31,9 @@ ff_hot in the ``signoff run`` that the README's results table comes from.
        constant-gm bias at the res-high corners were counted.
      - gamma was measured first on one M1 device (about 1.2 to 1.3 at 4.2 mA, 700 um). M1 is 700 um at
        gm/Id 15 (about 62 mS), RL is about 150 ohm.
-     - Row nf_2440 is met at every corner, with the least margin of the design (5.31 dB at ss_hot and
-       5.47 dB at ff_hot against 5.5 dB). The budget table with measured noise terms is not made yet.
+     - Row nf_2440 is met at every corner, with the least margin of the design (5.30 dB at ss_hot and
+       5.47 dB at ff_hot against 5.5 dB). The noise bench prints the F - 1 share of the coils, M1, M2,
+       RL and the bias, and the README keeps that table. Nothing of this row is extracted yet.
    * - 3
      - medium
      - The IIP3 estimate that held M1 at low overdrive used the 915 MHz input gain.
@@ -67,8 +68,9 @@ ff_hot in the ``signoff run`` that the README's results table comes from.
      - The one-shot followed the passives while the fast charge followed the bias current, so the pulse
        was short at the slow crossing.
      - The timing capacitor is charged by ITM, a mirror of the bias current, so the pulse follows C·V/I.
-       It is about 250 ns at tt and 413 ns at ss_cold. With FC held high the M1 current settles in 220 ns
-       at ss_cold in the cell testbench, which asks for 330 ns.
+       In the lna_power testbench with the ITM currents of bias_gm it is 250 ns at tt, 413 ns at ss_cold
+       and 176 ns at ff_hot. With FC held high the M1 current settles in 220 ns at ss_cold in the bias
+       testbench, which asks for 330 ns there.
      - Rows wake_id and wake_gain are met at every corner. The project row for wake-up at the slow
        crossing and the crossings run are not built yet.
    * - 8

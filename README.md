@@ -10,8 +10,8 @@ every branch is off, and a one-shot after the enable edge closes fast-charge swi
 bias and coupling nodes.
 
 The whole circuit is in transistors and simulated as schematics, with junction areas and estimated
-wire loads on the core pins. Corners beyond the first check, mismatch closure, the layout of the core
-and the Verilog-A model come next.
+wire loads on the core pins. The crossings outside CI, the layout of the core and the Verilog-A model
+come next.
 
 ## Block diagram
 
@@ -52,7 +52,61 @@ sizing routine into spice/match_values.spice, which says that it is generated.
 
 ## Results
 
-RESULTS_TABLE
+The table is spec/table.md of `signoff run signoff/guestband_lna.toml` on this revision (the CI run of
+.ci/run in a clean clone). Every figure comes from the schematic, with junction areas and the estimated
+wire loads of spice/wire_loads.spice, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
+85 C) and ff_hot (1.98 V, 85 C). Worst is the worst corner, and the mismatch rows are 30 fixed-seed
+samples at tt. No layout is extracted yet. The model rows are not measured, because the Verilog-A model
+is not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gain at 915 MHz, mixer load over incident wave | at least 10 | 25.676 | dB | ff_hot | 25.676 | 27.241 | met on the schematic |
+| Gain at 2.44 GHz, mixer load over incident wave | at least 10 | 14.149 | dB | ff_hot | 14.149 | 15.65 | met on the schematic |
+| S11 at 915 MHz | at most -7 | -17.853 | dB | ss_cold | -42.937 | -17.853 | met on the schematic |
+| S11 at 2.44 GHz | at most -7 | -12.53 | dB | ff_hot | -39.162 | -12.53 | met on the schematic |
+| Noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 2.6488 | dB | ss_hot | 1.8806 | 2.6488 | met on the schematic |
+| Noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 5.4688 | dB | ff_hot | 3.9975 | 5.4688 | met on the schematic |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 2.676 |  | ff_hot | 2.676 | 3.9086 | met on the schematic |
+| Greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.64861 |  | ss_hot | 0.58438 | 0.64861 | met on the schematic |
+| Enabled supply current | at most 5.5 | 4.4091 | mA | tt | 4.4091 | 4.4091 | met on the schematic |
+| Disabled supply current | at most 1 | 0.011369 | uA | ff_hot | 0.00020663 | 0.011369 | met on the schematic |
+| Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.24303 | us | ss_cold | 0.096721 | 0.24303 | met on the schematic |
+| Wake-up, 2.44 GHz gain within 1 dB of its 5 us value | at most 1 | 0.26557 | us | tt | 0.1082 | 0.26557 | met on the schematic |
+| Drain current after a slow supply ramp with EN high, over the on-state op | at least 0.98, at most 1.02 | 0.99998 |  | tt | 0.99998 | 1 | met on the schematic |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable, typical | at least 10 | 15.513 | dB | tt | 15.513 | 15.513 | met on the schematic |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable | at least 10 | 14.155 | dB | ff_hot | 14.155 | 15.605 | met on the schematic |
+| Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 26.326 | dB | tt, 3sigma of 30 samples | 26.326 | 27.165 | met on the schematic |
+| Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 15.1 | dB | tt, 3sigma of 30 samples | 15.1 | 15.986 | met on the schematic |
+| Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8804 | mA | tt, 3sigma of 30 samples | 3.9592 | 4.8804 | met on the schematic |
+| IIP3 at 2.44 GHz, model two-tone run | at least -15 |  | dBm |  |  |  | not measured |
+| Model against transistors, gain error at 915 MHz | at most 1 |  | dB |  |  |  | not measured |
+| Model against transistors, gain error at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
+| S11 at 915 MHz, stretch | at most -10 | -24.078 | dB | tt | -24.078 | -24.078 | met on the schematic (stretch) |
+| S11 at 2.44 GHz, stretch | at most -10 | -39.162 | dB | tt | -39.162 | -39.162 | met on the schematic (stretch) |
+| Noise figure at 915 MHz, stretch | at most 4 | 2.1526 | dB | tt | 2.1526 | 2.1526 | met on the schematic (stretch) |
+| Noise figure at 2.44 GHz, stretch | at most 4 | 4.5417 | dB | tt | 4.5417 | 4.5417 | missed on the schematic (stretch) |
+| Re-wake, drain current within 2% of its 5 us value after EN low for 1, 5 and 50 ns | at most 1 | 0.26557 | us | ss_cold low_ns=50 | 0 | 0.26557 | met on the schematic |
+
+The noise figure at 2.44 GHz binds. The noise bench also prints the share of each group of elements in
+F - 1 (from the element terms of the same .noise run, referred to a 290 K source):
+
+| Corner | Coils | M1 | M2 | RL | Bias and switches | NF (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.61 | 0.90 | 0.15 | 0.17 | 0.01 | 4.54 |
+| ss_cold | 0.43 | 0.78 | 0.15 | 0.14 | 0.01 | 4.00 |
+| ss_hot | 0.66 | 1.25 | 0.27 | 0.20 | 0.01 | 5.30 |
+| ff_hot | 0.87 | 1.22 | 0.15 | 0.26 | 0.02 | 5.47 |
+
+The margin at ff_hot is 0.03 dB on the schematic. The extracted core will add capacitance at NG and
+NS, so this row needs more room before the layout is signed off. The coil loss and M1 dominate, and
+at ff_hot the low MIM corner also detunes the 2.44 GHz match (S11 -12.5 dB there), which raises the
+coil share.
+
+![Gain, S11 and noise figure against frequency](doc/plots/sweep_tt.png)
+
+The curves come from the sweep bench at tt on the schematic (`make plots`, which runs `signoff sim`
+for that bench and guestband/plots.py). The dashed lines are the limits of the specification.
 
 ## Match
 
@@ -61,13 +115,16 @@ The sizing routine (guestband/llc.py, run by `make match`) solves Lg, L1, C1 and
 and source, taken from a short .ac run of the cell at 4.2 mA with RL and the mixer load, so the Miller
 current of Cgd through the cascode is counted. Cc, Cex, Rfeed, the wire loads of spice/wire_loads.spice
 and the series and parallel loss of every coil are included. With C1 drawn at 20 by 20 um the run gives
-Lg = 12.32 nH, L1 = 12.12 nH and Ls = 0.742 nH, a predicted S11 of -37.0 dB at 915 MHz and -34.2 dB at
+Lg = 12.31 nH, L1 = 12.14 nH and Ls = 0.700 nH, a predicted S11 of -36.8 dB at 915 MHz and -34.0 dB at
 2.44 GHz, and a worst S11 of -20.7 dB and -12.2 dB with Cc, C1 and Cex each moved by 11.5%. The gate
-capacitance seen by the network is 1.14 pF at 915 MHz and 1.10 pF at 2.44 GHz.
+capacitance seen by the network is 1.13 pF at 915 MHz and 1.10 pF at 2.44 GHz. The whole amplifier
+lands at -24.1 dB and -39.2 dB at tt (ac bench), since the bias network and the real bias point differ
+a little from the cell run.
 
 ## Headroom
 
-Read from the on-state op of the whole amplifier (schematic), at the corners of the ac bench.
+Read from an op of the ac bench's deck at each corner (the run.sp that `signoff sim` writes for that
+bench), on the schematic.
 
 | Corner | Supply current (mA) | RFOUT (V) | M1 drain (V) | M2 drain-source (V) | VCAS (V) | M1 gate (V) |
 |---|---|---|---|---|---|---|

@@ -44,6 +44,8 @@ In sleep MS1 pulls VB to VSS, so NA discharges through RFEED, and MS2 pulls VCAS
 
 ## Results
 
+These figures come from plain ngspice runs made before the repository had its .spiceinit, so the kit was read without the HSPICE compatibility mode that the sign-off runs use. They can differ from the whole-amplifier figures by a few percent in current (see doc/notes/sizing-compat-mode.md).
+
 The testbench is benches/cells/bias_cells.sp, run from the repository root. It joins both cells, drives ENI, ENIB, FC and FCB from ideal sources, puts 9 pF on NA, and loads NA with two copies of M1: one with its drain at 1.0 V, and one under a copy of M2 with 150 ohm to the supply. The second one is the current the amplifier gets. The deck is kept at tt. The other rows were run from copies with the .lib line, the supply and the temperature changed. The rows ss_cold, ss_hot and ff_hot include the kit's model files with res and cap parameters high (ss) or low (ff), since the kit's ss and ff sections keep them typical.
 
 | Corner | M1 under M2 (mA) | gm (mS) | M1 at 1.0 V (mA) | IREP (uA) | IVC (uA) | ITM (uA) | VCAS (V) | M2 source (V) | Settle (ns) | Sleep (nA) |

@@ -34,6 +34,8 @@ Every PMOS except MSENSE1 and MSENSE2 is L 0.25 to keep the leakage low at ff an
 
 ## Results
 
+These figures come from plain ngspice runs made before the repository had its .spiceinit, so the kit was read without the HSPICE compatibility mode that the sign-off runs use. They can differ from the whole-amplifier figures by a few percent in current (see doc/notes/sizing-compat-mode.md).
+
 The testbench is benches/cells/power_cell.sp, run from the repository root at tt. The other corners (ss_cold, ss_hot and ff_hot) were run from copies that include the kit's model files directly, with res and cap high for ss and low for ff. ITM comes from a PMOS mirror (W 2, L 4) fed by 1.5 uA on its own supply, so the VDD current of the cell is read alone. EN is driven through 1 kohm with 1 ns edges, and the outputs carry 0.5 pF (ENI, ENIB) and 0.2 pF (FC, FCB). Supply currents come from transients.
 
 The rejected width was found by bisection of a single pulse (nine steps between 1 and 14 ns). Edges are 10 to 90%.
