@@ -1,9 +1,11 @@
 XSCHEMRC := xschem/xschemrc
 CELLS := lna_cascode lna_load match_caps bias_gm bias_mirror lna_power
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-PYTHON ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlists match match-check test signoff sim plots clean
+.PHONY: all venv netlists match match-check test signoff sim plots clean
 
 all: netlists
 
@@ -14,27 +16,42 @@ build/spice/%.spice: xschem/%.sch | build/spice $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/spice $<
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 
-build/spice $(HOME)/.xschem:
+build/spice build/layout $(HOME)/.xschem:
 	mkdir -p $@
 
-match: netlists
+# LAYOUT
+# one leaf alone, for its own DRC and LVS while it is drawn
+build/layout/%.gds: layout/%.tcl layout/leaf.tcl | build/layout
+	cd build/layout && CELL=$* $(MAGIC) ../../layout/leaf.tcl > $*.log 2>&1
+	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }
+
+# project-local Python with the pinned packages; the benches' post scripts run in it too
+$(VENV)/done: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+match: netlists venv
 	$(PYTHON) -m guestband.sizing
 
 # the committed match values must be what the routine gives for the cells as drawn
-match-check: netlists
+match-check: netlists venv
 	$(PYTHON) -m guestband.sizing --check
 
-test: netlists
+test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists venv
 	signoff run signoff/guestband_lna.toml
 
-sim: netlists
+sim: netlists venv
 	signoff sim signoff/guestband_lna.toml function --corner tt --samples 0
 
 # datasheet curves at tt from the schematic
-plots: netlists
+plots: netlists venv
 	signoff sim signoff/guestband_lna.toml sweep --corner tt --samples 0
 	$(PYTHON) -m guestband.plots
 

@@ -154,8 +154,10 @@ The tests of the sizing routine and the measurements:
 make test
 ```
 
+Both commands do their own set-up: the first run makes a project-local Python in build/venv with the
+packages pinned in requirements.txt (about half a minute), and the benches' post scripts run in it.
 `make match` reruns the sizing routine, `make plots` remakes doc/plots/sweep_tt.png, and `make signoff`
-runs the whole sign-off. CI (.ci/run) installs the Python packages, builds the netlists, checks that the
+runs the whole sign-off. CI (.ci/run) makes the same build/venv, builds the netlists, checks that the
 committed match values are what the routine gives, runs `make test` and `signoff run` on every
 configuration in signoff/, and prints signoff/pending.
 
