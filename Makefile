@@ -5,11 +5,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv netlists match match-check test signoff sim plots clean
+.PHONY: all venv netlists layout match match-check test signoff sim plots explore clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/spice/guestband_core.spice
+
+# the drawn core's schematic for LVS and simulation: the six leaves and the core in one file
+build/spice/guestband_core.spice: $(NETLISTS) spice/guestband_core.spice
+	cat $^ > $@
 
 # one cell a call, in sequence, so xschem never starts ten runs in one second
 build/spice/%.spice: xschem/%.sch | build/spice $(HOME)/.xschem
@@ -24,6 +28,13 @@ build/spice build/layout $(HOME)/.xschem:
 build/layout/%.gds: layout/%.tcl layout/leaf.tcl | build/layout
 	cd build/layout && CELL=$* $(MAGIC) ../../layout/leaf.tcl > $*.log 2>&1
 	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }
+
+# the core, every leaf a subcell of guestband_core
+layout: build/layout/guestband_core.gds
+
+build/layout/guestband_core.gds: layout/guestband_core.tcl $(CELLS:%=layout/%.tcl) | build/layout
+	cd build/layout && $(MAGIC) ../../layout/guestband_core.tcl > guestband_core.log 2>&1
+	@test -s $@ || { echo "no layout for guestband_core, see build/layout/guestband_core.log"; exit 1; }
 
 # project-local Python with the pinned packages; the benches' post scripts run in it too
 $(VENV)/done: requirements.txt
@@ -54,6 +65,10 @@ sim: netlists venv
 plots: netlists venv
 	signoff sim signoff/guestband_lna.toml sweep --corner tt --samples 0
 	$(PYTHON) -m guestband.plots
+
+# noise-margin sweep on the schematic: one-change variants at the corners, the design at the crossings
+explore: netlists venv
+	$(PYTHON) -m guestband.explore --crossings --command "make explore" --table doc/notes/noise-margin-sweep.md
 
 clean:
 	rm -rf build spec

@@ -431,3 +431,111 @@ def mim_square(target):
     side = round(side / MIM_GRID) * MIM_GRID
     side = round(side, 2)
     return side, side, copies
+
+
+# DRAWN CORE
+
+CORE_PORTS = ("rfin", "na", "nb", "ng", "ns")
+
+
+@dataclass(frozen=True)
+class Core:
+    """Five-port Y of the drawn core at RFIN, NA, NB, NG and NS (in that order), against ground.
+
+    Cc and C1 are inside it, as drawn and extracted. cc and c1 are their nominal values, used
+    only to move them for the MIM spread.
+    """
+
+    freq: np.ndarray
+    y: np.ndarray
+    cc: float
+    c1: float
+
+    def __post_init__(self):
+        freq = np.atleast_1d(np.asarray(self.freq, dtype=float))
+        y = np.asarray(self.y, dtype=complex).reshape(len(freq), 5, 5)
+        if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(y))):
+            raise ValueError("core data is not finite")
+        object.__setattr__(self, "freq", freq)
+        object.__setattr__(self, "y", y)
+
+    def at(self, freq):
+        index = np.flatnonzero(np.isclose(self.freq, freq, rtol=1e-9, atol=0.0))
+        if index.size == 0:
+            raise ValueError(f"core data has no point at {freq:.6g} Hz")
+        return self.y[index[0]]
+
+    def gate_capacitance(self, freq):
+        return self.at(freq)[3, 3].imag / (2 * math.pi * freq)
+
+
+def _stamp(y, i, j, admittance):
+    """Add a two-terminal admittance between ports i and j (j=None is ground)."""
+    y[i, i] += admittance
+    if j is not None:
+        y[j, j] += admittance
+        y[i, j] -= admittance
+        y[j, i] -= admittance
+
+
+def core_input_impedance(core, freq, lg, l1, ls, coil=None, cc_step=0.0, c1_step=0.0):
+    """Zin at RFIN with Lg from NA to NB, L1 from NB to NG and Ls from NS to ground."""
+    a, b = coil or coil_constants()
+    w = 2 * math.pi * freq
+    y = core.at(freq).copy()
+    _stamp(y, 1, 2, 1.0 / _coil(lg, w, a, b))
+    _stamp(y, 2, 3, 1.0 / _coil(l1, w, a, b))
+    _stamp(y, 4, None, 1.0 / _coil(ls, w, a, b))
+    _stamp(y, 0, 1, 1j * w * core.cc * cc_step)
+    _stamp(y, 2, 3, 1j * w * core.c1 * c1_step)
+    return complex(np.linalg.inv(y)[0, 0])
+
+
+def core_s11_db(core, freq, lg, l1, ls, coil=None, cc_step=0.0, c1_step=0.0):
+    z = core_input_impedance(core, freq, lg, l1, ls, coil, cc_step, c1_step)
+    return 20.0 * math.log10(abs(reflection(z)))
+
+
+def solve_core(core, coil=None, bands=BANDS):
+    """Lg, L1 and Ls by least squares on Gamma at both centres for the drawn core.
+
+    Starts on a fixed grid; among the starts that end within 0.1 dB of the best, the least total
+    inductance wins. The residual S11 is reported, not judged.
+    """
+    coil = coil or coil_constants()
+
+    def residual(u):
+        lg, l1, ls = np.exp(np.clip(u, LOG_LOW, LOG_HIGH)) * L_SCALE
+        out = []
+        for f in bands:
+            g = reflection(core_input_impedance(core, f, lg, l1, ls, coil))
+            out += [g.real, g.imag]
+        return np.array(out)
+
+    results = []
+    for lg in (3.0, 10.0, 30.0):
+        for l1 in (3.0, 10.0, 30.0):
+            for ls in (0.2, 0.6, 2.0):
+                with np.errstate(all="ignore"):
+                    fit = least_squares(residual, np.log([lg, l1, ls]), method="lm",
+                                        max_nfev=MAX_EVALUATIONS, xtol=1e-12, ftol=1e-12,
+                                        gtol=1e-12)
+                values = np.exp(np.clip(fit.x, LOG_LOW, LOG_HIGH)) * L_SCALE
+                gammas = [abs(complex(*pair)) for pair in fit.fun.reshape(-1, 2)]
+                results.append((Match(lg=values[0], l1=values[1], c1=core.c1, ls=values[2]),
+                                gammas))
+    best = min(max(g) for _, g in results)
+    near = [item for item in results if max(item[1]) <= best * 10 ** (0.1 / 20) + 1e-12]
+    match, gammas = least_inductance(near)
+    return Solution(match, _to_db(gammas), len(results), len(near), len(results))
+
+
+def core_spread_s11(core, match, coil=None, bands=BANDS, spread=MIM_SPREAD):
+    """Worst S11 in dB at each band with Cc and C1 each at -spread, 0, +spread."""
+    worst = [-math.inf] * len(bands)
+    for cc_step in (-spread, 0.0, spread):
+        for c1_step in (-spread, 0.0, spread):
+            for i, f in enumerate(bands):
+                worst[i] = max(worst[i], core_s11_db(core, f, match.lg, match.l1, match.ls, coil,
+                                                     cc_step, c1_step))
+    return tuple(worst)

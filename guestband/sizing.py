@@ -19,7 +19,7 @@ DRAIN_CURRENT = 4.2e-3
 CURRENT_TOLERANCE = 0.01
 GATE_SWEEP = (0.2, 1.2, 0.002)  # V
 NGSPICE_TIMEOUT = 300           # s
-FIXED_C1_LIMIT_DB = -25.0
+FIXED_C1_LIMIT_DB = -15.0   # the drawn C1 sits above the free solve, which lowers the 2.44 GHz noise
 WIRE_LOADS = ("cw_rfin", "cw_na", "cw_nb", "cw_ng", "cw_ns")
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -236,6 +236,99 @@ def run_device(cascode, load, library, bands=llc.BANDS, sweep=GATE_SWEEP, c_load
     return llc.Device(np.array(bands, dtype=float), y), vgate, current
 
 
+# DRAWN CORE
+
+FEED_INDUCTANCE = 1.0           # H, the DC paths of the coils and the source, open at the bands
+CORE_CURRENT = (2.0e-3, 8.0e-3)  # A, a supply current outside this is a bias that did not start
+
+
+def core_deck(core, library, bands=llc.BANDS, c_load=C_LOAD):
+    """ngspice deck for the five-port Z of the core at its own bias point, one column a run."""
+    lib_line = f".lib {library} tt" if library else ""
+    sources = "".join(f"iport{k} 0 {port} dc 0 ac 0\n" for k, port in enumerate(llc.CORE_PORTS))
+    ac_runs = ""
+    for k in range(len(llc.CORE_PORTS)):
+        for other in range(len(llc.CORE_PORTS)):
+            ac_runs += f"alter @iport{other}[acmag] = {1 if other == k else 0}\n"
+        for index, freq in enumerate(bands):
+            ac_runs += (f"ac lin 1 {freq:g} {freq:g}\nwrdata z{k}_{index}.txt "
+                        + " ".join(f"v({port})" for port in llc.CORE_PORTS) + "\n")
+    return f"""* guestband_core five-port impedance at its bias point
+{lib_line}
+.include {core}
+vdd vdd 0 {VDD:g}
+ven en 0 {VDD:g}
+xcore vdd 0 en rfin rfout na nb ng ns guestband_core
+cload rfout 0 {c_load:g}
+lfeed0 rfin 0 {FEED_INDUCTANCE:g}
+lfeed1 na nb {FEED_INDUCTANCE:g}
+lfeed2 nb ng {FEED_INDUCTANCE:g}
+lfeed3 ns 0 {FEED_INDUCTANCE:g}
+{sources}.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let idd = -i(vdd)
+let vgate = v(ng)
+wrdata bias.txt idd vgate
+{ac_runs}.endc
+.end
+"""
+
+
+def _feed_admittance(freq):
+    """The feed inductors of core_deck as a five-port Y, to take back out of the measured one."""
+    y = np.zeros((5, 5), dtype=complex)
+    admittance = 1.0 / (2j * np.pi * freq * FEED_INDUCTANCE)
+    for i, j in ((0, None), (1, 2), (2, 3), (4, None)):
+        llc._stamp(y, i, j, admittance)
+    return y
+
+
+def run_core(core, library, cc, c1, bands=llc.BANDS):
+    """Return (llc.Core, gate bias in V, supply current in A) from one ngspice run."""
+    _require_subckt(core, "guestband_core")
+    with tempfile.TemporaryDirectory(prefix="guestband_sizing_") as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+        (folder / "core.cir").write_text(core_deck(Path(core).resolve(), library, bands))
+        try:
+            run = subprocess.run(["ngspice", "-b", "core.cir"], cwd=folder, text=True,
+                                 capture_output=True, timeout=NGSPICE_TIMEOUT)
+        except FileNotFoundError:
+            raise SizingError("ngspice is not on the PATH") from None
+        except subprocess.TimeoutExpired:
+            raise SizingError(f"ngspice ran past {NGSPICE_TIMEOUT} s") from None
+        log = run.stdout + run.stderr
+        if run.returncode != 0:
+            raise SizingError(f"ngspice exited {run.returncode}:\n{log[-2000:]}")
+        names = ["frequency"] + [f"v({port})" for port in llc.CORE_PORTS]
+        try:
+            bias = read_wrdata(folder / "bias.txt", ["idd", "vgate"])
+            columns = {(k, index): read_wrdata(folder / f"z{k}_{index}.txt", names)
+                       for k in range(len(llc.CORE_PORTS)) for index in range(len(bands))}
+        except SpiceDataError as error:
+            raise SizingError(f"{error}\n{log[-2000:]}") from None
+
+    current = float(bias["idd"][0])
+    vgate = float(bias["vgate"][0])
+    if not CORE_CURRENT[0] < current < CORE_CURRENT[1]:
+        raise SizingError(f"the core draws {current * 1e3:.4g} mA at its operating point, outside "
+                          f"{CORE_CURRENT[0] * 1e3:g} to {CORE_CURRENT[1] * 1e3:g} mA")
+    y = np.empty((len(bands), 5, 5), dtype=complex)
+    for index, freq in enumerate(bands):
+        z = np.empty((5, 5), dtype=complex)
+        for k in range(5):
+            data = columns[k, index]
+            if data["frequency"].size != 1 or not np.isclose(data["frequency"][0].real, freq,
+                                                             rtol=1e-9):
+                raise SizingError(f"ac run at {freq:g} Hz wrote {data['frequency']}")
+            z[:, k] = [data[f"v({port})"][0] for port in llc.CORE_PORTS]
+        y[index] = np.linalg.inv(z) - _feed_admittance(freq)
+    return llc.Core(np.array(bands, dtype=float), y, cc=cc, c1=c1), vgate, current
+
+
 # REPORT
 
 def _mim_text(size):
@@ -267,12 +360,63 @@ def match_values_text(solution, network, c1_size, cc_size, spread_db, vgate, cur
     return "\n".join(lines) + "\n"
 
 
+def core_values_text(solution, core, core_path, spread_db, vgate, current):
+    match = solution.match
+    f1, f2 = llc.BANDS
+    a, b = llc.coil_constants()
+    lines = [
+        "* Generated by guestband/sizing.py, do not edit.",
+        f"* Solved for the core in {core_path}; rerun make match after a change to the core.",
+        f".param lg={match.lg:.6e} l1={match.l1:.6e} ls={match.ls:.6e}",
+        f".param coil_a={a:.6e} coil_b={b:.6e}",
+        f"* c1 {core.c1:.4e} F and cc {core.cc:.4e} F as drawn, inside the core",
+        f"* bias NG {vgate:.4f} V, supply current {current * 1e3:.3f} mA",
+        f"* core capacitance at NG {core.gate_capacitance(f1):.4e} F at 915 MHz, "
+        f"{core.gate_capacitance(f2):.4e} F at 2.44 GHz",
+        f"* predicted s11 {solution.s11_db[0]:.2f} dB at 915 MHz, "
+        f"{solution.s11_db[1]:.2f} dB at 2.44 GHz",
+        f"* worst s11 with Cc and C1 at +-11.5% {spread_db[0]:.2f} dB at 915 MHz, "
+        f"{spread_db[1]:.2f} dB at 2.44 GHz",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def size_core(arguments):
+    library = kit_library()
+    caps = match_caps(arguments.netlists / "match_caps.spice")
+    core, vgate, current = run_core(arguments.core, library, cc=caps["XCC"][0],
+                                    c1=caps["XC1"][0])
+    print(f"core bias: NG = {vgate:.4f} V, supply current {current * 1e3:.3f} mA")
+    for f in llc.BANDS:
+        print(f"core capacitance at NG at {f / 1e6:g} MHz: {core.gate_capacitance(f) * 1e12:.4f} pF")
+    solution = llc.solve_core(core)
+    match = solution.match
+    print(f"drawn core: lg = {match.lg * 1e9:.4f} nH, l1 = {match.l1 * 1e9:.4f} nH, "
+          f"ls = {match.ls * 1e9:.4f} nH, s11 {solution.s11_db[0]:.2f} dB at 915 MHz, "
+          f"{solution.s11_db[1]:.2f} dB at 2.44 GHz")
+    if max(solution.s11_db) > FIXED_C1_LIMIT_DB:
+        raise SizingError(f"the drawn core leaves s11 above {FIXED_C1_LIMIT_DB:g} dB at the "
+                          "best Lg, L1 and Ls; resize C1 or Cc in xschem/match_caps.sch")
+    spread = llc.core_spread_s11(core, match)
+    print(f"MIM spread: worst s11 {spread[0]:.2f} dB at 915 MHz, {spread[1]:.2f} dB at 2.44 GHz")
+    if not llc.spread_accepted(spread):
+        raise SizingError(f"the match fails {llc.ACCEPT_S11_DB:g} dB over the MIM spread")
+    try:
+        shown = arguments.core.resolve().relative_to(ROOT)
+    except ValueError:
+        shown = arguments.core
+    return core_values_text(solution, core, shown, spread, vgate, current)
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m guestband.sizing")
     parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "spice",
                         help="folder with lna_cascode, lna_load and match_caps netlists")
     parser.add_argument("--wire-loads", type=Path, default=ROOT / "spice" / "wire_loads.spice")
     parser.add_argument("--output", type=Path, default=ROOT / "spice" / "match_values.spice")
+    parser.add_argument("--core", type=Path,
+                        help="solve for this core netlist (the extracted guestband_core) "
+                             "instead of the leaf cells and wire loads")
     parser.add_argument("--check", action="store_true",
                         help="compare with the output file instead of writing it")
     return parser
@@ -331,7 +475,10 @@ def size(arguments):
     if not llc.spread_accepted(spread):
         raise SizingError(f"the match fails {llc.ACCEPT_S11_DB:g} dB over the MIM spread")
 
-    text = match_values_text(fixed, network, drawn_size, caps["XCC"][1:], spread, vgate, current)
+    return match_values_text(fixed, network, drawn_size, caps["XCC"][1:], spread, vgate, current)
+
+
+def write_or_check(arguments, text):
     if arguments.check:
         if not arguments.output.is_file() or arguments.output.read_text() != text:
             raise SizingError(f"{arguments.output} is not what the sizing run gives now; "
@@ -345,7 +492,8 @@ def size(arguments):
 def main(argv=None):
     arguments = _parser().parse_args(argv)
     try:
-        size(arguments)
+        text = size_core(arguments) if arguments.core else size(arguments)
+        write_or_check(arguments, text)
     except (SizingError, llc.MatchError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -160,5 +160,11 @@ def test_sizing_run_names_the_c1_to_draw(tmp_path, no_kit, capsys):
     output = tmp_path / "match_values.spice"
     assert sizing.main(["--netlists", str(tmp_path), "--output", str(output)]) == 1
     error = capsys.readouterr().err
-    assert "xschem/match_caps.sch" in error and "W=18.45 L=18.45 MF=1" in error
+    cex = 2e-15 * 6.15 ** 2
+    device = llc.Device.ideal([F1, F2], cgs=0.92e-12 + cex, gm=0.06)
+    loads = sizing.read_params(ROOT / "spice" / "wire_loads.spice", sizing.WIRE_LOADS + ("cw_rfout",))
+    network = llc.Network(device=device, cc=5 * 2e-15 * 30.15 ** 2, cex=cex,
+                          shunts=llc.Shunts(*(loads[name] for name in sizing.WIRE_LOADS)))
+    side = llc.mim_square(llc.solve_llc(network).match.c1)[0]
+    assert "xschem/match_caps.sch" in error and f"W={side:.2f} L={side:.2f} MF=1" in error
     assert not output.exists()

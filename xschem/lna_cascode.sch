@@ -6,7 +6,7 @@ S {}
 E {}
 T {M1: 700 um in 5 um fingers gives gm about 63 mS at 4.2 mA (gm/Id 15), Cgg about 0.9 pF} 40 -460 0 0 0.2 0.2 {}
 T {M2: half of M1, so its drain loads RFOUT less while it still stays saturated at ss_hot} 40 -430 0 0 0.2 0.2 {}
-T {Cex: trims the gate capacitance to the value the LLC solve was done with} 40 -400 0 0 0.2 0.2 {}
+T {No Cex: any capacitance added at the gate lowers fT and raises the 2.44 GHz noise figure} 40 -400 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -340 0 0 {name=p1 lab=RFOUT}
 C {devices/iopin.sym} 40 -310 0 0 {name=p2 lab=NG}
 C {devices/iopin.sym} 40 -280 0 0 {name=p3 lab=NS}
@@ -48,6 +48,3 @@ C {devices/lab_pin.sym} 320 -170 0 1 {name=l5 lab=MID}
 C {devices/lab_pin.sym} 280 -140 0 0 {name=l6 lab=NG}
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l7 lab=NS}
 C {devices/lab_pin.sym} 320 -140 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -140 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 500 -170 0 0 {name=l9 lab=NG}
-C {devices/lab_pin.sym} 500 -110 0 0 {name=l10 lab=NS}
