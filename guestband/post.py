@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import measure
+from . import measure, netlist
 from .spicedata import SpiceDataError, read_wrdata
 
 F_LOW = 915e6
@@ -152,18 +152,55 @@ def _element(name):
     return path
 
 
-def _budget_group(path):
-    if path == "rs":
-        return "source"
-    if re.search(r"\.xcascode\.xm1(\.|$)", path):
-        return "m1"
-    if re.search(r"\.xcascode\.xm2(\.|$)", path):
-        return "m2"
-    if re.search(r"\.xload\.", path):
-        return "load"
-    if re.match(r"xdut\.x(lg|l1|ls)\.", path):
-        return "coils"
-    return "bias"
+CORE = "xdut.xcore"
+DECK = "run.sp"
+NEEDED_GROUPS = ("coils", "m1", "m2", "load")
+
+
+def budget_groups(deck):
+    """{element path: group} from the nets on each device's terminals.
+
+    M1 has its gate on NG, M2 its gate on VCAS and its drain on RFOUT, RL runs from VDD to RFOUT,
+    and the coils are the elements of the coil subcircuits. Everything else is bias. The same rule
+    holds for the extracted core, whose devices are renumbered and whose inner nets are flattened.
+    """
+    try:
+        elements = netlist.flatten(deck)
+        core = netlist.instance_nets(deck, CORE)
+    except netlist.NetlistError as error:
+        raise PostError(str(error)) from None
+    vcas = f"{CORE}.vcas"
+    groups = {}
+    for element in elements:
+        if element.path == "rs":
+            group = "source"
+        elif element.parent == "coil":
+            group = "coils"
+        elif element.kind == "nfet" and netlist.terminal(element, "g") == core["ng"]:
+            group = "m1"
+        elif (element.kind == "nfet" and netlist.terminal(element, "g") == vcas
+              and netlist.terminal(element, "d") == core["rfout"]):
+            group = "m2"
+        elif element.kind == "res" and {element.nets[0], element.nets[1]} == {core["vdd"],
+                                                                              core["rfout"]}:
+            group = "load"
+        else:
+            group = "bias"
+        groups[element.path] = group
+    empty = [name for name in NEEDED_GROUPS + ("source",) if name not in groups.values()]
+    if empty:
+        raise PostError(f"{deck}: no element falls in the group(s) {', '.join(empty)}")
+    return groups
+
+
+def _group_of(path, groups):
+    """Group of a noise vector's element path: its own, or that of the kit device holding it."""
+    probe = path
+    while probe:
+        if probe in groups:
+            return groups[probe]
+        probe = probe.rpartition(".")[0]
+    raise PostError(f"noise term {path} belongs to no element of the deck")
 
 
 def noise_budget(folder, temp_c):
@@ -176,6 +213,7 @@ def noise_budget(folder, temp_c):
         raise PostError("no temperature given and SIGNOFF_TEMP is unset")
     path = Path(folder) / "noise_terms.txt"
     data = read_wrdata(path)
+    element_groups = budget_groups(Path(folder) / DECK)
     if "onoise_spectrum" not in data or "onoise_rs" not in data:
         raise PostError(f"{path} lacks onoise_spectrum or onoise_rs")
     temp_k = temp_c + ZERO_CELSIUS
@@ -188,7 +226,7 @@ def noise_budget(folder, temp_c):
             if element is None:
                 continue
             density = _at(freq, np.real(values), centre, path.name)
-            group = _budget_group(element)
+            group = _group_of(element, element_groups)
             groups[group] = groups.get(group, 0.0) + density ** 2
         total = _at(freq, np.real(data["onoise_spectrum"]), centre, path.name) ** 2
         if abs(sum(groups.values()) - total) > BUDGET_TOLERANCE * total:

@@ -1,4 +1,6 @@
 import math
+from pathlib import Path
+import shutil
 
 import pytest
 
@@ -17,12 +19,21 @@ COIL = "onoise_r.xdut.xlg.rseries"
 LOAD = "onoise_r.xdut.xcore.xload.xr1.x0.rbody"
 
 
+CASES = Path(__file__).parent / "cases" / "noise"
+
+
+def deck(folder, style="schematic"):
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(CASES / style / name, folder / name)
+
+
 def share(term):
     """Output PSD that gives this F - 1 term against the source."""
     return term * SOURCE * 290.0 / TEMP_K
 
 
-def write_terms(folder, terms_low, terms_high, total_scale=1.0):
+def write_terms(folder, terms_low, terms_high, total_scale=1.0, style="schematic"):
+    deck(folder, style)
     names = ["onoise_spectrum", "onoise_rs", "onoise_rs_thermal", M1, M1 + ".id", M2, BIAS,
              COIL, COIL + "_thermal", LOAD, "inoise_spectrum"]
     rows = []
@@ -71,6 +82,68 @@ def test_bands_are_not_swapped(tmp_path):
 def test_terms_that_miss_the_total_fail(tmp_path):
     write_terms(tmp_path, LOW, HIGH, total_scale=1.5)
     with pytest.raises(post.PostError, match="do not add up"):
+        post.noise_budget(tmp_path, TEMP_C)
+
+
+def test_extracted_core_groups_by_terminal_nets(tmp_path):
+    # M1 in two renumbered parts, M2, RL and a bias device of a flat core
+    parts = {"m1a": "onoise.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8",
+             "m1b": "onoise.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8",
+             "m2": "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8",
+             "load": "onoise_r.xdut.xcore.x3.x0.rbody",
+             "bias": "onoise.m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8",
+             "dummy": "onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8",
+             "coils": "onoise_r.xdut.xls.rseries"}
+    terms = {"m1a": 0.3, "m1b": 0.5, "m2": 0.15, "load": 0.2, "bias": 0.04, "dummy": 0.01,
+             "coils": 0.6}
+    deck(tmp_path, "extracted")
+    names = ["onoise_spectrum", "onoise_rs"] + list(parts.values())
+    rows = []
+    for freq in FREQS:
+        psd = [share(terms[key]) for key in parts]
+        values = [math.sqrt(sum(psd) + SOURCE), math.sqrt(SOURCE)] + [math.sqrt(p) for p in psd]
+        rows.append(" ".join(f"{value:.12e}" for value in [freq] + values))
+    (tmp_path / "noise_terms.txt").write_text(" frequency " + " ".join(names) + "\n"
+                                              + "\n".join(rows) + "\n")
+    figures = post.noise_budget(tmp_path, TEMP_C)
+    assert figures["fterm_m1_2440"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["fterm_m2_2440"] == pytest.approx(0.15, rel=1e-6)
+    assert figures["fterm_load_2440"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["fterm_bias_2440"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["fterm_coils_915"] == pytest.approx(0.6, rel=1e-6)
+
+
+def test_empty_group_fails(tmp_path):
+    # a core whose cascode gate net lost its name leaves M2 with no device
+    deck(tmp_path, "extracted")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("VCAS", "xmirror_VCAS"))
+    with pytest.raises(post.PostError, match="m2"):
+        post.budget_groups(tmp_path / "run.sp")
+
+
+def test_groups_of_the_schematic_deck():
+    groups = post.budget_groups(CASES / "schematic" / "run.sp")
+    assert groups["xdut.xcore.xcascode.xm1"] == "m1"
+    assert groups["xdut.xcore.xcascode.xm2"] == "m2"
+    assert groups["xdut.xcore.xload.xr1"] == "load"
+    assert groups["xdut.xcore.xbias.xmn1"] == "bias"
+    assert groups["xdut.xlg.rseries"] == "coils"
+    assert groups["rs"] == "source"
+
+
+def test_term_of_an_unknown_element_fails(tmp_path):
+    write_terms(tmp_path, LOW, HIGH)
+    terms = tmp_path / "noise_terms.txt"
+    terms.write_text(terms.read_text().replace("xdut.xcore.xbias.xmn1", "xdut.xcore.xbias.xmn9"))
+    with pytest.raises(post.PostError, match="belongs to no element"):
+        post.noise_budget(tmp_path, TEMP_C)
+
+
+def test_missing_deck_fails(tmp_path):
+    write_terms(tmp_path, LOW, HIGH)
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(post.PostError):
         post.noise_budget(tmp_path, TEMP_C)
 
 
