@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv netlists layout match match-check test signoff sim plots explore clean
+.PHONY: all venv netlists layout match match-check test signoff sim plots explore spread crossings clean
 
 all: netlists
 
@@ -45,30 +45,44 @@ $(VENV)/done: requirements.txt
 
 venv: $(VENV)/done
 
-match: netlists venv
-	$(PYTHON) -m guestband.sizing
+# the drawn core as extracted, capacitance only; the match is solved for it
+EXTRACTED := build/extracted/guestband_core.spice
 
-# the committed match values must be what the routine gives for the cells as drawn
-match-check: netlists venv
-	$(PYTHON) -m guestband.sizing --check
+$(EXTRACTED): build/layout/guestband_core.gds build/spice/guestband_core.spice
+	signoff extract signoff/guestband_core.toml guestband_core
+	@test -s $@ || { echo "no extracted core"; exit 1; }
+
+match: $(EXTRACTED) venv
+	$(PYTHON) -m guestband.sizing --core $(EXTRACTED)
+
+# the committed match values must be what the routine gives for the core as extracted
+match-check: $(EXTRACTED) venv
+	$(PYTHON) -m guestband.sizing --core $(EXTRACTED) --check
 
 test: netlists venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists layout venv
 	signoff run signoff/guestband_lna.toml
 
-sim: netlists venv
+sim: netlists layout venv
 	signoff sim signoff/guestband_lna.toml function --corner tt --samples 0
 
 # datasheet curves at tt from the schematic
-plots: netlists venv
+plots: netlists layout venv
 	signoff sim signoff/guestband_lna.toml sweep --corner tt --samples 0
 	$(PYTHON) -m guestband.plots
 
 # noise-margin sweep on the schematic: one-change variants at the corners, the design at the crossings
 explore: netlists venv
 	$(PYTHON) -m guestband.explore --crossings --command "make explore" --table doc/notes/noise-margin-sweep.md
+
+# runs on the extracted core too long for CI, recorded under doc/results/
+spread: netlists layout venv
+	$(PYTHON) -m guestband.results spread
+
+crossings: netlists layout venv
+	$(PYTHON) -m guestband.results crossings
 
 clean:
 	rm -rf build spec

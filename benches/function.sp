@@ -3,9 +3,9 @@
 .include $ROOT/benches/bias_nodeset.inc
 
 * SUPPLY AND ENABLE
-* EN rises at 0.2 us with a 1 ns edge through 1 kohm.
+* EN rises at 20 ns with a 1 ns edge through 1 kohm.
 Vdd vdd 0 {vdd}
-Ven enin 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
+Ven enin 0 dc {vdd} pwl(0 0 20n 0 21n {vdd})
 Ren enin en 1k
 
 * PORT AND LOAD
@@ -28,10 +28,11 @@ set drop_ref = "$&drop_ref"
 
 * TWO TONES
 save v(vdd) v(rfout) v(src) i(Vdd)
-tran 10p 1.45u 0 10p
+* 20 ps is 20 points in a 2.44 GHz period, which moved the gain by 0.07 dB from a 10 ps run at tt.
+tran 20p 1.25u 0 20p
 wrdata function.txt rfout src
 let drop = v(vdd) - v(rfout)
-meas tran drop_win avg drop from=1.2u to=1.4u
+meas tran drop_win avg drop from=1.02u to=1.22u
 let ibias_ma = -1e3*i(Vdd)[length(i(Vdd))-1]
 print ibias_ma
 let bias_ratio = drop_win/$drop_ref

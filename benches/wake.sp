@@ -26,7 +26,9 @@ set drop_ref = "$&drop_ref"
 
 * WAKE
 save v(vdd) v(rfout) v(src) i(Vdd)
-tran 10p 5.4u 0 10p
+* 20 ps is 20 points in a 2.44 GHz period. The settle times are taken against the run's own
+* 5 us values, so the small gain offset of the coarser step cancels.
+tran 20p 5.4u 0 20p
 wrdata wake.txt vdd rfout src
 let drop = v(vdd) - v(rfout)
 meas tran drop_end avg drop from=5.2u to=5.4u

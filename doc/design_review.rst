@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before any design work. Each finding below names the case that failed in the
 review's hand calculations, the fix that went into the design, the run that covers it and the state
-of that run on the schematic. "Met at every corner" means the row passed at tt, ss_cold, ss_hot and
-ff_hot in the ``signoff run`` that the README's results table comes from.
+of that run. The first table was written against the schematic at four corners. Since the core was
+drawn, every row is judged on the extracted core at five corners (tt, ss_cold, ss_hot, ff_hot and
+ff_hot_1v62), and "met at every corner" now means all five in the ``signoff run`` that the README's
+results table comes from.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +83,108 @@ ff_hot in the ``signoff run`` that the README's results table comes from.
        blocks of 24 periods and reports the last exit from each band.
      - ``tests/test_measure.py`` and ``tests/test_post.py`` pass, with a synthetic waveform that leaves the
        band again after entering it.
+
+Review of the first cut
+-----------------------
+
+The first cut (schematic, estimated wire loads, four corners) was run at seven more crossings and
+read as a whole. The state column gives the run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - R1
+     - high
+     - nf_2440 was 5.68 dB at ff, 1.62 V, 85 C with the passives low, over the 5.5 dB limit, on the
+       schematic. The supply range of the specification covers that crossing at every process.
+     - The corner is locked as ff_hot_1v62. The match was moved off the nominal null: C1 drawn at
+       24 um (1.17 pF, above the free solve), no Cex, Cc at three squares. The sizing routine accepts
+       a nominal S11 of -15 dB or less with -10 dB or less over the MIM spread.
+     - ``make explore`` (doc/notes/noise-margin-sweep.md) and the notes on the noise margin and the
+       nominal-null match. Row nf_2440 is met at every corner on the extracted core, worst 3.87 dB at
+       ff_hot_1v62, and the 4 dB stretch is met at tt (3.18 dB).
+   * - R2
+     - high
+     - The extraction adds capacitance at NG, NS and RFOUT, and the margin at ff_hot was 0.03 dB.
+     - As R1. The match is now solved for the extracted core itself, from its five-port admittance
+       at RFIN, NA, NB, NG and NS.
+     - ``make match-check`` in CI compares the committed values with a run on the extracted core.
+       Row nf_2440 as in R1.
+   * - R3
+     - medium
+     - S11 at 2.44 GHz was -39 dB at tt but -11.7 to -13.8 dB at every other corner, because the
+       match sat on a narrow null that the MIM spread moved.
+     - With C1 above the free solve the null is shallower and wider. The sizing routine prints the
+       worst S11 with Cc and C1 each moved by 11.5%.
+     - ``make match-check`` (worst over the spread -16.4 dB at both centres). ``make spread`` runs the
+       ac and noise benches at the 9 combinations and records doc/results/spread.md. Rows s11_915 and
+       s11_2440 are met at every corner (worst -17.8 and -16.5 dB at ss_cold).
+   * - R4
+     - medium
+     - At ff_hot_1v62 the 2.44 GHz gain fell to 13.3 dB as the supply current fell with the supply.
+       The RFOUT pole at 2.84 GHz costs gain but is no noise lever.
+     - Not changed: with the noise margin won by the match, the supply sensitivity of the bias was left
+       as it is. The noise budget keeps RL's and M2's shares in view.
+     - Row gain_2440 is met at every corner, worst 15.8 dB at ff_hot_1v62. The noise bench prints the
+       shares of the coils, M1, M2, RL and the bias.
+   * - R5
+     - medium
+     - A new user's ``make sim`` failed on a fresh machine, since numpy was installed only by CI.
+     - ``make sim`` and ``make test`` make build/venv from the pinned requirements.txt, and .ci/run
+       takes the same path.
+     - .ci/run in a clean clone with an empty HOME.
+
+Second review: the drawn core and the model
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - 9
+     - high
+     - nf_2440 at 5.68 dB at ff, 1.62 V, 85 C with the passives low, and the gain falling with the
+       supply there.
+     - As R1. A smaller M1 was tried first and made the noise worse (more coil loss), and so was a
+       smaller M2. Cex was removed.
+     - As R1, and ``make crossings`` (doc/results/crossings.md) on the extracted core.
+   * - 10
+     - medium
+     - The RFOUT pole was taken for a noise lever.
+     - The noise work used the match and the gate capacitance instead.
+     - Noise budget at five corners in the noise bench, on the extracted core.
+   * - 11
+     - high
+     - With the layout key set, a fault that patches a schematic alone reaches no row.
+     - The start-up fault removes MN5 from the schematic and from the bias_gm layout script, and its
+       build remakes the netlists and the layout. A layout fault (the via2 of one M1 source strap left
+       out) must fail lvs on the core.
+     - ``signoff run`` faults: no_startup must fail spec:function; ns_via_missing must fail lvs.
+   * - 12
+     - high
+     - On the extracted netlist the devices are renumbered and the inner nets flattened, so grouping by
+       instance name puts every noise term under the bias, and inner-net nodesets point nowhere.
+     - The noise budget groups terms by the nets on each device's terminals (M1 gate on NG, M2 gate on
+       VCAS and drain on RFOUT, RL from VDD to RFOUT, the coils by their subcircuit) and fails on an
+       empty group. The nodesets name only IREP and VCAS, which are nets of the core in both netlists.
+     - ``tests/test_noise_budget.py`` (an extracted-style deck with M1 in two renumbered parts, and an
+       empty group) passes. The noise bench prints the budget on the extracted core.
+   * - 14
+     - medium
+     - Spreads and crossings on the schematic would describe a design that the extraction replaces, and
+       the extracted core runs slower.
+     - ``make spread`` and ``make crossings`` run on the extracted core and record their tables. The
+       function bench, the longest, was timed at tt on the extracted core (302 s) and given a 20 ps step
+       and an earlier enable edge (180 s).
+     - doc/results/spread.md and doc/results/crossings.md.

@@ -129,10 +129,34 @@ def _sizing(folder):
                           capture_output=True)
 
 
+WIRE_LOADS = """* WIRE LOADS, the estimates of the sweep
+cwrfin RFIN VSS {cw_rfin}
+cwna NA VSS {cw_na}
+cwnb NB VSS {cw_nb}
+cwng NG VSS {cw_ng}
+cwns NS VSS {cw_ns}
+cwout RFOUT VSS {cw_rfout}
+.ends guestband_lna"""
+
+
+def _schematic_copy(folder):
+    """The copy simulates the schematic core with the estimated wire loads, as the sizing sees it."""
+    lna = folder / "spice" / "guestband_lna.spice"
+    text = lna.read_text()
+    if "cwrfin" not in text:
+        lna.write_text(".include wire_loads.spice\n"
+                       + text.replace(".ends guestband_lna", WIRE_LOADS))
+    cells = ["lna_cascode", "lna_load", "match_caps", "bias_gm", "bias_mirror", "lna_power"]
+    parts = [(folder / "build" / "spice" / f"{cell}.spice").read_text() for cell in cells]
+    parts.append((folder / "spice" / "guestband_core.spice").read_text())
+    (folder / "build" / "spice" / "guestband_core.spice").write_text("".join(parts))
+
+
 def prepare(name, variant, crossings):
     folder = _copy_project(name)
     for cell, edits in variant.items():
         _edit(folder, cell, edits)
+    _schematic_copy(folder)
     run = _sizing(folder)
     (folder / "sizing.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -170,8 +194,8 @@ def simulate(folder, corner):
     for bench in BENCHES:
         try:
             run = subprocess.run(["signoff", "sim", "signoff/guestband_lna.toml", bench,
-                                  "--corner", corner, "--samples", "0"], cwd=folder, text=True,
-                                 capture_output=True, timeout=SIM_TIMEOUT)
+                                  "--corner", corner, "--samples", "0", "--schematic"],
+                                 cwd=folder, text=True, capture_output=True, timeout=SIM_TIMEOUT)
         except subprocess.TimeoutExpired:
             raise ExploreError(f"{bench} {corner}: ran past {SIM_TIMEOUT} s") from None
         # exit 1 with the figures printed is a missed row, which the table shows; anything

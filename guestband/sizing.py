@@ -346,6 +346,7 @@ def match_values_text(solution, network, c1_size, cc_size, spread_db, vgate, cur
         "* Rerun python3 -m guestband.sizing after a change to lna_cascode, match_caps or the wire loads.",
         f".param lg={match.lg:.6e} l1={match.l1:.6e} ls={match.ls:.6e}",
         f".param coil_a={a:.6e} coil_b={b:.6e}",
+        f".param cc_drawn={network.cc:.6e} c1_drawn={match.c1:.6e}",
         f"* c1 {match.c1:.4e} F from XC1 {_mim_text(c1_size)}",
         f"* cc {network.cc:.4e} F from XCc {_mim_text(cc_size)}",
         f"* cex {network.cex:.4e} F inside lna_cascode",
@@ -369,6 +370,7 @@ def core_values_text(solution, core, core_path, spread_db, vgate, current):
         f"* Solved for the core in {core_path}; rerun make match after a change to the core.",
         f".param lg={match.lg:.6e} l1={match.l1:.6e} ls={match.ls:.6e}",
         f".param coil_a={a:.6e} coil_b={b:.6e}",
+        f".param cc_drawn={core.cc:.6e} c1_drawn={core.c1:.6e}",
         f"* c1 {core.c1:.4e} F and cc {core.cc:.4e} F as drawn, inside the core",
         f"* bias NG {vgate:.4f} V, supply current {current * 1e3:.3f} mA",
         f"* core capacitance at NG {core.gate_capacitance(f1):.4e} F at 915 MHz, "
