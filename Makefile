@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv netlists layout match match-check test signoff sim plots explore spread crossings clean
+.PHONY: all venv netlists layout layout-plot match match-check test signoff sim plots explore spread crossings clean
 
 all: netlists
 
@@ -25,16 +25,21 @@ build/spice build/layout $(HOME)/.xschem:
 
 # LAYOUT
 # one leaf alone, for its own DRC and LVS while it is drawn
-build/layout/%.gds: layout/%.tcl layout/leaf.tcl | build/layout
+build/layout/%.gds: layout/%.tcl layout/leaf.tcl layout/bias_draw.tcl | build/layout
 	cd build/layout && CELL=$* $(MAGIC) ../../layout/leaf.tcl > $*.log 2>&1
 	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }
 
 # the core, every leaf a subcell of guestband_core
 layout: build/layout/guestband_core.gds
 
-build/layout/guestband_core.gds: layout/guestband_core.tcl $(CELLS:%=layout/%.tcl) | build/layout
+build/layout/guestband_core.gds: layout/guestband_core.tcl layout/bias_draw.tcl $(CELLS:%=layout/%.tcl) | build/layout
 	cd build/layout && $(MAGIC) ../../layout/guestband_core.tcl > guestband_core.log 2>&1
 	@test -s $@ || { echo "no layout for guestband_core, see build/layout/guestband_core.log"; exit 1; }
+
+# the picture of the core in the README
+layout-plot: build/layout/guestband_core.gds
+	klayout -zz -rd gds=$< -rd png=doc/plots/layout.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/plot.py
 
 # project-local Python with the pinned packages; the benches' post scripts run in it too
 $(VENV)/done: requirements.txt

@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .results import crossing_corners
+
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "explore"
 BENCHES = ("ac", "noise")
@@ -57,22 +59,6 @@ for _side in (20, 22, 26):
     VARIANTS[f"c1_{_side}"] = {"match_caps": [_c1(_side)]}
 for _units in (2, 4, 5):
     VARIANTS[f"cc_{_units}"] = {"match_caps": [_cc(_units)]}
-
-
-def crossing_corners():
-    """The crossings: ss and ff at both supplies and temperatures, each with the passives high
-    and low, and tt with the passives high and low."""
-    corners = []
-    for process in ("ss", "ff"):
-        for vdd in (1.62, 1.98):
-            for temp in (-40, 85):
-                for passives in ("high", "low"):
-                    label = f"m{-temp}" if temp < 0 else f"{temp}"
-                    corners.append((f"x_{process}_{vdd:g}v_{label}c_{passives}".replace(".", "p"),
-                                    process, vdd, temp, passives))
-    for passives in ("high", "low"):
-        corners.append((f"x_tt_1p8v_27c_{passives}", "tt", 1.8, 27, passives))
-    return corners
 
 
 def corner_toml(corners):

@@ -182,26 +182,33 @@ wrdata bias.txt idd vgate
 """
 
 
+def _ngspice(folder, deck_name, deck):
+    """Run one deck in folder and return its log; a failed run raises SizingError."""
+    # the kit's models are read in the HSPICE compatibility mode, as the sign-off runs read them
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    (folder / deck_name).write_text(deck)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, text=True,
+                             capture_output=True, timeout=NGSPICE_TIMEOUT)
+    except FileNotFoundError:
+        raise SizingError("ngspice is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"ngspice ran past {NGSPICE_TIMEOUT} s") from None
+    log = run.stdout + run.stderr
+    if run.returncode != 0:
+        raise SizingError(f"ngspice exited {run.returncode}:\n{log[-2000:]}")
+    return log
+
+
 def run_device(cascode, load, library, bands=llc.BANDS, sweep=GATE_SWEEP, c_load=C_LOAD):
     """Return (Device, gate bias in V, drain current in A) from one ngspice run."""
     for path, name in ((cascode, "lna_cascode"), (load, "lna_load")):
         _require_subckt(path, name)
     with tempfile.TemporaryDirectory(prefix="guestband_sizing_") as folder:
         folder = Path(folder)
-        # the kit's models are read in the HSPICE compatibility mode, as the sign-off runs read them
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-        (folder / "device.cir").write_text(
-            device_deck(Path(cascode).resolve(), Path(load).resolve(), library, bands, sweep, c_load))
-        try:
-            run = subprocess.run(["ngspice", "-b", "device.cir"], cwd=folder, text=True,
-                                 capture_output=True, timeout=NGSPICE_TIMEOUT)
-        except FileNotFoundError:
-            raise SizingError("ngspice is not on the PATH") from None
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"ngspice ran past {NGSPICE_TIMEOUT} s") from None
-        log = run.stdout + run.stderr
-        if run.returncode != 0:
-            raise SizingError(f"ngspice exited {run.returncode}:\n{log[-2000:]}")
+        log = _ngspice(folder, "device.cir", device_deck(Path(cascode).resolve(),
+                                                         Path(load).resolve(), library, bands,
+                                                         sweep, c_load))
         try:
             sweep_data = read_wrdata(folder / "sweep.txt", ["idd"])
             bias = read_wrdata(folder / "bias.txt", ["idd", "vgate"])
@@ -291,18 +298,7 @@ def run_core(core, library, cc, c1, bands=llc.BANDS):
     _require_subckt(core, "guestband_core")
     with tempfile.TemporaryDirectory(prefix="guestband_sizing_") as folder:
         folder = Path(folder)
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-        (folder / "core.cir").write_text(core_deck(Path(core).resolve(), library, bands))
-        try:
-            run = subprocess.run(["ngspice", "-b", "core.cir"], cwd=folder, text=True,
-                                 capture_output=True, timeout=NGSPICE_TIMEOUT)
-        except FileNotFoundError:
-            raise SizingError("ngspice is not on the PATH") from None
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"ngspice ran past {NGSPICE_TIMEOUT} s") from None
-        log = run.stdout + run.stderr
-        if run.returncode != 0:
-            raise SizingError(f"ngspice exited {run.returncode}:\n{log[-2000:]}")
+        log = _ngspice(folder, "core.cir", core_deck(Path(core).resolve(), library, bands))
         names = ["frequency"] + [f"v({port})" for port in llc.CORE_PORTS]
         try:
             bias = read_wrdata(folder / "bias.txt", ["idd", "vgate"])

@@ -1,0 +1,13 @@
+# Renders the built core GDS to a PNG with the kit's layer colours.
+# klayout -zz -rd gds=GDS -rd png=PNG -rd lyp=LYP -r layout/plot.py
+import pya
+
+view = pya.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1200, 420)
