@@ -24,18 +24,20 @@ results table comes from.
      - ``guestband/sizing.py`` takes the two-port Y of lna_cascode (gate and source) from a short .ac run
        at its bias point with RL and the mixer load, and accepts a match only if S11 stays at -10 dB or
        better with Cc, C1 and Cex moved by 11.5% either way.
-     - ``tests/test_llc.py`` (known Miller load) passes. ``make match-check`` passes (worst S11 over the
-       MIM spread -20.7 dB at 915 MHz, -12.2 dB at 2.44 GHz). Rows s11_915 and s11_2440 are met at every
-       corner. The MIM-spread run of the ac bench itself has not been run yet.
+     - ``tests/test_llc.py`` (known Miller load) and ``tests/test_core_match.py`` pass. The match is now
+       solved from the five-port admittance of the extracted core, which holds the Miller current too.
+       ``make match-check`` passes (worst S11 over the MIM spread -16.4 dB at both centres). Rows
+       s11_915 and s11_2440 are met at every corner, and ``make spread`` records the ac bench over the
+       spread (doc/results/spread.md).
    * - 2
      - high
      - NF at 2.44 GHz at ss_hot did not fit once RL, M2, the real gamma and the 15% gm loss of the
        constant-gm bias at the res-high corners were counted.
      - gamma was measured first on one M1 device (about 1.2 to 1.3 at 4.2 mA, 700 um). M1 is 700 um at
        gm/Id 15 (about 62 mS), RL is about 150 ohm.
-     - Row nf_2440 is met at every corner, with the least margin of the design (5.30 dB at ss_hot and
-       5.47 dB at ff_hot against 5.5 dB). The noise bench prints the F - 1 share of the coils, M1, M2,
-       RL and the bias, and the README keeps that table. Nothing of this row is extracted yet.
+     - Row nf_2440 is met at every corner on the extracted core, worst 3.87 dB at ff_hot_1v62, after the
+       match change of R1 below. The noise bench prints the F - 1 share of the coils, M1, M2, RL and the
+       bias, and the README keeps that table.
    * - 3
      - medium
      - The IIP3 estimate that held M1 at low overdrive used the 915 MHz input gain.
@@ -56,7 +58,7 @@ results table comes from.
        compares its current with the on-state op and exits non-zero outside 10%, except the function
        bench, which reports a dead bias through its gain figure so that the row itself fails.
      - Rows startup and function are met at every corner. The planted fault ``no_startup`` (MN5 left out of
-       bias_gm) must fail spec:function.
+       the bias_gm schematic and layout script) must fail spec:function, and is caught.
    * - 6
      - medium
      - An edge-kicked start-up never fires in a slow ramp with EN high or in an op, and a 1 ns low glitch on
@@ -73,8 +75,8 @@ results table comes from.
        In the lna_power testbench with the ITM currents of bias_gm it is 250 ns at tt, 413 ns at ss_cold
        and 176 ns at ff_hot. With FC held high the M1 current settles in 220 ns at ss_cold in the bias
        testbench, which asks for 330 ns there.
-     - Rows wake_id and wake_gain are met at every corner. The project row for wake-up at the slow
-       crossing and the crossings run are not built yet.
+     - Rows wake_id and wake_gain are met at every corner. ``make crossings`` runs the wake bench at the
+       slow crossings (ss with the passives low) and records doc/results/crossings.md.
    * - 8
      - low
      - The drain current read across RL with the tone on swings by about 4%, so an instantaneous reading

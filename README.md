@@ -9,9 +9,9 @@ current through a cascoded replica, so gm·Ls/Cgs and with it the match hold ove
 every branch is off, and a one-shot after the enable edge closes fast-charge switches around the slow
 bias and coupling nodes.
 
-The whole circuit is in transistors and simulated as schematics, with junction areas and estimated
-wire loads on the core pins. The crossings outside CI, the layout of the core and the Verilog-A model
-come next.
+The core (every block but the three coils) is drawn in Magic by Tcl scripts and every row of the
+specification is judged on its extracted netlist (capacitance only) at five corners. The Verilog-A
+model and the datasheet come next.
 
 ## Block diagram
 
@@ -33,22 +33,41 @@ come next.
 | VSS | ground | substrate and return |
 | EN | input | 1.8 V CMOS, high enables, deglitched inside (about 5 ns) |
 | RFIN | input | 50 ohm port, AC-coupled inside by Cc |
-| RFOUT | output | to the mixer gate (100 fF), DC near VDD less 0.62 V at tt |
+| RFOUT | output | to the mixer gate (100 fF), DC near VDD less 0.61 V at tt |
+| NA, NB, NG, NS | analog | the coil pins: Lg from NA to NB, L1 from NB to NG, Ls from NS to VSS |
 
 | Cell | Source | Contents |
 |---|---|---|
-| lna_cascode | xschem/lna_cascode.sch | M1 (700 um, L 0.15), M2 (350 um), gate-source MIM Cex |
+| lna_cascode | xschem/lna_cascode.sch | M1 (700 um, L 0.15), M2 (350 um) |
 | lna_load | xschem/lna_load.sch | RL, four res_high_po_5p73 strips in parallel, about 150 ohm |
-| match_caps | xschem/match_caps.sch | Cc (9.1 pF) and C1 (0.81 pF), cap_mim_m3_1 |
+| match_caps | xschem/match_caps.sch | Cc (5.5 pF) and C1 (1.17 pF), cap_mim_m3_1 |
 | bias_gm | xschem/bias_gm.sch | beta multiplier with RB in res_high_po, level-sensitive start-up, sleep switches |
 | bias_mirror | xschem/bias_mirror.sch | cascoded replica of M1 (N = 28), Rfeed, VCAS generator, fast-charge switches |
 | lna_power | xschem/lna_power.sch | EN deglitch, one-shot on a mirror of the bias current, ENI/ENIB and FC/FCB drivers |
-| guestband_core | spice/guestband_core.spice | the six leaf cells, the unit to be drawn |
+| guestband_core | spice/guestband_core.spice | the six leaf cells, the drawn unit |
 | coil | spice/coil.spice | L with a series and a parallel resistor, Q of 10 at both band centres |
-| guestband_lna | spice/guestband_lna.spice | the core with Lg, L1 and Ls and the estimated wire loads |
+| guestband_lna | spice/guestband_lna.spice | the core with Lg, L1 and Ls |
 
-The cells are described in doc/cells/. The coil values and the coil loss constants are written by the
+Each leaf has its layout script in layout/ (the same name with .tcl), and layout/guestband_core.tcl
+places the six as subcells of guestband_core and wires them. The cells are described in doc/cells/. The coil values and the coil loss constants are written by the
 sizing routine into spice/match_values.spice, which says that it is generated.
+
+## Layout
+
+![The drawn core](doc/plots/layout.png)
+
+`make layout` runs the scripts in Magic and writes build/layout/guestband_core.gds; `make layout-plot`
+remakes the picture above with KLayout. The core is 291.1 by 96.8 um, 28,176 um2 (the lvs figure of
+`signoff run signoff/guestband_core.toml`). One row on a shared VSS strap holds, from the left, the
+enable logic, the beta multiplier, the replica bias, the cascode and the load, with routing gaps
+between them. match_caps sits above, upside down, so the NA and NG plates face the row. The replica
+MR1/MR2 sits at the right edge of bias_mirror with the same 5 um fingers and orientation as M1 at the
+left edge of lna_cascode, 12 um away. M1 and M2 share one guard ring, the bias cells have their own,
+and the beta-multiplier pair and the PMOS mirrors are common-centroid arrays with dummies. Signals
+run on met3 (vertical, in the gaps) and met4 (horizontal, over cells without met4), and VDD on a met5
+bus. `signoff run signoff/guestband_core.toml` passes DRC (KLayout's deck and Magic's rules), LVS,
+extraction, the core's own row (its enabled current with the coils' DC path shorted) and the planted
+layout fault.
 
 ## Results
 
@@ -110,36 +129,39 @@ for that bench and guestband/plots.py). The dashed lines are the limits of the s
 
 ## Match
 
-The sizing routine (guestband/llc.py, run by `make match`) solves Lg, L1, C1 and Ls so that Zin is
-50 + j0 ohm at both centres. The device enters as the two-port admittance of lna_cascode at its gate
-and source, taken from a short .ac run of the cell at 4.2 mA with RL and the mixer load, so the Miller
-current of Cgd through the cascode is counted. Cc, Cex, Rfeed, the wire loads of spice/wire_loads.spice
-and the series and parallel loss of every coil are included. With C1 drawn at 20 by 20 um the run gives
-Lg = 12.31 nH, L1 = 12.14 nH and Ls = 0.700 nH, a predicted S11 of -36.8 dB at 915 MHz and -34.0 dB at
-2.44 GHz, and a worst S11 of -20.7 dB and -12.2 dB with Cc, C1 and Cex each moved by 11.5%. The gate
-capacitance seen by the network is 1.13 pF at 915 MHz and 1.10 pF at 2.44 GHz. The whole amplifier
-lands at -24.1 dB and -39.2 dB at tt (ac bench), since the bias network and the real bias point differ
-a little from the cell run.
+The sizing routine (guestband/sizing.py and guestband/llc.py, run by `make match`) solves Lg, L1 and
+Ls for the drawn core as extracted. A short ngspice run of build/extracted/guestband_core.spice at tt,
+biased by its own bias network with 1 H feeds in place of the coils, gives the five-port admittance
+of the core at RFIN, NA, NB, NG and NS at both centres, so Cc, C1, the feed resistor, the Miller
+current of M1 and every wiring and bottom-plate capacitance are in it. With the three coils (their
+series and parallel loss counted) the routine fits S11 at both centres by least squares. C1 is drawn
+at 24 by 24 um, well above the value of a perfect match at both centres (about 0.64 pF), because the
+tank then resonates near 1.3 GHz and its loss at 2.44 GHz falls (the note on the nominal-null match in doc/notes). The
+routine accepts the fit when S11 is -15 dB or less at both centres and -10 dB or less with Cc and C1
+each moved by 11.5%. The run gives Lg = 9.88 nH, L1 = 11.37 nH and Ls = 0.523 nH, S11 of -24.1 dB and
+-26.5 dB, and -16.4 dB at both centres at worst over the spread. `make match-check` in CI fails when
+spice/match_values.spice differs from what the routine gives for the core as now extracted.
 
 ## Headroom
 
-Read from an op of the ac bench's deck at each corner (the run.sp that `signoff sim` writes for that
-bench), on the schematic.
+Read from an op of the ac bench's deck at each corner (the run.sp that `signoff run` writes for that
+bench), on the extracted core.
 
 | Corner | Supply current (mA) | RFOUT (V) | M1 drain (V) | M2 drain-source (V) | VCAS (V) | M1 gate (V) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 4.41 | 1.192 | 0.381 | 0.810 | 1.205 | 0.749 |
-| ss_cold, 1.62 V, -40 C | 3.16 | 1.137 | 0.297 | 0.840 | 1.159 | 0.799 |
-| ss_hot, 1.62 V, 85 C | 4.23 | 0.937 | 0.406 | 0.531 | 1.264 | 0.749 |
-| ff_hot, 1.98 V, 85 C | 6.12 | 1.234 | 0.465 | 0.769 | 1.258 | 0.707 |
+| tt, 1.8 V, 27 C | 4.44 | 1.188 | 0.381 | 0.806 | 1.205 | 0.749 |
+| ss_cold, 1.62 V, -40 C | 3.16 | 1.137 | 0.297 | 0.840 | 1.161 | 0.801 |
+| ss_hot, 1.62 V, 85 C | 4.23 | 0.937 | 0.407 | 0.530 | 1.265 | 0.749 |
+| ff_hot, 1.98 V, 85 C | 6.17 | 1.228 | 0.463 | 0.765 | 1.255 | 0.707 |
+| ff_hot_1v62, 1.62 V, 85 C | 5.63 | 0.936 | 0.417 | 0.519 | 1.222 | 0.706 |
 
-The tightest stack is at ss_hot, where RL is at its high corner. M2 still has 0.53 V across it, which
-leaves room for the 915 MHz swing (about 25 dB of gain on a -44 dBm tone in the function bench).
+The tightest stack is at ff_hot_1v62, where M2 has 0.52 V across it, and ss_hot, where RL is at its
+high corner (0.53 V). That still leaves room for the 915 MHz swing of the function bench.
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, xschem and the SKY130 kit under
-$PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project needs the `signoff` command of this machine, ngspice 45, xschem, Magic, KLayout (for the
+picture only) and the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which is not a sign-off.
 
 The main job runs the whole amplifier at typical, both tones at once, 1 us after the enable edge:
@@ -156,10 +178,15 @@ make test
 
 Both commands do their own set-up: the first run makes a project-local Python in build/venv with the
 packages pinned in requirements.txt (about half a minute), and the benches' post scripts run in it.
-`make match` reruns the sizing routine, `make plots` remakes doc/plots/sweep_tt.png, and `make signoff`
-runs the whole sign-off. CI (.ci/run) makes the same build/venv, builds the netlists, checks that the
-committed match values are what the routine gives, runs `make test` and `signoff run` on every
-configuration in signoff/, and prints signoff/pending.
+`make layout` draws the core, `make match` reruns the sizing routine on the extracted core,
+`make plots` remakes doc/plots/sweep_tt.png, and `make signoff` runs the whole sign-off. Three runs are
+too long for CI and record their tables instead: `make explore` (the noise-margin sweep on the
+schematic, doc/notes/noise-margin-sweep.md), `make spread` (the ac and noise benches with Cc and C1
+moved by 11.5%, doc/results/spread.md) and `make crossings` (every bench at 18 crossings of process,
+supply, temperature and passives, doc/results/crossings.md). CI (.ci/run) makes the same build/venv,
+builds the netlists and the layout, checks that the committed match values are what the routine gives
+for the extracted core, runs `make test` and `signoff run` on every configuration in signoff/, and
+prints signoff/pending.
 
 ## Open items
 
