@@ -68,7 +68,7 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
     plot(curves, arguments.output,
-         "guestband_lna, schematic, tt 1.8 V 27 C (signoff sim, bench sweep)")
+         "guestband_lna, extracted core, tt 1.8 V 27 C (signoff sim, bench sweep)")
     print(f"wrote {arguments.output}")
     return 0
 

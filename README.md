@@ -69,62 +69,76 @@ bus. `signoff run signoff/guestband_core.toml` passes DRC (KLayout's deck and Ma
 extraction, the core's own row (its enabled current with the coils' DC path shorted) and the planted
 layout fault.
 
+What the drawn core does not yet carry into the figures:
+
+- Extraction is capacitance only. The gate resistance of M1 (about 4 ohm, estimated from the poly
+  sheet resistance with each 5 um finger contacted at one end) and the resistance of the NS straps
+  (about 0.3 ohm) are not simulated. By hand, 4 ohm in series with the 50 ohm source adds roughly
+  0.1 to 0.2 dB to the 2.44 GHz noise figure.
+- Antenna rules are not run by the sign-off. The top plate of C1 in lna_power on the Schmitt-trigger
+  gates was estimated at a ratio of about 110 and has not been checked against the kit's rules.
+- In the PMOS mirror of bias_gm, MP1 and MP2 share the centre column but their centroids are about
+  2.7 um apart in y, since a 3-unit device cannot be point-symmetric in two rows of seven.
+
 ## Results
 
-The table is spec/table.md of `signoff run signoff/guestband_lna.toml` on this revision (the CI run of
-.ci/run in a clean clone). Every figure comes from the schematic, with junction areas and the estimated
-wire loads of spice/wire_loads.spice, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V,
-85 C) and ff_hot (1.98 V, 85 C). Worst is the worst corner, and the mismatch rows are 30 fixed-seed
-samples at tt. No layout is extracted yet. The model rows are not measured, because the Verilog-A model
-is not built yet.
+The table is spec/table.md of `signoff run signoff/guestband_lna.toml` run in the work tree just
+before revision 247cf34, with the same core, match and benches except that the wake and function
+benches still ran a 10 ps step. .ci/run has not been run in a clean clone on the latest revision. Every figure comes from the extracted core (capacitance only, as
+`signoff extract` writes it) with the three coils of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). Worst is
+the worst corner, and the mismatch rows are 30 fixed-seed samples at tt. The model rows are not
+measured, because the Verilog-A model is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 915 MHz, mixer load over incident wave | at least 10 | 25.676 | dB | ff_hot | 25.676 | 27.241 | met on the schematic |
-| Gain at 2.44 GHz, mixer load over incident wave | at least 10 | 14.149 | dB | ff_hot | 14.149 | 15.65 | met on the schematic |
-| S11 at 915 MHz | at most -7 | -17.853 | dB | ss_cold | -42.937 | -17.853 | met on the schematic |
-| S11 at 2.44 GHz | at most -7 | -12.53 | dB | ff_hot | -39.162 | -12.53 | met on the schematic |
-| Noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 2.6488 | dB | ss_hot | 1.8806 | 2.6488 | met on the schematic |
-| Noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 5.4688 | dB | ff_hot | 3.9975 | 5.4688 | met on the schematic |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 2.676 |  | ff_hot | 2.676 | 3.9086 | met on the schematic |
-| Greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.64861 |  | ss_hot | 0.58438 | 0.64861 | met on the schematic |
-| Enabled supply current | at most 5.5 | 4.4091 | mA | tt | 4.4091 | 4.4091 | met on the schematic |
-| Disabled supply current | at most 1 | 0.011369 | uA | ff_hot | 0.00020663 | 0.011369 | met on the schematic |
-| Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.24303 | us | ss_cold | 0.096721 | 0.24303 | met on the schematic |
-| Wake-up, 2.44 GHz gain within 1 dB of its 5 us value | at most 1 | 0.26557 | us | tt | 0.1082 | 0.26557 | met on the schematic |
-| Drain current after a slow supply ramp with EN high, over the on-state op | at least 0.98, at most 1.02 | 0.99998 |  | tt | 0.99998 | 1 | met on the schematic |
-| Whole amplifier, lesser band gain, both tones, 1 us after enable, typical | at least 10 | 15.513 | dB | tt | 15.513 | 15.513 | met on the schematic |
-| Whole amplifier, lesser band gain, both tones, 1 us after enable | at least 10 | 14.155 | dB | ff_hot | 14.155 | 15.605 | met on the schematic |
-| Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 26.326 | dB | tt, 3sigma of 30 samples | 26.326 | 27.165 | met on the schematic |
-| Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 15.1 | dB | tt, 3sigma of 30 samples | 15.1 | 15.986 | met on the schematic |
-| Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8804 | mA | tt, 3sigma of 30 samples | 3.9592 | 4.8804 | met on the schematic |
+| Gain at 915 MHz, mixer load over incident wave | at least 10 | 24.946 | dB | ff_hot_1v62 | 24.946 | 27.094 | met |
+| Gain at 2.44 GHz, mixer load over incident wave | at least 10 | 15.844 | dB | ff_hot_1v62 | 15.844 | 17.721 | met |
+| S11 at 915 MHz | at most -7 | -17.754 | dB | ss_cold | -24.213 | -17.754 | met |
+| S11 at 2.44 GHz | at most -7 | -16.512 | dB | ss_cold | -26.069 | -16.512 | met |
+| Noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 3.1908 | dB | ss_hot | 2.2986 | 3.1908 | met |
+| Noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 3.8709 | dB | ff_hot_1v62 | 2.7381 | 3.8709 | met |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 1.9327 |  | ff_hot_1v62 | 1.9327 | 3.0024 | met |
+| Greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.7356 |  | ss_hot | 0.64908 | 0.7356 | met |
+| Enabled supply current | at most 5.5 | 4.4366 | mA | tt | 4.4366 | 4.4366 | met |
+| Disabled supply current | at most 1 | 0.012622 | uA | ff_hot | 0.00048274 | 0.012622 | met |
+| Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.20861 | us | ss_cold | 0.09918 | 0.20861 | met |
+| Wake-up, 2.44 GHz gain within 1 dB of its 5 us value | at most 1 | 0.31475 | us | tt | 0.059016 | 0.31475 | met |
+| Drain current after a slow supply ramp with EN high, over the on-state op | at least 0.98, at most 1.02 | 1 |  | ss_hot | 1 | 1 | met |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable, typical | at least 10 | 17.6 | dB | tt | 17.6 | 17.6 | met |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable | at least 10 | 15.793 | dB | ff_hot_1v62 | 15.793 | 17.6 | met |
+| Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 26.423 | dB | tt, 3sigma of 30 samples | 26.423 | 27.211 | met |
+| Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 17.259 | dB | tt, 3sigma of 30 samples | 17.259 | 18.043 | met |
+| Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8093 | mA | tt, 3sigma of 30 samples | 3.9985 | 4.8093 | met |
 | IIP3 at 2.44 GHz, model two-tone run | at least -15 |  | dBm |  |  |  | not measured |
 | Model against transistors, gain error at 915 MHz | at most 1 |  | dB |  |  |  | not measured |
 | Model against transistors, gain error at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
-| S11 at 915 MHz, stretch | at most -10 | -24.078 | dB | tt | -24.078 | -24.078 | met on the schematic (stretch) |
-| S11 at 2.44 GHz, stretch | at most -10 | -39.162 | dB | tt | -39.162 | -39.162 | met on the schematic (stretch) |
-| Noise figure at 915 MHz, stretch | at most 4 | 2.1526 | dB | tt | 2.1526 | 2.1526 | met on the schematic (stretch) |
-| Noise figure at 2.44 GHz, stretch | at most 4 | 4.5417 | dB | tt | 4.5417 | 4.5417 | missed on the schematic (stretch) |
-| Re-wake, drain current within 2% of its 5 us value after EN low for 1, 5 and 50 ns | at most 1 | 0.26557 | us | ss_cold low_ns=50 | 0 | 0.26557 | met on the schematic |
+| S11 at 915 MHz, stretch | at most -10 | -24.213 | dB | tt | -24.213 | -24.213 | met (stretch) |
+| S11 at 2.44 GHz, stretch | at most -10 | -26.069 | dB | tt | -26.069 | -26.069 | met (stretch) |
+| Noise figure at 915 MHz, stretch | at most 4 | 2.4989 | dB | tt | 2.4989 | 2.4989 | met (stretch) |
+| Noise figure at 2.44 GHz, stretch | at most 4 | 3.1799 | dB | tt | 3.1799 | 3.1799 | met (stretch) |
+| Re-wake, drain current within 2% of its 5 us value after EN low for 1, 5 and 50 ns | at most 1 | 0.25205 | us | ss_cold low_ns=50 | 0 | 0.25205 | met |
 
-The noise figure at 2.44 GHz binds. The noise bench also prints the share of each group of elements in
-F - 1 (from the element terms of the same .noise run, referred to a 290 K source):
+The noise bench also prints the share of each group of elements in F - 1 at 2.44 GHz (from the element
+terms of the same .noise run, referred to a 290 K source). The groups follow the nets on each device's
+terminals, since the extracted devices are renumbered:
 
-| Corner | Coils | M1 | M2 | RL | Bias and switches | NF (dB) |
+| Corner | Coils | M1 | M2 | RL | Bias, switches and dummies | NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.61 | 0.90 | 0.15 | 0.17 | 0.01 | 4.54 |
-| ss_cold | 0.43 | 0.78 | 0.15 | 0.14 | 0.01 | 4.00 |
-| ss_hot | 0.66 | 1.25 | 0.27 | 0.20 | 0.01 | 5.30 |
-| ff_hot | 0.87 | 1.22 | 0.15 | 0.26 | 0.02 | 5.47 |
+| tt | 0.42 | 0.44 | 0.06 | 0.09 | 0.07 | 3.18 |
+| ss_cold | 0.31 | 0.37 | 0.06 | 0.08 | 0.07 | 2.74 |
+| ss_hot | 0.47 | 0.60 | 0.10 | 0.11 | 0.12 | 3.81 |
+| ff_hot | 0.54 | 0.54 | 0.06 | 0.13 | 0.07 | 3.69 |
+| ff_hot_1v62 | 0.54 | 0.59 | 0.07 | 0.14 | 0.09 | 3.87 |
 
-The margin at ff_hot is 0.03 dB on the schematic. The extracted core will add capacitance at NG and
-NS, so this row needs more room before the layout is signed off. The coil loss and M1 dominate, and
-at ff_hot the low MIM corner also detunes the 2.44 GHz match (S11 -12.5 dB there), which raises the
-coil share.
+The coils and M1 still carry most of F - 1. The match change that won the margin on the schematic
+(C1 above the free solve, no Cex) is described in doc/notes, with the sweep that chose it
+(`make explore`). The spread of Cc and C1 (`make spread`) and the 18 crossings (`make crossings`) are
+recorded in doc/results/.
 
 ![Gain, S11 and noise figure against frequency](doc/plots/sweep_tt.png)
 
-The curves come from the sweep bench at tt on the schematic (`make plots`, which runs `signoff sim`
+The curves come from the sweep bench at tt on the extracted core (`make plots`, which runs `signoff sim`
 for that bench and guestband/plots.py). The dashed lines are the limits of the specification.
 
 ## Match
