@@ -82,10 +82,9 @@ What the drawn core does not yet carry into the figures:
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/guestband_lna.toml` run in the work tree just
-before revision 247cf34, with the same core, match and benches except that the wake and function
-benches still ran a 10 ps step. .ci/run has not been run in a clean clone on the latest revision. Every figure comes from the extracted core (capacitance only, as
-`signoff extract` writes it) with the three coils of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold
+The table is spec/table.md of `signoff run signoff/guestband_lna.toml` in the CI run of .ci/run in a
+clean clone at revision 4b2aa4b (17.4 minutes in all, with an empty HOME). Every figure comes from the
+extracted core (capacitance only, as `signoff extract` writes it) with the three coils of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). Worst is
 the worst corner, and the mismatch rows are 30 fixed-seed samples at tt. The model rows are not
 measured, because the Verilog-A model is not built yet.
@@ -101,7 +100,7 @@ measured, because the Verilog-A model is not built yet.
 | Least Rollett K, 0.1 to 10 GHz | at least 1 | 1.9327 |  | ff_hot_1v62 | 1.9327 | 3.0024 | met |
 | Greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.7356 |  | ss_hot | 0.64908 | 0.7356 | met |
 | Enabled supply current | at most 5.5 | 4.4366 | mA | tt | 4.4366 | 4.4366 | met |
-| Disabled supply current | at most 1 | 0.012622 | uA | ff_hot | 0.00048274 | 0.012622 | met |
+| Disabled supply current | at most 1 | 0.012842 | uA | ff_hot | 0.00048272 | 0.012842 | met |
 | Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.20861 | us | ss_cold | 0.09918 | 0.20861 | met |
 | Wake-up, 2.44 GHz gain within 1 dB of its 5 us value | at most 1 | 0.31475 | us | tt | 0.059016 | 0.31475 | met |
 | Drain current after a slow supply ramp with EN high, over the on-state op | at least 0.98, at most 1.02 | 1 |  | ss_hot | 1 | 1 | met |
