@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv netlists layout layout-plot match match-check test signoff sim plots explore spread crossings clean
+.PHONY: all venv netlists layout layout-plot model match match-check test signoff sim plots explore spread crossings iip3-check datasheet s2p clean
 
 all: netlists
 
@@ -41,6 +41,14 @@ layout-plot: build/layout/guestband_core.gds
 	klayout -zz -rd gds=$< -rd png=doc/plots/layout.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/plot.py
 
+# MODEL
+model: build/model/guestband_lna.osdi
+
+build/model/guestband_lna.osdi: model/guestband_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@ || { echo "no compiled model"; exit 1; }
+
 # project-local Python with the pinned packages; the benches' post scripts run in it too
 $(VENV)/done: requirements.txt
 	rm -rf $(VENV)
@@ -64,10 +72,10 @@ match: $(EXTRACTED) venv
 match-check: $(EXTRACTED) venv
 	$(PYTHON) -m guestband.sizing --core $(EXTRACTED) --check
 
-test: netlists venv
+test: netlists model venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout venv
+signoff: netlists layout model venv
 	signoff run signoff/guestband_lna.toml
 
 sim: netlists layout venv
@@ -89,5 +97,19 @@ spread: netlists layout venv
 crossings: netlists layout venv
 	$(PYTHON) -m guestband.results crossings
 
+iip3-check: netlists layout model venv
+	$(PYTHON) -m guestband.results iip3-check
+
 clean:
 	rm -rf build spec
+
+# DATASHEET
+# reads the last sign-off run in $(DATASHEET_SIGNOFF) and runs the sweep bench at every corner
+DATASHEET_SIGNOFF ?= build/signoff
+
+datasheet: netlists layout venv
+	$(PYTHON) -m guestband.datasheet --signoff $(DATASHEET_SIGNOFF)
+
+# Touchstone files of the extracted amplifier at every corner, in build/s2p
+s2p: netlists layout venv
+	$(PYTHON) -m guestband.datasheet s2p

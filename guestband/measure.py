@@ -241,3 +241,90 @@ def worst(values, sense):
     if sense == "max":
         return float(np.max(values))
     raise MeasureError(f"sense must be 'min' or 'max', got {sense!r}")
+
+
+# TWO-TONE LINEARITY
+
+SLOPE_TOLERANCE_FUNDAMENTAL = 0.1
+SLOPE_TOLERANCE_IM3 = 0.3
+
+
+def available_dbm(v_open, r_source=50.0):
+    """Available power in dBm of a sine of amplitude v_open behind r_source."""
+    if not (v_open > 0 and math.isfinite(v_open)):
+        raise MeasureError(f"source amplitude must be positive, got {v_open}")
+    return 10.0 * math.log10(v_open ** 2 / (8.0 * r_source) / 1e-3)
+
+
+def two_tone(t, x, f1, f2, t0, t1):
+    """Tone and third-order product amplitudes of a two-tone record.
+
+    Returns a dict with the amplitudes at f1, f2, 2*f1 - f2 and 2*f2 - f1 under
+    the keys low, high, im3_low and im3_high, low being the lower tone whichever
+    order the tones are given in.
+    """
+    if not (f1 > 0 and f2 > 0 and f1 != f2):
+        raise MeasureError(f"tones must be positive and distinct, got {f1} and {f2}")
+    low, high = sorted((f1, f2))
+    if 2 * low - high <= 0:
+        raise MeasureError("the lower third-order product lies at or below zero frequency")
+    t, x = _waveform(t, x)
+    _window(t, t0, t1)
+    tones = {"low": low, "high": high, "im3_low": 2 * low - high, "im3_high": 2 * high - low}
+    for freq in tones.values():
+        _whole_periods(freq, t0, t1)
+    return {name: _linear_fourier(t, x, freq, t0, t1) for name, freq in tones.items()}
+
+
+def _linear_fourier(t, x, freq, t0, t1):
+    """Tone amplitude from the exact Fourier integral of the linear interpolant.
+
+    Resampling onto a grid that drifts against the simulator's steps leaves sidebands
+    at the drift rate, which can land on the third-order products; integrating the
+    interpolant segment by segment leaves none.
+    """
+    inside = (t > t0) & (t < t1)
+    time = np.concatenate(([t0], t[inside], [t1]))
+    value = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    time, value = time[keep], value[keep]
+    omega = 2 * np.pi * freq
+    phase = np.exp(-1j * omega * (time - t0))
+    slope = np.diff(value) / np.diff(time)
+    integral = ((value[0] * phase[0] - value[-1] * phase[-1]) / (1j * omega)
+                + np.sum(slope * np.diff(phase)) / omega ** 2)
+    return 2.0 * abs(integral) / (t1 - t0)
+
+
+def iip3_dbm(p_in_dbm, tones):
+    """Worst IIP3 over both third-order products from the amplitudes of two_tone.
+
+    Each product is set against the tone beside it, so IIP3 = Pin + (Pfund - Pim3)/2.
+    """
+    for key in ("low", "high", "im3_low", "im3_high"):
+        if key not in tones or not (tones[key] > 0 and math.isfinite(tones[key])):
+            raise MeasureError(f"two-tone amplitude {key} is missing or not positive")
+    low = p_in_dbm + (_db20(tones["low"]) - _db20(tones["im3_low"])) / 2.0
+    high = p_in_dbm + (_db20(tones["high"]) - _db20(tones["im3_high"])) / 2.0
+    return float(min(low, high))
+
+
+def intercept_slopes(p_in_dbm, fundamental_db, im3_db):
+    """(fundamental slope, IM3 slope) in dB/dB between two input levels."""
+    p_in = _finite("p_in_dbm", p_in_dbm)
+    fundamental = _finite("fundamental_db", fundamental_db)
+    im3 = _finite("im3_db", im3_db)
+    if p_in.shape != (2,) or fundamental.shape != (2,) or im3.shape != (2,):
+        raise MeasureError("slopes need exactly two levels")
+    step = p_in[1] - p_in[0]
+    if abs(step) < 1.0:
+        raise MeasureError(f"levels {p_in[0]} and {p_in[1]} dBm are too close for a slope")
+    return float((fundamental[1] - fundamental[0]) / step), float((im3[1] - im3[0]) / step)
+
+
+def check_slopes(slope_fundamental, slope_im3):
+    """Fail unless the tones rise 1:1 and the products 3:1."""
+    if abs(slope_fundamental - 1.0) > SLOPE_TOLERANCE_FUNDAMENTAL:
+        raise MeasureError(f"fundamental rises {slope_fundamental:.3f} dB/dB, not 1")
+    if abs(slope_im3 - 3.0) > SLOPE_TOLERANCE_IM3:
+        raise MeasureError(f"third-order products rise {slope_im3:.3f} dB/dB, not 3")

@@ -44,3 +44,22 @@ def test_crossings_are_eighteen_named_corners(tmp_path):
     results.crossings_config(config)
     text = config.read_text()
     assert text.count("[[corner]]") == 18 and 'include = "signoff/guestband_lna.toml"' in text
+
+
+# IIP3 CHECK
+
+def test_iip3_rows_compare_the_model_with_the_transistors_at_minus_20_dbm():
+    rows = results.iip3_rows(CASE.parent / "iip3", ["tt"])
+    cells = [cell.strip() for cell in rows[0].split("|")[1:-1]]
+    assert cells[0] == "tt"
+    assert cells[1] == "1.50 / 2.00 / 4.00"
+    assert cells[2] == "2.90 / 2.62"
+    assert cells[3] == "3.25"
+    assert cells[4] == "+1.25"
+    assert cells[5] == "met"
+
+
+def test_iip3_rows_record_a_failed_run():
+    rows = results.iip3_rows(CASE.parent / "iip3", ["ss_cold", "ff_hot"])
+    assert "no result: iip3 run failed: model bench failed: ngspice exited 1" in rows[0]
+    assert "no result" in rows[1] and "no such file" in rows[1]

@@ -1,0 +1,1130 @@
+import argparse
+import csv
+import hashlib
+import io
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+from PIL import Image
+import skrf
+
+from . import measure, plots, post, sizing
+from .measure import MeasureError
+from .spicedata import SpiceDataError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/guestband_lna.toml"
+SIGNOFF = ROOT / "build" / "signoff"
+OUTPUT = ROOT / "doc" / "datasheet.md"
+PLOTS = ROOT / "doc" / "plots"
+S2P = ROOT / "build" / "s2p"
+COMMAND = "make datasheet"
+GENERATOR = "guestband/datasheet.py"
+DPI = 90
+SIM_TIMEOUT = 1800              # s, five corners one after another
+Z0 = 50.0
+MODEL_CORNERS = ("tt", "ss_cold")
+SHOWN_WAKE_US = 1.5             # after the edge, in the wake plot
+
+# The generator's own outputs do not make the tree dirty, so a rerun on a clean checkout
+# still names a clean revision.
+OWN_OUTPUTS = ("doc/datasheet.md", "doc/plots/corners.png", "doc/plots/wake_tt.png",
+               "doc/plots/two_tone.png")
+
+AMPLIFIER_PINS = (
+    ("VDD", "supply", "1.62 to 1.98 V"),
+    ("VSS", "ground", "substrate and return"),
+    ("EN", "input", "1.8 V CMOS, high enables, deglitched inside (about 5 ns)"),
+    ("RFIN", "input", "50 ohm port, AC-coupled inside by Cc"),
+    ("RFOUT", "output", "to the mixer gate (100 fF), DC near VDD less 0.61 V at tt"),
+)
+COIL_PINS = (
+    ("NA", "analog", "Lg from NA to NB"),
+    ("NB", "analog", "Lg from NA to NB, L1 from NB to NG"),
+    ("NG", "analog", "L1 from NB to NG, gate of M1"),
+    ("NS", "analog", "Ls from NS to VSS, source of M1"),
+)
+COILS = (("Lg", "lg", "NA", "NB"), ("L1", "l1", "NB", "NG"), ("Ls", "ls", "NS", "VSS"))
+PORT_NETS = {"rfin": "RFIN", "rfout": "RFOUT", "vss": "0"}     # nets of the instance example
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# INPUT FILES
+
+def read_text(path):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror or error})") from None
+
+
+def read_json(path):
+    text = read_text(path)
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
+    if not isinstance(data, dict):
+        raise DatasheetError(f"{path}: not a JSON object")
+    return data
+
+
+def need(mapping, key, kind, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise DatasheetError(f"{where}: no {key!r}")
+    value = mapping[key]
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise DatasheetError(f"{where}: {key!r} is not a finite number: {value!r}")
+        return float(value)
+    if not isinstance(value, kind):
+        raise DatasheetError(f"{where}: {key!r} is not a {kind.__name__}")
+    return value
+
+
+def read_config(path, root=ROOT):
+    """A signoff configuration with its include merged in: lists joined, tables merged."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    include = config.pop("include", None)
+    if include is None:
+        return config
+    merged = read_config(Path(root) / include, root)
+    for key, value in config.items():
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        elif isinstance(value, dict) and isinstance(merged.get(key), dict):
+            merged[key] = {**merged[key], **value}
+        else:
+            merged[key] = value
+    return merged
+
+
+def corners_of(config):
+    corners = {}
+    for corner in config.get("corner", []):
+        name = need(corner, "name", str, "corner")
+        corners[name] = {"process": need(corner, "process", str, name),
+                         "vdd": need(corner, "vdd", float, name),
+                         "temp": need(corner, "temp", float, name),
+                         "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical")}
+    if not corners:
+        raise DatasheetError("the configuration has no corners")
+    return corners
+
+
+def read_values(path):
+    """[(row, where, value, unit, netlist)] from signoff's values.csv; every value a number."""
+    reader = csv.DictReader(read_text(path).splitlines())
+    needed = {"row", "where", "value", "unit", "netlist"}
+    if reader.fieldnames is None or not needed <= set(reader.fieldnames):
+        raise DatasheetError(f"{path}: header lacks {', '.join(sorted(needed))}")
+    values = []
+    for number, record in enumerate(reader, start=2):
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}:{number}: cannot read value {record['value']!r}") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value is not finite")
+        values.append((record["row"], record["where"], value, record["unit"], record["netlist"]))
+    if not values:
+        raise DatasheetError(f"{path}: no figures")
+    return values
+
+
+def read_pending(path):
+    """{key: reason} from a pending list; a missing list means nothing is pending."""
+    path = Path(path)
+    if not path.exists():
+        return {}
+    pending = {}
+    for line in read_text(path).splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        pending[key] = reason.strip()
+    return pending
+
+
+def spec_check(report, where):
+    checks = need(report, "checks", dict, where)
+    spec = need(checks, "spec", dict, where + " checks")
+    need(spec, "items", list, where + " spec check")
+    return spec
+
+
+# REVISIONS
+
+def _git(root, *arguments, binary=False):
+    run = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=not binary)
+    return run.returncode, run.stdout
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def tree_revision(root=ROOT):
+    code, head = _git(root, "rev-parse", "--short", "HEAD")
+    if code != 0 or not head.strip():
+        raise DatasheetError(f"{root}: not a git work tree, so the revision is unknown")
+    code, status = _git(root, "status", "--porcelain", "--untracked-files=all")
+    if code != 0:
+        raise DatasheetError(f"{root}: git status failed")
+    changed = [line[3:] for line in status.splitlines() if line[3:] not in OWN_OUTPUTS]
+    return head.strip() + (" with local changes" if changed else "")
+
+
+def run_revision(inputs, root=ROOT):
+    """(sentence, established) on which revision a run's listed inputs match."""
+    code, head = _git(root, "rev-parse", "--short", "HEAD")
+    if code != 0:
+        return "Its revision cannot be established, since the tree is not under git.", False
+    head = head.strip()
+    tracked, built, differ = [], [], []
+    for path, digest in inputs.items():
+        code, blob = _git(root, "show", f"HEAD:{path}", binary=True)
+        if code == 0:
+            tracked.append(path)
+            if hashlib.sha256(blob).hexdigest() != digest:
+                differ.append(path)
+        elif _git(root, "check-ignore", "-q", path)[0] == 0:
+            built.append(path)
+        else:
+            differ.append(path)
+    if not tracked:
+        return ("Its revision cannot be established, since none of its listed inputs is "
+                "under version control.", False)
+    if differ:
+        return (f"Its revision cannot be established, since {listing(differ)} "
+                f"{'differs' if len(differ) == 1 else 'differ'} from revision {head}.", False)
+    sentence = f"Its {len(tracked)} listed source inputs are those of revision {head}."
+    if built:
+        sentence += (f" The build products it lists ({listing(built)}) carry dates and paths, "
+                     "so they are not compared.")
+    return sentence, True
+
+
+# SIGN-OFF TABLE
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    limit: str
+    unit: str
+    worst: str
+    where: str
+    least: str
+    greatest: str
+    source: str
+    status: str
+    met: bool
+
+
+def number(value):
+    return f"{value:.5g}"
+
+
+def limit_text(minimum, maximum):
+    parts = []
+    if minimum is not None:
+        parts.append(f"at least {minimum:g}")
+    if maximum is not None:
+        parts.append(f"at most {maximum:g}")
+    if not parts:
+        raise DatasheetError("a row has neither min nor max")
+    return ", ".join(parts)
+
+
+def margin(value, minimum, maximum):
+    """Distance inside the nearer limit, negative outside."""
+    margins = []
+    if minimum is not None:
+        margins.append(value - minimum)
+    if maximum is not None:
+        margins.append(maximum - value)
+    if not margins:
+        raise DatasheetError("a row has neither min nor max")
+    return min(margins)
+
+
+def worst_of(points, minimum, maximum):
+    """The (where, value) with the least margin."""
+    if not points:
+        raise DatasheetError("no values to pick a worst from")
+    return min(points, key=lambda point: margin(point[1], minimum, maximum))
+
+
+def corner_of(where):
+    return where.split()[0].rstrip(",")
+
+
+def stretch_verdicts(notes):
+    verdicts = {}
+    for note in notes:
+        match = re.match(r"stretch row (\S+), ([^:]+):", note)
+        if match:
+            verdicts[match.group(1)] = match.group(2).strip() == "met"
+    return verdicts
+
+
+def configured_netlist(config):
+    return "extracted core" if config.get("library", {}).get("layout") else "schematic"
+
+
+def source_of(spec, netlists, config):
+    if spec["figure"].startswith("model."):
+        return "model"
+    names = set()
+    for netlist in netlists or {"configured"}:
+        if netlist == "configured":
+            names.add(configured_netlist(config))
+        elif netlist == "schematic":
+            names.add("schematic")
+        else:
+            raise DatasheetError(f"row {spec['name']}: unknown netlist {netlist!r} in values.csv")
+    return " and ".join(sorted(names))
+
+
+def spec_rows(config, report, values, pending):
+    """One Row for every [[spec]] of the configuration, judged against the report."""
+    name = need(report, "name", str, "report")
+    spec = spec_check(report, "report")
+    items = {item.get("name"): item for item in spec["items"]}
+    stretch = stretch_verdicts(spec.get("notes", []))
+    figures = need(report, "figures", dict, "report")
+    all_corners = list(corners_of(config))
+    rows = []
+    for row in config.get("spec", []):
+        key = need(row, "name", str, "[[spec]]")
+        minimum, maximum = row.get("min"), row.get("max")
+        unit = row.get("unit", "")
+        points = [(where, value) for row_name, where, value, _, _ in values if row_name == key]
+        netlists = {netlist for row_name, *_, netlist in values if row_name == key}
+        units = {value_unit for row_name, _, _, value_unit, _ in values if row_name == key}
+        item = items.get(key)
+        reason = pending.get(f"{name}:spec:{key}") or (item or {}).get("pending")
+        source = source_of(row, netlists, config)
+        if units - {unit}:
+            raise DatasheetError(f"row {key}: values.csv has unit {', '.join(units)}, "
+                                 f"the configuration {unit!r}")
+
+        if not points:
+            if not reason:
+                raise DatasheetError(f"row {key}: no figure in values.csv, and it is not pending")
+            rows.append(Row(key, need(row, "about", str, key), limit_text(minimum, maximum), unit,
+                            "not measured", "none", "none", "none", source, f"pending: {reason}", False))
+            continue
+
+        where, worst = worst_of(points, minimum, maximum)
+        # sampled rows run at one corner of signoff's choosing, so only the report judges them
+        expected = [] if row.get("samples") else row.get("corners", all_corners)
+        missing = sorted(set(expected) - {corner_of(point) for point, _ in points})
+        met = not missing and margin(worst, minimum, maximum) >= 0
+        if f"spec.{key}" not in figures:
+            raise DatasheetError(f"row {key}: values.csv has figures, the report has no spec.{key}")
+        figure = need(figures, f"spec.{key}", float, "report figures")
+        if not math.isclose(figure, worst, rel_tol=1e-6, abs_tol=1e-12):
+            raise DatasheetError(f"row {key}: the worst of values.csv is {worst:.6g}, "
+                                 f"the report says {figure:.6g}")
+        if row.get("stretch"):
+            verdict = stretch.get(key)
+        else:
+            if item is None:
+                raise DatasheetError(f"row {key}: the report has no item for it")
+            verdict = item.get("status") == "pass"
+        if verdict is not None and verdict != met:
+            raise DatasheetError(f"row {key}: the report says {'met' if verdict else 'not met'}, "
+                                 f"values.csv says {'met' if met else 'not met'}")
+
+        status = "met" if met else "not met"
+        if row.get("stretch"):
+            status += " (stretch)"
+        if missing:
+            status += f", no figure at {', '.join(missing)}"
+        if reason:
+            status = f"{status}, still listed as pending" if met else f"pending: {reason}"
+        least = min(value for _, value in points)
+        greatest = max(value for _, value in points)
+        rows.append(Row(key, need(row, "about", str, key), limit_text(minimum, maximum), unit,
+                        number(worst), where, number(least), number(greatest), source, status, met))
+    if not rows:
+        raise DatasheetError("the configuration has no [[spec]] rows")
+    return rows
+
+
+def spec_table(rows):
+    lines = ["| Row | Limit | Worst | Unit | At | Least | Greatest | From | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        about = row.about.replace("|", "\\|")
+        lines.append(f"| {about} | {row.limit} | {row.worst} | {row.unit} | {row.where} | "
+                     f"{row.least} | {row.greatest} | {row.source} | {row.status} |")
+    return "\n".join(lines)
+
+
+def figure_at(values, row, corner):
+    found = [value for name, where, value, *_ in values if name == row and where == corner]
+    if len(found) != 1:
+        raise DatasheetError(f"values.csv has {len(found)} figures of {row} at {corner}, not one")
+    return found[0]
+
+
+# RUN FOLDERS
+
+def supply_current_ma(folder):
+    """Enabled supply current printed by the supply bench's run."""
+    text = read_text(Path(folder) / "run.log")
+    found = re.findall(r"^idd_on_ma\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise DatasheetError(f"{folder}/run.log: {len(found)} idd_on_ma lines, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DatasheetError(f"{folder}/run.log: cannot read idd_on_ma {found[0]!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise DatasheetError(f"{folder}/run.log: idd_on_ma is {value}")
+    return value
+
+
+def bench_edge(config, bench):
+    """The --edge of a bench's post command, in s."""
+    for entry in config.get("bench", []):
+        if entry.get("name") == bench:
+            match = re.search(r"--edge\s+(\S+)", entry.get("post", ""))
+            if match:
+                return float(match.group(1))
+    raise DatasheetError(f"bench {bench} has no --edge in its post command")
+
+
+def run_sim(bench, corners, root=ROOT):
+    """signoff sim of one bench at the corners, one after another; returns its run folder."""
+    out = Path("build") / "signoff" / f"guestband_lna.sim.{bench}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
+               "--samples", "0", "-j", "1", "--out", str(out)]
+    print(" ".join(command), flush=True)
+    try:
+        run = subprocess.run(command, cwd=root, timeout=SIM_TIMEOUT)
+    except FileNotFoundError:
+        raise DatasheetError("signoff is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise DatasheetError(f"signoff sim {bench} ran past {SIM_TIMEOUT} s") from None
+    if run.returncode != 0:
+        raise DatasheetError(f"signoff sim {bench} exited {run.returncode}")
+    folder = Path(root) / out / "spec" / bench
+    for corner in corners:
+        if not (folder / corner).is_dir():
+            raise DatasheetError(f"{folder / corner}: the run left no folder")
+    return folder
+
+
+# LAYOUT
+
+def gds_extent_um(path):
+    """Width and height in um of every shape of a flat GDS."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror or error})") from None
+    offset, unit, xs, ys = 0, None, [], []
+    while offset + 4 <= len(data):
+        length = int.from_bytes(data[offset:offset + 2], "big")
+        kind = data[offset + 2]
+        if length < 4 or offset + length > len(data):
+            raise DatasheetError(f"{path}: broken record at byte {offset}")
+        body = data[offset + 4:offset + length]
+        if kind == 0x03:
+            unit = _gds_real(body[8:16]) * 1e6
+        elif kind == 0x10:
+            points = np.frombuffer(body, dtype=">i4").reshape(-1, 2)
+            xs.extend(points[:, 0])
+            ys.extend(points[:, 1])
+        elif kind == 0x04:
+            break
+        offset += length
+    if unit is None or not xs:
+        raise DatasheetError(f"{path}: no units or no shapes")
+    return (max(xs) - min(xs)) * unit, (max(ys) - min(ys)) * unit
+
+
+def _gds_real(raw):
+    sign = -1 if raw[0] & 0x80 else 1
+    exponent = (raw[0] & 0x7F) - 64
+    mantissa = int.from_bytes(raw[1:8], "big") / 2 ** 56
+    return sign * mantissa * 16.0 ** exponent
+
+
+# COILS
+
+def coil_q(params, inductance, freq):
+    """Q of the lumped coil of spice/coil.spice: L in series with coil_a*L, shunted by L/coil_b."""
+    omega = 2 * math.pi * freq
+    series = 1j * omega * inductance + params["coil_a"] * inductance
+    impedance = 1 / (1 / series + params["coil_b"] / inductance)
+    return impedance.imag / impedance.real
+
+
+# TOUCHSTONE
+
+def series_block(freq, capacitance, z0=Z0):
+    """S-parameters of a series capacitor between two z0 ports."""
+    impedance = 1 / (2j * math.pi * np.asarray(freq) * capacitance)
+    s = np.empty((len(impedance), 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = impedance / (impedance + 2 * z0)
+    s[:, 0, 1] = s[:, 1, 0] = 2 * z0 / (impedance + 2 * z0)
+    return s
+
+
+def block_capacitance(deck):
+    text = read_text(deck)
+    match = re.search(r"^Cblock\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DatasheetError(f"{deck}: no Cblock line")
+    try:
+        return sizing.parse_spice_number(match.group(1))
+    except sizing.SizingError as error:
+        raise DatasheetError(f"{deck}: {error}") from None
+
+
+def amplifier_network(folder, comments=""):
+    """The two-port of one sparam run with the DC block of port 2 taken out."""
+    folder = Path(folder)
+    data = read_wrdata(folder / "sparams.txt", ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
+    freq = np.real(data["frequency"])
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 0, 1] = data["S_1_1"], data["S_1_2"]
+    s[:, 1, 0], s[:, 1, 1] = data["S_2_1"], data["S_2_2"]
+    frequency = skrf.Frequency.from_f(freq, unit="Hz")
+    measured = skrf.Network(frequency=frequency, s=s, z0=Z0)
+    block = skrf.Network(frequency=frequency, s=series_block(freq, block_capacitance(folder / "run.sp")),
+                         z0=Z0)
+    network = measured ** block.inv
+    network.comments = comments
+    return network
+
+
+def write_s2p(root=ROOT, output=S2P, run=None):
+    config = read_config(Path(root) / CONFIG, root)
+    corners = corners_of(config)
+    revision = tree_revision(root)
+    folder = Path(run) if run else run_sim("sparam", list(corners), root)
+    if run:
+        revision = "unknown (an existing run folder was given)"
+    output.mkdir(parents=True, exist_ok=True)
+    netlist = configured_netlist(config)
+    for name, corner in corners.items():
+        comments = "\n".join([
+            " guestband_lna two-port, port 1 RFIN, port 2 RFOUT, 50 ohm at both ports",
+            f" {netlist}{' (capacitance only)' if netlist == 'extracted core' else ''} with the "
+            "three coils of spice/coil.spice, no mixer load",
+            f" corner {name}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
+            f"res {corner['res']}, cap {corner['cap']}",
+            f" signoff sim {CONFIG} sparam, revision {revision}, written by {GENERATOR}",
+            f" the {block_capacitance(folder / name / 'run.sp') * 1e9:g} nF DC block of the "
+            "bench at port 2 is taken out of the data",
+        ])
+        network = amplifier_network(folder / name, comments)
+        network.name = f"guestband_lna_{name}"
+        path = output / f"{network.name}.s2p"
+        path.write_text(network.write_touchstone(return_string=True, skrf_comment=False, form="ri"))
+        print(f"wrote {path}")
+
+
+# PLOTS
+
+def footer(figure, lines):
+    figure.text(0.01, 0.005, "\n".join(lines), fontsize=6.5, color="dimgrey", ha="left",
+                va="bottom")
+
+
+def save(figure, output):
+    """PNG in a 64-colour palette, a third the size of the full-colour file."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
+    plt.close(figure)
+    buffer.seek(0)
+    with Image.open(buffer) as image:
+        image.convert("RGB").quantize(colors=64).save(output, optimize=True)
+
+
+def plot_corners(curves, output, note, limits, title):
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 7.0), dpi=DPI)
+    panels = (("gain_db", "Gain (dB)", limits["gain"]), ("s11_db", "S11 (dB)", limits["s11"]),
+              ("nf_db", "NF (dB)", limits["nf"]))
+    for axis, (key, label, limit) in zip(axes, panels):
+        for corner, curve in curves.items():
+            axis.plot(curve["freq"] / 1e9, curve[key], linewidth=1.0, label=corner)
+        axis.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8)
+        for band in (post.F_LOW, post.F_HIGH):
+            axis.axvline(band / 1e9, color="grey", linestyle=":", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(True, alpha=0.3)
+    axes[2].set_ylim(0, 12)
+    axes[2].set_xlabel("Frequency (GHz)")
+    figure.legend(*axes[0].get_legend_handles_labels(), fontsize=7, ncol=5, loc="upper center",
+                  bbox_to_anchor=(0.5, 0.955), frameon=False)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout(rect=(0, 0.045, 1, 0.95))
+    footer(figure, note)
+    save(figure, output)
+
+
+def corner_curves(folder, corners):
+    """Sweep curves of every corner of one sweep run."""
+    try:
+        return {corner: plots.sweep_curves(Path(folder) / corner, setting["temp"])
+                for corner, setting in corners.items()}
+    except (OSError, ValueError, SpiceDataError, MeasureError) as error:
+        raise DatasheetError(f"sweep run: {error}") from None
+
+
+def wake_curves(folder, edge):
+    """Drain current over its 5 us value and 2.44 GHz gain after the EN edge."""
+    try:
+        return _wake_curves(folder, edge)
+    except (SpiceDataError, MeasureError) as error:
+        raise DatasheetError(f"wake run: {error}") from None
+
+
+def _wake_curves(folder, edge):
+    data = read_wrdata(Path(folder) / "wake.txt", ["time", "vdd", "rfout", "src"])
+    time = data["time"]
+    reference = edge + post.REFERENCE_DELAY
+    if time[0] > edge or time[-1] < reference + post.WAKE_PERIODS_PER_BLOCK / post.F_HIGH:
+        raise DatasheetError(f"{folder}/wake.txt does not span the edge and the 5 us reference")
+    times, drop = measure.period_average(time, data["vdd"] - data["rfout"], 1 / post.F_HIGH,
+                                         edge, time[-1])
+    drop_reference = float(np.interp(reference, times, drop))
+    if not drop_reference >= post.MIN_RL_DROP:
+        raise DatasheetError(f"{folder}/wake.txt: the bias is dead at the reference time")
+    gain_times, out = measure.block_amplitude(time, data["rfout"], post.F_HIGH, edge, time[-1],
+                                              post.WAKE_PERIODS_PER_BLOCK)
+    _, source = measure.block_amplitude(time, data["src"], post.F_HIGH, edge, time[-1],
+                                        post.WAKE_PERIODS_PER_BLOCK)
+    return {"current_time": times - edge, "current": drop / drop_reference,
+            "gain_time": gain_times - edge, "gain_db": measure.gain_db(out, source),
+            "gain_reference": float(np.interp(reference, gain_times, measure.gain_db(out, source)))}
+
+
+def plot_wake(curves, settle, output, note, title):
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=DPI)
+    shown = curves["current_time"] <= SHOWN_WAKE_US * 1e-6
+    axes[0].plot(curves["current_time"][shown] * 1e6, curves["current"][shown], linewidth=1.0)
+    axes[0].axhspan(1 - post.CURRENT_BAND, 1 + post.CURRENT_BAND, color="tab:green", alpha=0.15)
+    axes[0].set_ylabel("Drain current\nover 5 us value")
+    axes[0].set_ylim(0, 1.3)
+    shown = curves["gain_time"] <= SHOWN_WAKE_US * 1e-6
+    axes[1].plot(curves["gain_time"][shown] * 1e6, curves["gain_db"][shown], linewidth=1.0)
+    reference = curves["gain_reference"]
+    axes[1].axhspan(reference - post.GAIN_BAND_DB, reference + post.GAIN_BAND_DB,
+                    color="tab:green", alpha=0.15)
+    axes[1].set_ylabel("2.44 GHz gain (dB)")
+    axes[1].set_ylim(reference - 20, reference + 5)
+    axes[1].set_xlabel("Time after the EN edge (us)")
+    for axis, key in zip(axes, ("current", "gain")):
+        axis.axvline(settle[key], color="tab:red", linestyle="--", linewidth=0.8)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_title(title, fontsize=9)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    footer(figure, note)
+    save(figure, output)
+
+
+def read_two_tone(path):
+    record = read_json(path)
+    where = str(path)
+    series = {}
+    for key in ("pin_dbm", "fund_dbm", "im3_dbm"):
+        values = need(record, key, list, where)
+        try:
+            series[key] = np.array(values, dtype=float)
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{where}: {key!r} holds a value that is not a number") from None
+        if series[key].size < 2 or not np.all(np.isfinite(series[key])):
+            raise DatasheetError(f"{where}: {key!r} needs two finite levels or more")
+    if not (series["pin_dbm"].size == series["fund_dbm"].size == series["im3_dbm"].size):
+        raise DatasheetError(f"{where}: pin_dbm, fund_dbm and im3_dbm differ in length")
+    series["iip3_dbm"] = need(record, "iip3_dbm", float, where)
+    series["corner"] = need(record, "corner", str, where)
+    return series
+
+
+def intercept_lines(series, p_in):
+    """1:1 line through the lowest fundamental and 3:1 line meeting it at IIP3."""
+    lowest = int(np.argmin(series["pin_dbm"]))
+    offset = series["fund_dbm"][lowest] - series["pin_dbm"][lowest]
+    iip3 = series["iip3_dbm"]
+    return p_in + offset, 3 * (p_in - iip3) + iip3 + offset
+
+
+def plot_two_tone(records, output, note):
+    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=DPI)
+    top = max(record["iip3_dbm"] for record in records) + 5
+    for index, record in enumerate(records):
+        color = f"C{index}"
+        p_in = np.linspace(min(record["pin_dbm"]) - 10, top, 50)
+        fundamental, im3 = intercept_lines(record, p_in)
+        axis.plot(record["pin_dbm"], record["fund_dbm"], "o", color=color,
+                  label=f"{record['corner']} fundamental")
+        axis.plot(record["pin_dbm"], record["im3_dbm"], "s", color=color, fillstyle="none",
+                  label=f"{record['corner']} IM3")
+        axis.plot(p_in, fundamental, "-", color=color, linewidth=0.8)
+        axis.plot(p_in, im3, "--", color=color, linewidth=0.8)
+        axis.plot([record["iip3_dbm"]], [record["iip3_dbm"] + fundamental[0] - p_in[0]], "x",
+                  color=color, markersize=9, label=f"{record['corner']} IIP3 {record['iip3_dbm']:.1f} dBm")
+    axis.set_xlabel("Input power per tone (dBm)")
+    axis.set_ylabel("Output per tone (dBm)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("guestband_lna two tones near 2.44 GHz, model", fontsize=9)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    footer(figure, note)
+    save(figure, output)
+
+
+def read_model_line(path):
+    """(name, module, {parameter: value}) of the .model line of a fitted model run."""
+    text = read_text(path)
+    match = re.search(r"^\.model\s+(\S+)\s+(\S+)\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DatasheetError(f"{path}: no .model line")
+    params = {}
+    for assignment in match.group(3).split():
+        key, _, value = assignment.partition("=")
+        try:
+            params[key] = float(value)
+        except ValueError:
+            raise DatasheetError(f"{path}: cannot read {assignment!r}") from None
+    if not params:
+        raise DatasheetError(f"{path}: the .model line has no parameters")
+    return match.group(1), match.group(2), params
+
+
+def module_ports(path, module):
+    match = re.search(rf"^\s*module\s+{module}\s*\(([^)]*)\)", read_text(path), re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"{path}: no module {module}")
+    return [port.strip() for port in match.group(1).split(",")]
+
+
+# DOCUMENT
+
+def block_diagram(readme):
+    text = read_text(readme)
+    match = re.search(r"^## Block diagram\s*\n+```\n(.*?)\n```", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise DatasheetError(f"{readme}: no block diagram under '## Block diagram'")
+    return match.group(1)
+
+
+def subckt_pins(path, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$", read_text(path),
+                      re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DatasheetError(f"{path}: no .subckt {cell}")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def table(header, lines):
+    text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(text)
+
+
+def limit_of(config, row, key):
+    for spec in config.get("spec", []):
+        if spec.get("name") == row and spec.get(key) is not None:
+            return float(spec[key])
+    raise DatasheetError(f"the configuration has no {key} for row {row}")
+
+
+@dataclass
+class Sources:
+    root: Path
+    signoff: Path
+    revision: str
+    config: dict
+    report: dict
+    run_sentence: str
+    values: list
+    pending: dict
+    core_report: dict
+    core_sentence: str
+
+
+def read_sources(root, signoff):
+    root, signoff = Path(root), Path(signoff)
+    config = read_config(root / CONFIG, root)
+    run = signoff / "guestband_lna"
+    report = read_json(run / "report.json")
+    for key in ("version", "name", "verdict", "figures", "checks", "inputs"):
+        if key not in report:
+            raise DatasheetError(f"{run / 'report.json'}: no {key!r}")
+    sentence, _ = run_revision(need(report, "inputs", dict, "report"), root)
+    core_report = read_json(signoff / "guestband_core" / "report.json")
+    core_sentence, _ = run_revision(need(core_report, "inputs", dict, "core report"), root)
+    return Sources(root, signoff, tree_revision(root), config, report, sentence,
+                   read_values(run / "spec" / "values.csv"), read_pending(root / "signoff" / "pending"),
+                   core_report, core_sentence)
+
+
+def generated(sources, what):
+    return (f"_Generated by `{COMMAND}` from {GENERATOR} at revision {sources.revision}. "
+            f"{what}_")
+
+
+def run_folder_text(sources):
+    folder = sources.signoff / "guestband_lna"
+    try:
+        return str(folder.relative_to(sources.root))
+    except ValueError:
+        return str(folder)
+
+
+def signoff_run_name(sources):
+    return (f"`signoff run {CONFIG}` in {run_folder_text(sources)} (verdict "
+            f"{sources.report['verdict']}, signoff {sources.report['version']})")
+
+
+def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, sweep=None):
+    sources = read_sources(root, signoff)
+    config, values = sources.config, sources.values
+    corners = corners_of(config)
+    run = sources.signoff / "guestband_lna"
+    run_name = signoff_run_name(sources)
+    rows = spec_rows(config, sources.report, values, sources.pending)
+    model_pending = sources.pending.get("model")
+    netlist = configured_netlist(config)
+
+    # layout
+    area = need(need(sources.core_report, "figures", dict, "core report"),
+                "guestband_core.area_um2", float, "core report figures")
+    width, height = gds_extent_um(sources.signoff / "guestband_core" / "cells" / "guestband_core"
+                                  / "flat.gds")
+    if not math.isclose(width * height, area, rel_tol=1e-3):
+        raise DatasheetError(f"the flat GDS spans {width:g} by {height:g} um, which is not the "
+                             f"{area:g} um2 of the lvs figure")
+    layout_picture = Path(root) / "doc" / "plots" / "layout.png"
+    if not layout_picture.is_file():
+        raise DatasheetError(f"{layout_picture}: no such file, run make layout-plot")
+
+    # coils
+    try:
+        match = sizing.read_params(Path(root) / "spice" / "match_values.spice",
+                                   ("lg", "l1", "ls", "coil_a", "coil_b"))
+    except sizing.SizingError as error:
+        raise DatasheetError(str(error)) from None
+
+    # supply, from the run folders of the sign-off
+    supply = {}
+    for corner, setting in corners.items():
+        current = supply_current_ma(run / "spec" / "supply" / corner)
+        supply[corner] = (current, current * setting["vdd"],
+                          figure_at(values, "idd_off", corner))
+    if not math.isclose(supply["tt"][0], figure_at(values, "idd_on", "tt"), rel_tol=1e-6):
+        raise DatasheetError("the supply run log and values.csv disagree on idd_on at tt")
+
+    # curves at every corner
+    plots_dir = Path(plots_dir)
+    plots_dir.mkdir(parents=True, exist_ok=True)
+    sweep_folder = Path(sweep) if sweep else run_sim("sweep", list(corners), root)
+    sweep_revision = sources.revision if not sweep else "unknown (an existing run folder was given)"
+    curves = corner_curves(sweep_folder, corners)
+    sweep_note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
+                  f"signoff sim {CONFIG} sweep, revision {sweep_revision}, {netlist}")
+    limits = {"gain": limit_of(config, "gain_2440", "min"), "s11": limit_of(config, "s11_2440", "max"),
+              "nf": limit_of(config, "nf_2440", "max")}
+    plot_corners(curves, plots_dir / "corners.png", sweep_note, limits,
+                 f"guestband_lna, {netlist}, every corner")
+
+    # wake-up at tt, from the sign-off run
+    edge = bench_edge(config, "wake")
+    wake = wake_curves(run / "spec" / "wake" / "tt", edge)
+    settle = {"current": figure_at(values, "wake_id", "tt"),
+              "gain": figure_at(values, "wake_gain", "tt")}
+    wake_note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
+                 f"signoff run {CONFIG} in {run_folder_text(sources)}, bench wake at tt, "
+                 f"{netlist}")
+    plot_wake(wake, settle, plots_dir / "wake_tt.png", wake_note,
+              f"guestband_lna wake-up at tt, {netlist}")
+
+    # model
+    model_section = model_text(sources, plots_dir, model_pending, run)
+
+    text = document(sources, rows, corners, match, supply, area, width, height, run_name,
+                    sweep_revision, model_section)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text(text)
+    print(f"wrote {output}")
+
+
+def model_text(sources, plots_dir, pending, run):
+    lines = ["## Linearity and the model", ""]
+    if pending:
+        lines += [f"The Verilog-A model stands in signoff/pending ({pending}), so no two-tone "
+                  "plot is drawn and its parameters are not listed.", ""]
+        lines += model_use(None)
+        Path(plots_dir, "two_tone.png").unlink(missing_ok=True)
+        return "\n".join(lines)
+
+    records = []
+    for corner in MODEL_CORNERS:
+        path = run / "spec" / "model" / corner / "model_iip3.json"
+        if corner != "tt" and not path.exists():
+            continue
+        record = read_two_tone(path)
+        if record["corner"] != corner:
+            raise DatasheetError(f"{path}: says corner {record['corner']}, lies under {corner}")
+        records.append(record)
+    shown = ", ".join(record["corner"] for record in records)
+    note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
+            f"signoff run {CONFIG} in {run_folder_text(sources)}, bench model at {shown}, "
+            f"model fitted to the {configured_netlist(sources.config)}")
+    plot_two_tone(records, Path(plots_dir) / "two_tone.png", note)
+    lines += ["The two-tone plot comes from the model bench of the sign-off run. The fitted model "
+              "is driven with two tones near 2.44 GHz at two levels, and the lines are drawn at "
+              "slopes of 1 and 3 to meet at the reported IIP3 (the worse of the two third-order "
+              "products).", "",
+              "![Two-tone run of the model](plots/two_tone.png)", "",
+              generated(sources, f"Model runs of {signoff_run_name(sources)} at {shown}. "
+                        f"Model fitted to the {configured_netlist(sources.config)}."), ""]
+    fitted = read_model_line(run / "spec" / "model" / "tt" / "model.txt")
+    lines += model_use(fitted + (module_ports(Path(sources.root) / "model" / "guestband_lna.va",
+                                              fitted[1]),))
+    return "\n".join(lines)
+
+
+def model_use(fitted):
+    lines = ["### System simulation", "",
+             "The behavioural model is model/guestband_lna.va. `make model` compiles it with "
+             "OpenVAF into build/model/guestband_lna.osdi, which ngspice loads in its control "
+             "block before the circuit is parsed:", "",
+             "```", ".control", "pre_osdi build/model/guestband_lna.osdi", ".endc", "```", ""]
+    # MODEL PARAMETERS, read from model.txt of the fitted model run at tt
+    if fitted is None:
+        return lines
+    name, module, params, ports = fitted
+    lines += [f"The module has the ports {', '.join(ports)} and no supply or enable pin, so it "
+              "stands for the enabled amplifier with its three coils. An instance joins the "
+              "ports in that order, for example:", "",
+              "```", f"N1 {' '.join(PORT_NETS.get(port, port) for port in ports)} {name}", "```", "",
+              f"The fitted model at tt is the .model card `{name}` of module `{module}`, with "
+              "these parameters:", "",
+              table(("Parameter", "Value"), [(key, f"{value:.6g}") for key, value in params.items()]),
+              ""]
+    return lines
+
+
+def sweep_span(deck):
+    match = re.search(r"^sp\s+lin\s+(\d+)\s+(\S+)\s+(\S+)", read_text(deck), re.MULTILINE)
+    if not match:
+        raise DatasheetError(f"{deck}: no linear sp line")
+    points = int(match.group(1))
+    try:
+        start, stop = (sizing.parse_spice_number(match.group(index)) for index in (2, 3))
+    except sizing.SizingError as error:
+        raise DatasheetError(f"{deck}: {error}") from None
+    if points < 2 or not stop > start:
+        raise DatasheetError(f"{deck}: the sp sweep is empty")
+    step = (stop - start) / (points - 1)
+    return (f"from {start / 1e6:g} MHz to {stop / 1e9:g} GHz in {step / 1e6:g} MHz steps")
+
+
+def above_text(supply, bound):
+    above = [corner for corner, (current, *_) in supply.items() if current > bound]
+    if not above:
+        return "Every corner stays under that bound."
+    return f"It is above that bound at {listing(above)}, where it is not judged."
+
+
+def document(sources, rows, corners, match, supply, area, width, height, run_name,
+             sweep_revision, model_section):
+    config, values = sources.config, sources.values
+    gain = limit_of(config, "gain_915", "min")
+    nf = limit_of(config, "nf_915", "max")
+    idd_off = limit_of(config, "idd_off", "max")
+    idd_on = limit_of(config, "idd_on", "max")
+    wake_limit = limit_of(config, "wake_gain", "max")
+    vdd = [setting["vdd"] for setting in corners.values()]
+    temp = [setting["temp"] for setting in corners.values()]
+    table_note = generated(sources, f"Sign-off figures of {run_name}. {sources.run_sentence}")
+    netlist = configured_netlist(config)
+    shown = netlist[0].upper() + netlist[1:]
+    samples = sorted({spec["samples"] for spec in config.get("spec", []) if spec.get("samples")})
+    low_ns = next((spec.get("at", {}).get("low_ns") for spec in config.get("spec", [])
+                   if spec.get("name") == "rewake"), None)
+    if not low_ns:
+        raise DatasheetError("the rewake row has no low_ns in its at table")
+
+    lna_pins = subckt_pins(Path(sources.root) / "spice" / "guestband_lna.spice", "guestband_lna")
+    core_pins = subckt_pins(Path(sources.root) / "spice" / "guestband_core.spice", "guestband_core")
+    if lna_pins != [pin for pin, *_ in AMPLIFIER_PINS]:
+        raise DatasheetError(f"guestband_lna has pins {' '.join(lna_pins)}, the pin table others")
+    if core_pins != lna_pins + [pin for pin, *_ in COIL_PINS]:
+        raise DatasheetError(f"guestband_core has pins {' '.join(core_pins)}, the pin table others")
+
+    mismatch = [row for row in rows if any(spec.get("name") == row.name and spec.get("samples")
+                                           for spec in config.get("spec", []))]
+    wake_rows = []
+    for corner in corners:
+        rewake = [value for name, where, value, *_ in values
+                  if name == "rewake" and corner_of(where) == corner]
+        if not rewake:
+            raise DatasheetError(f"values.csv has no rewake figure at {corner}")
+        wake_rows.append((corner, number(figure_at(values, "wake_id", corner)),
+                          number(figure_at(values, "wake_gain", corner)), number(max(rewake))))
+
+    text = [
+        "# guestband_lna datasheet", "",
+        generated(sources, f"Do not edit. Sign-off figures come from {run_name}. "
+                  f"{sources.run_sentence}"), "",
+        "guestband_lna is a concurrent dual-band low-noise amplifier for the 915 MHz and 2.44 GHz "
+        "ISM bands, a hard macro on SKY130 for the radio of a wearable health patch. One "
+        "inductively degenerated nfet_01v8 cascode receives both bands at the same time. An LLC "
+        "network (the gate coil Lg in series with an L1-C1 tank) matches RFIN to 50 ohm at both "
+        "band centres, and a res_high_po load drives the 100 fF gate of the mixer.", "",
+        f"The amplifier gives at least {gain:g} dB of gain and a noise figure under {nf:g} dB in "
+        f"both bands, and it draws less than {idd_off:g} uA with EN low. A one-shot after the "
+        "enable edge closes fast-charge switches around the slow bias and coupling nodes, and "
+        f"the gain must settle within {wake_limit:g} us of the edge.", "",
+        "## Block diagram", "",
+        "```", block_diagram(Path(sources.root) / "README.md"), "```", "",
+        "The core (guestband_core) is every block of the diagram except the three coils, which "
+        "are placed outside the macro.", "",
+        "## Pins", "",
+        "guestband_lna is the core with its three coils, as in spice/guestband_lna.spice. Its "
+        "pins are:", "",
+        table(("Pin", "Direction", "Description"), AMPLIFIER_PINS), "",
+        "The drawn core adds the coil pins (spice/guestband_core.spice):", "",
+        table(("Pin", "Direction", "Description"), COIL_PINS), "",
+        "The xschem symbol xschem/guestband_lna.sym places the amplifier in a schematic. It "
+        "netlists as `xNAME VDD VSS EN RFIN RFOUT guestband_lna`, so the deck must define the "
+        "subcircuit guestband_lna (spice/guestband_lna.spice with the leaf netlists that "
+        "`make netlists` writes to build/spice).", "",
+        "## Operating conditions", "",
+        table(("Condition", "Range"), [
+            ("Supply VDD", f"{min(vdd):g} to {max(vdd):g} V"),
+            ("Temperature", f"{min(temp):g} to {max(temp):g} C"),
+            ("Source at RFIN", "50 ohm"),
+            ("Load at RFOUT", "100 fF (mixer gate)"),
+            ("EN", "CMOS level of VDD"),
+        ]), "",
+        "The coils are outside the macro. Every figure of this datasheet assumes lumped coils of "
+        "these values, each with the loss of spice/coil.spice (a series and a parallel "
+        "resistor):", "",
+        table(("Coil", "From", "To", "Inductance (nH)", "Q at 915 MHz", "Q at 2.44 GHz"),
+              [(label, start, end, f"{match[key] * 1e9:.4g}",
+                f"{coil_q(match, match[key], post.F_LOW):.3g}",
+                f"{coil_q(match, match[key], post.F_HIGH):.3g}")
+               for label, key, start, end in COILS]), "",
+        "The values are those of spice/match_values.spice, solved for the extracted core. "
+        "The sign-off corners are:", "",
+        table(("Corner", "Process", "VDD (V)", "Temperature (C)", "Resistors and capacitors"),
+              [(name, setting["process"], f"{setting['vdd']:g}", f"{setting['temp']:g}",
+                setting["res"] if setting["res"] == setting["cap"]
+                else f"res {setting['res']}, cap {setting['cap']}")
+               for name, setting in corners.items()]), "",
+        "## Performance", "",
+        "Each row is judged at the corners that the specification names for it, and Worst is "
+        "the figure nearest its limit. Extracted core means the drawn core as extracted "
+        "(capacitance only) with the coils above. The mismatch rows use "
+        f"{listing(str(count) for count in samples)} samples with a fixed seed.", "",
+        spec_table(rows), "",
+        table_note, "",
+        "### Curves", "",
+        "![Gain, S11 and noise figure at the five corners](plots/corners.png)", "",
+        "Gain is the voltage at RFOUT (into 100 fF) over the incident wave, and the noise "
+        "figure is referred to a 290 K source. The dashed lines are the limits and the dotted "
+        "lines mark the band centres.", "",
+        generated(sources, f"Curves of `signoff sim {CONFIG} sweep` at every corner, run by "
+                  f"{COMMAND} at revision {sweep_revision}. {shown}."), "",
+        "### Supply current", "",
+        table(("Corner", "Enabled current (mA)", "Enabled power (mW)", "Disabled current (uA)"),
+              [(corner, number(current), number(power), number(off))
+               for corner, (current, power, off) in supply.items()]), "",
+        f"The specification bounds the enabled current at {idd_on:g} mA at tt only. "
+        + above_text(supply, idd_on), "",
+        generated(sources, f"Supply bench of {run_name}, from each corner's run log and "
+                  f"values.csv. {shown}."), "",
+        "### Wake-up", "",
+        f"After EN rises, the drain current settles within {post.CURRENT_BAND:.0%} and the "
+        f"2.44 GHz gain within {post.GAIN_BAND_DB:g} dB of their "
+        f"{post.REFERENCE_DELAY * 1e6:g} us values in these times. The re-wake column is the "
+        f"worst over EN low pulses of {listing(f'{value:g}' for value in low_ns)} ns.", "",
+        table(("Corner", "Drain current (us)", "Gain (us)", "Re-wake, drain current (us)"),
+              wake_rows), "",
+        generated(sources, f"Wake and re-wake benches of {run_name}. {shown}."), "",
+        "![Wake-up at tt](plots/wake_tt.png)", "",
+        "The shaded bands are the settling bands and the dashed lines the settle times of the "
+        "table.", "",
+        generated(sources, f"Wake bench of {run_name} at tt (its wake.txt). {shown}."), "",
+        "### Mismatch", "",
+        table(("Row", "At", "Mean less 3 sigma", "Mean plus 3 sigma", "Unit", "Limit", "Status"),
+              [(row.about, row.where, row.least, row.greatest, row.unit, row.limit, row.status)
+               for row in mismatch]), "",
+        generated(sources, f"Mismatch rows of {run_name}. {shown}."), "",
+        "## Layout", "",
+        f"The drawn core is {width:.6g} by {height:.6g} um, {area:,.0f} um2.", "",
+        "![The drawn core](plots/layout.png)", "",
+        "The picture is made by `make layout-plot` with KLayout from "
+        "build/layout/guestband_core.gds (the drawn layout).", "",
+        generated(sources, f"Area from the lvs figure of `signoff run signoff/guestband_core.toml` "
+                  f"(verdict {sources.core_report.get('verdict')}), extent from its flat GDS. "
+                  f"{sources.core_sentence}"), "",
+        model_section,
+        "## Touchstone files", "",
+        "`make s2p` writes build/s2p/guestband_lna_CORNER.s2p for each corner. Each is the "
+        f"two-port of the amplifier ({netlist}) from RFIN to RFOUT with 50 ohm at both ports, "
+        f"{sweep_span(Path(sources.root) / 'benches' / 'sparam.sp')}. The 100 fF mixer load is not in it, and its comment "
+        "lines name the corner and the revision. S21 into 50 ohm is well below the gain of the "
+        "table, which is into the mixer gate, and S11 also moves with the load.", "",
+    ]
+    return "\n".join(text)
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m guestband.datasheet")
+    parser.add_argument("what", nargs="?", default="datasheet", choices=("datasheet", "s2p"))
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF,
+                        help="folder holding guestband_lna/ and guestband_core/ of signoff run")
+    parser.add_argument("--run", type=Path,
+                        help="an existing sweep or sparam run folder, in place of a new run")
+    parser.add_argument("--output", type=Path)
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.what == "s2p":
+            write_s2p(ROOT, arguments.output or S2P, arguments.run)
+        else:
+            write_datasheet(ROOT, arguments.signoff, arguments.output or OUTPUT, PLOTS,
+                            arguments.run)
+    except (DatasheetError, SpiceDataError, MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
