@@ -1,5 +1,4 @@
 import argparse
-import csv
 import hashlib
 import io
 import json
@@ -19,7 +18,7 @@ import numpy as np
 from PIL import Image
 import skrf
 
-from . import measure, plots, post, sizing
+from . import measure, plots, post, results, sizing
 from .measure import MeasureError
 from .spicedata import SpiceDataError, read_wrdata
 
@@ -133,21 +132,13 @@ def corners_of(config):
 
 def read_values(path):
     """[(row, where, value, unit, netlist)] from signoff's values.csv; every value a number."""
-    reader = csv.DictReader(read_text(path).splitlines())
-    needed = {"row", "where", "value", "unit", "netlist"}
-    if reader.fieldnames is None or not needed <= set(reader.fieldnames):
-        raise DatasheetError(f"{path}: header lacks {', '.join(sorted(needed))}")
-    values = []
-    for number, record in enumerate(reader, start=2):
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{path}:{number}: cannot read value {record['value']!r}") from None
-        if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: value is not finite")
-        values.append((record["row"], record["where"], value, record["unit"], record["netlist"]))
-    if not values:
-        raise DatasheetError(f"{path}: no figures")
+    try:
+        values = results.read_values(Path(path))
+    except results.ResultsError as error:
+        raise DatasheetError(str(error)) from None
+    for row, where, value, *_ in values:
+        if value is None or not math.isfinite(value):
+            raise DatasheetError(f"{path}: {row} at {where} has no finite value")
     return values
 
 

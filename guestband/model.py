@@ -364,19 +364,19 @@ TRANSISTOR_PROBES = "v(rfin) v(xdut.na) v(xdut.nb) v(xdut.ng) v(xdut.ns) v(rfout
 PROBE_NODES = ("rfin", "na", "nb", "ng", "ns", "rfout")
 
 
-def transistor_deck(header, netlist, root=ROOT):
-    return f"""* guestband_lna model bench: transistor runs of the whole amplifier
+def _amplifier(title, header, netlist, root, sources):
+    """Deck head with the whole amplifier in transistors, driven and loaded as the benches do."""
+    return f"""* {title}
 .include {header}
 .include {netlist}
 {lna_text(root)}
 .include {Path(root) / 'benches' / 'bias_nodeset.inc'}
-* KLU breaks .noise, so this deck keeps the sparse solver.
+* KLU breaks .noise, so these decks keep the sparse solver.
 .options sparse
 
 Vdd vdd 0 {{vdd}}
 Ren vdd en 1k
-Vs915 mid 0 dc 0 ac 2 sin(0 {SMALL_OPEN} {F_LOW})
-Vs2440 src mid dc 0 sin(0 {SMALL_OPEN} {F_HIGH})
+{sources}
 Rs src rfin 50
 xdut vdd 0 en rfin rfout guestband_lna
 Cmixer rfout 0 100f
@@ -385,7 +385,14 @@ Cmixer rfout 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
+"""
+
+
+def transistor_deck(header, netlist, root=ROOT):
+    sources = (f"Vs915 mid 0 dc 0 ac 2 sin(0 {SMALL_OPEN} {F_LOW})\n"
+               f"Vs2440 src mid dc 0 sin(0 {SMALL_OPEN} {F_HIGH})")
+    return _amplifier("guestband_lna model bench: transistor runs of the whole amplifier",
+                      header, netlist, root, sources) + f"""op
 let ibias_ma = -1e3*i(Vdd)
 print ibias_ma
 wrdata op.txt ibias_ma
@@ -401,14 +408,19 @@ def model_line(params, name="lna"):
     return f".model {name} guestband_lna {values}"
 
 
+def _two_tone_runs(amplitudes, settle, step):
+    """One transient a level, both sources moved to the two tones near 2.44 GHz."""
+    stop = settle + TWO_TONE_WINDOW
+    return "".join(f"alter @Vs915[sin] = [ 0 {amplitude:.6g} {TONES[0]} ]\n"
+                   f"alter @Vs2440[sin] = [ 0 {amplitude:.6g} {TONES[1]} ]\n"
+                   f"tran {step} {stop} 0 {step}\n"
+                   f"wrdata two_tone_{level}.txt v(rfout)\n"
+                   for level, amplitude in enumerate(amplitudes))
+
+
 def model_deck(params, temp_c, two_tone_open, osdi=OSDI):
     """The fitted model through the same runs, then the two-tone runs near 2.44 GHz."""
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
-    tones = "".join(f"alter @Vs915[sin] = [ 0 {amplitude:.6g} {TONES[0]} ]\n"
-                    f"alter @Vs2440[sin] = [ 0 {amplitude:.6g} {TONES[1]} ]\n"
-                    f"tran {TWO_TONE_STEP} {stop} 0 {TWO_TONE_STEP}\n"
-                    f"wrdata two_tone_{level}.txt v(rfout)\n"
-                    for level, amplitude in enumerate(two_tone_open))
+    tones = _two_tone_runs(two_tone_open, TWO_TONE_SETTLE, TWO_TONE_STEP)
     return f"""* guestband_lna model bench: the fitted model
 {model_line(params)}
 .temp {temp_c}
@@ -457,31 +469,11 @@ def run_ngspice(folder, name, deck):
 
 
 def transistor_two_tone_deck(header, netlist, root=ROOT):
-    stop = CHECK_SETTLE + TWO_TONE_WINDOW
-    runs = "".join(f"alter @Vs915[sin] = [ 0 {open_amplitude(dbm):.6g} {TONES[0]} ]\n"
-                   f"alter @Vs2440[sin] = [ 0 {open_amplitude(dbm):.6g} {TONES[1]} ]\n"
-                   f"tran {CHECK_STEP} {stop} 0 {CHECK_STEP}\n"
-                   f"wrdata two_tone_{level}.txt v(rfout)\n"
-                   for level, dbm in enumerate(CHECK_DBM))
-    return f"""* guestband_lna two-tone run of the transistors near 2.44 GHz
-.include {header}
-.include {netlist}
-{lna_text(root)}
-.include {Path(root) / 'benches' / 'bias_nodeset.inc'}
-
-Vdd vdd 0 {{vdd}}
-Ren vdd en 1k
-Vs915 mid 0 dc 0 sin(0 0 {TONES[0]})
-Vs2440 src mid dc 0 sin(0 0 {TONES[1]})
-Rs src rfin 50
-xdut vdd 0 en rfin rfout guestband_lna
-Cmixer rfout 0 100f
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(rfout)
+    runs = _two_tone_runs([open_amplitude(dbm) for dbm in CHECK_DBM], CHECK_SETTLE, CHECK_STEP)
+    sources = (f"Vs915 mid 0 dc 0 sin(0 0 {TONES[0]})\n"
+               f"Vs2440 src mid dc 0 sin(0 0 {TONES[1]})")
+    return _amplifier("guestband_lna two-tone run of the transistors near 2.44 GHz",
+                      header, netlist, root, sources) + f"""save v(rfout)
 {runs}.endc
 .end
 """

@@ -172,20 +172,23 @@ def _failure(folder):
     return lines[-1] if lines else "the run left an empty log"
 
 
-def iip3_rows(out, corners):
-    """Table lines comparing the transistors' two-tone IIP3 with the model's, one a corner."""
+def iip3_rows(runs, corners):
+    """Table lines comparing the transistors' two-tone IIP3 with the model's, one a corner.
+
+    runs is the folder of the benches' runs, runs/BENCH/CORNER.
+    """
     rows = []
     for corner in corners:
         try:
-            transistors = _json(out / "spec" / "iip3" / corner / "transistor_iip3.json")
-            fitted = _json(out / "spec" / "model" / corner / "model_iip3.json")
+            transistors = _json(runs / "iip3" / corner / "transistor_iip3.json")
+            fitted = _json(runs / "model" / corner / "model_iip3.json")
             levels = dict(zip(transistors["pin_dbm"], transistors["iip3_dbm"]))
             reference = levels[CHECK_LEVEL_DBM]
             model_iip3 = fitted["iip3_dbm"]
         except (ResultsError, KeyError, TypeError) as error:
             reason = str(error) if isinstance(error, ResultsError) else f"missing entry {error}"
             for bench in ("iip3", "model"):
-                folder = out / "spec" / bench / corner
+                folder = runs / bench / corner
                 if folder.is_dir() and not any(folder.glob("*.json")):
                     reason = f"{bench} run failed: {_failure(folder)}"
             rows.append(f"| {corner} | no result: {reason} | | | | |")
@@ -219,7 +222,7 @@ def iip3_check(args):
             f"| Corner | Transistors, IIP3 at {levels} dBm | IM3 slope between levels (dB/dB) | "
             f"Model IIP3 (dBm) | Model minus transistors (dB) | Model row, at least -15 dBm |",
             "|---|---|---|---|---|---|"]
-    text += iip3_rows(out, IIP3_CORNERS)
+    text += iip3_rows(out / "spec", IIP3_CORNERS)
     target = ROOT / "doc" / "results" / "iip3-check.md"
     target.write_text("\n".join(text) + "\n")
     print(f"wrote {target}")
