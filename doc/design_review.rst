@@ -41,8 +41,13 @@ results table comes from.
    * - 3
      - medium
      - The IIP3 estimate that held M1 at low overdrive used the 915 MHz input gain.
-     - M1 runs at gm/Id 15. IIP3 is to be confirmed at ss_cold by the model bench.
-     - Row iip3_2440 is pending, because the Verilog-A model is not built yet.
+     - M1 runs at gm/Id 15. IIP3 is confirmed at every corner by the model bench, with its parameters
+       fitted to runs of the extracted amplifier at that corner.
+     - Row iip3_2440 is taken on the model at five corners in ``signoff run`` (figures in the README).
+       The amplifier is far more linear than the estimate, because the gate-source swing is 21 mV
+       at -25 dBm and the source coil's feedback lowers the products. ``make iip3-check``
+       (doc/results/iip3-check.md) runs two tones through the transistors at tt and ss_cold: +2.1 and
+       +2.5 dBm at -20 dBm a tone, with the model 1.2 and 1.7 dB above them.
    * - 4
      - medium
      - The headroom sum was wrong and was taken at ss_cold. RL of 100 ohm cost gain and added noise.
@@ -182,6 +187,21 @@ Second review: the drawn core and the model
        empty group. The nodesets name only IREP and VCAS, which are nets of the core in both netlists.
      - ``tests/test_noise_budget.py`` (an extracted-style deck with M1 in two renumbered parts, and an
        empty group) passes. The noise bench prints the budget on the extracted core.
+   * - 13
+     - high
+     - A model's gain compared with the .ac points it was fitted to agrees by construction, and a
+       fault that only rescales the current cannot push IIP3 under -15 dBm.
+     - The model bench compares the gain at each centre from a two-tone transient of the transistors
+       (both bands at -44 dBm, as the function bench feeds them) with the same transient of the
+       model, which the fit never sees. The fit failing its own residuals does not stop the bench, so
+       a model that cannot follow the circuit shows in those rows. The fault that must move a model
+       figure was sought among slips that break the linearity.
+     - Rows model_gain_915 and model_gain_2440 are measured at five corners in ``signoff run``. No
+       plausible slip was found that fails a model row (doc/notes/fault-iip3-candidates.md, through
+       the model bench itself): the strongest drawable one, RL with two of four strips, gives
+       -6.3 dBm at tt, a replica MR1 twelve times too wide gives -17.4 dBm at ss_cold with 1.4 dB of
+       gain left, and the refitted model follows every candidate within 0.2 dB. The fault stays in
+       signoff/pending as fault-model.
    * - 14
      - medium
      - Spreads and crossings on the schematic would describe a design that the extraction replaces, and
@@ -190,3 +210,19 @@ Second review: the drawn core and the model
        function bench, the longest, was timed at tt on the extracted core (302 s) and given a 20 ps step
        and an earlier enable edge (180 s).
      - doc/results/spread.md and doc/results/crossings.md.
+   * - 15
+     - medium
+     - Third-order products read by resampling the record onto a drifting grid sat on a floor about
+       92 dB under the tones at the tone spacing, so a cubic's IIP3 read 4.7 dB low and its products
+       rose 1.6 dB/dB.
+     - The two-tone measurement integrates the linear interpolant exactly against each tone.
+     - ``tests/test_model.py``: a cubic with a known a3/a1 gives the textbook IIP3 within 0.3 dB in
+       both tone orders, twice the cubic 3 dB less, and the worse product sets IIP3 on either side.
+   * - 16
+     - medium
+     - The cubic fit held gm's change at the largest level within 90% either way, so a device in weak
+       inversion, which expands by more, was clamped near -13 dBm whatever its real IIP3.
+     - Expansion may add up to ten times gm, and the fit scans a grid over both signs before it
+       refines. The healthy figures did not move.
+     - ``tests/test_model.py`` (a strong known expansion is fitted back within 2%) and the replica
+       candidates of doc/notes/fault-iip3-candidates.md.

@@ -861,7 +861,7 @@ def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, 
               f"guestband_lna wake-up at tt, {netlist}")
 
     # model
-    model_section = model_text(sources, plots_dir, model_pending, run)
+    model_section = model_text(sources, plots_dir, model_pending, run, list(corners))
 
     text = document(sources, rows, corners, match, supply, area, width, height, run_name,
                     sweep_revision, model_section)
@@ -870,7 +870,49 @@ def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, 
     print(f"wrote {output}")
 
 
-def model_text(sources, plots_dir, pending, run):
+MODEL_FIGURES = ("iip3_2440_dbm", "im3_slope", "g3_over_gm", "transistor_gain_915_db",
+                 "gain_err_915_db", "transistor_gain_2440_db", "gain_err_2440_db",
+                 "fit_gain_err_max_db", "transistor_nf_915_db", "model_nf_915_db",
+                 "transistor_nf_2440_db", "model_nf_2440_db")
+
+
+def read_bench_figures(path, names):
+    """{name: value} of the 'name = number' lines a command bench printed; each name needed."""
+    figures = {}
+    for line in read_text(path).splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}: cannot read {line.strip()!r}") from None
+    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
+    if missing:
+        raise DatasheetError(f"{path}: no figure {', '.join(missing)}")
+    return figures
+
+
+def model_table(runs, corners):
+    """One line a corner of the model bench's own figures, from runs/CORNER/command.log."""
+    lines = []
+    for corner in corners:
+        figures = read_bench_figures(Path(runs) / corner / "command.log", MODEL_FIGURES)
+        lines.append((corner, f"{figures['iip3_2440_dbm']:.2f}", f"{figures['im3_slope']:.2f}",
+                      f"{figures['g3_over_gm']:.3g}",
+                      f"{figures['transistor_gain_915_db']:.2f} / {figures['gain_err_915_db']:.3f}",
+                      f"{figures['transistor_gain_2440_db']:.2f} / {figures['gain_err_2440_db']:.3f}",
+                      f"{figures['fit_gain_err_max_db']:.3f}",
+                      f"{figures['transistor_nf_915_db']:.2f} / {figures['model_nf_915_db']:.2f}",
+                      f"{figures['transistor_nf_2440_db']:.2f} / {figures['model_nf_2440_db']:.2f}"))
+    return table(("Corner", "IIP3 (dBm)", "IM3 slope", "g3/gm (1/V^2)",
+                  "Gain 915 MHz, transistors / model error (dB)",
+                  "Gain 2.44 GHz, transistors / model error (dB)",
+                  "Worst gain misfit, 0.6 to 3.2 GHz (dB)", "NF 915 MHz, transistors / model (dB)",
+                  "NF 2.44 GHz, transistors / model (dB)"), lines)
+
+
+def model_text(sources, plots_dir, pending, run, corners=MODEL_CORNERS):
     lines = ["## Linearity and the model", ""]
     if pending:
         lines += [f"The Verilog-A model stands in signoff/pending ({pending}), so no two-tone "
@@ -893,6 +935,19 @@ def model_text(sources, plots_dir, pending, run):
             f"signoff run {CONFIG} in {run_folder_text(sources)}, bench model at {shown}, "
             f"model fitted to the {configured_netlist(sources.config)}")
     plot_two_tone(records, Path(plots_dir) / "two_tone.png", note)
+    lines += ["The model bench refits the model at every corner from short runs of the "
+              "amplifier in transistors (extracted core): an .ac from 0.6 to 3.2 GHz with the "
+              "voltages at RFIN and the four coil pins, a .noise at both centres, both tones at "
+              "-44 dBm in one transient, and 2.44 GHz alone at -25 and -15 dBm for the cubic term. "
+              "The gain error compares the two-tone transient of the transistors with the same "
+              "transient of the model, which the fit never sees. The noise figures come from "
+              ".noise on each.", "",
+              model_table(run / "spec" / "model", corners), "",
+              generated(sources, f"Model bench of {signoff_run_name(sources)}, from each "
+                        "corner's command log. Transistor figures from the extracted core, the "
+                        "rest from the model."), "",
+              "`make iip3-check` compares a two-tone run of the transistors with the model at tt "
+              "and ss_cold, outside CI, and records it in doc/results/iip3-check.md.", ""]
     lines += ["The two-tone plot comes from the model bench of the sign-off run. The fitted model "
               "is driven with two tones near 2.44 GHz at two levels, and the lines are drawn at "
               "slopes of 1 and 3 to meet at the reported IIP3 (the worse of the two third-order "
@@ -917,11 +972,17 @@ def model_use(fitted):
         return lines
     name, module, params, ports = fitted
     lines += [f"The module has the ports {', '.join(ports)} and no supply or enable pin, so it "
-              "stands for the enabled amplifier with its three coils. An instance joins the "
-              "ports in that order, for example:", "",
+              "stands for the enabled amplifier with its three coils. It carries the signal "
+              "about the bias point only: RFOUT sits at 0 V in the model, against VDD less about "
+              "0.6 V in the macro, so a mixer model that needs the bias must add it. The cubic "
+              "term is fitted between -44 and -15 dBm, so the model is not meant for blocking "
+              "levels above that. Its noise sources take the simulation temperature. "
+              "An instance joins the ports in that order, for example:", "",
               "```", f"N1 {' '.join(PORT_NETS.get(port, port) for port in ports)} {name}", "```", "",
               f"The fitted model at tt is the .model card `{name}` of module `{module}`, with "
-              "these parameters:", "",
+              "these parameters. The card of every corner is model.txt in that corner's folder "
+              "of the model bench (build/signoff/guestband_lna/spec/model/CORNER after `make "
+              "signoff`).", "",
               table(("Parameter", "Value"), [(key, f"{value:.6g}") for key, value in params.items()]),
               ""]
     return lines

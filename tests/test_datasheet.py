@@ -218,3 +218,29 @@ def test_sweep_span(tmp_path):
     deck = tmp_path / "sparam.sp"
     deck.write_text("* deck\n.control\nsp lin 1191 0.05e9 6e9\n.endc\n")
     assert datasheet.sweep_span(deck) == "from 50 MHz to 6 GHz in 5 MHz steps"
+
+
+# MODEL BENCH FIGURES
+
+def test_model_table_has_one_line_a_corner_in_the_order_given():
+    runs = CASE / "model"
+    for order in (["tt", "ss_cold"], ["ss_cold", "tt"]):
+        lines = datasheet.model_table(runs, order).splitlines()[2:]
+        cells = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+                 for line in lines}
+        assert [line.split("|")[1].strip() for line in lines] == order
+        assert cells["tt"][0] == "3.32"
+        assert cells["ss_cold"][0] == "4.10"
+        assert cells["ss_cold"][4] == "17.65 / 0.210"
+
+
+def test_bench_figures_must_all_be_there_and_readable():
+    figures = datasheet.read_bench_figures(CASE / "model" / "tt" / "command.log", ["im3_slope"])
+    assert figures["iip3_2440_dbm"] == pytest.approx(3.32212)
+    with pytest.raises(DatasheetError):
+        datasheet.read_bench_figures(CASE / "model" / "ss_cold" / "command_short.log",
+                                     ["iip3_2440_dbm"])
+    with pytest.raises(DatasheetError):
+        datasheet.read_bench_figures(CASE / "model" / "ss_cold" / "command_garbled.log", [])
+    with pytest.raises(DatasheetError):
+        datasheet.read_bench_figures(CASE / "model" / "ff_hot" / "command.log", [])
