@@ -1010,6 +1010,16 @@ def above_text(supply, bound):
     return f"It is above that bound at {listing(above)}, where it is not judged."
 
 
+def open_items(pending):
+    """A paragraph on the verification items that signoff/pending still holds, if any."""
+    others = {key: reason for key, reason in pending.items() if ":spec:" not in key}
+    if not others:
+        return ""
+    items = "\n".join(f"- {key}: {reason}" for key, reason in others.items())
+    return ("The sign-off verdict covers the rows and the planted faults that are built. These "
+            "verification items still stand open in signoff/pending:\n\n" + items + "\n")
+
+
 def document(sources, rows, corners, match, supply, area, width, height, run_name,
              sweep_revision, model_section):
     config, values = sources.config, sources.values
@@ -1104,6 +1114,7 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
         f"{listing(str(count) for count in samples)} samples with a fixed seed.", "",
         spec_table(rows), "",
         table_note, "",
+        open_items(sources.pending),
         "### Curves", "",
         "![Gain, S11 and noise figure at the five corners](plots/corners.png)", "",
         "Gain is the voltage at RFOUT (into 100 fF) over the incident wave, and the noise "

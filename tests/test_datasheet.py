@@ -244,3 +244,10 @@ def test_bench_figures_must_all_be_there_and_readable():
         datasheet.read_bench_figures(CASE / "model" / "ss_cold" / "command_garbled.log", [])
     with pytest.raises(DatasheetError):
         datasheet.read_bench_figures(CASE / "model" / "ff_hot" / "command.log", [])
+
+
+def test_open_items_list_every_part_left_in_pending_but_not_the_rows():
+    text = datasheet.open_items({"fault-model": "not built", "guestband_lna:spec:gain_915": "low"})
+    assert "- fault-model: not built" in text
+    assert "gain_915" not in text
+    assert datasheet.open_items({}) == ""

@@ -10,8 +10,10 @@ every branch is off, and a one-shot after the enable edge closes fast-charge swi
 bias and coupling nodes.
 
 The core (every block but the three coils) is drawn in Magic by Tcl scripts and every row of the
-specification is judged on its extracted netlist (capacitance only) at five corners. The Verilog-A
-model and the datasheet come next.
+specification is judged on its extracted netlist (capacitance only) at five corners. A Verilog-A model
+(model/guestband_lna.va, compiled by OpenVAF) carries the gain, the input match, the noise and a cubic
+term. The model bench refits it at every corner from short runs of the extracted amplifier, and the
+IIP3 row is taken on it. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -83,11 +85,15 @@ What the drawn core does not yet carry into the figures:
 ## Results
 
 The table is spec/table.md of `signoff run signoff/guestband_lna.toml` in the CI run of .ci/run in a
-clean clone at revision 4b2aa4b (17.4 minutes in all, with an empty HOME). Every figure comes from the
-extracted core (capacitance only, as `signoff extract` writes it) with the three coils of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). Worst is
-the worst corner, and the mismatch rows are 30 fixed-seed samples at tt. The model rows are not
-measured, because the Verilog-A model is not built yet.
+clean clone at revision a8251b4 (24.4 minutes in all, with an empty HOME). Every transistor figure
+comes from the extracted core (capacitance only, as `signoff extract` writes it) with the three coils
+of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot
+(1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). The IIP3 row comes from the model, fitted at each
+corner to the extracted amplifier, and the two agreement rows set the model against the extracted
+amplifier. Worst is the worst corner, and the mismatch rows are 30 fixed-seed samples at tt. Both
+configurations end in SIGNOFF PASS, and the planted faults no_startup (spec:function) and
+ns_via_missing (lvs of the core) are caught. The planted fault that must move a model figure is not
+built (see Open items), which the verdict does not cover.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,9 +115,9 @@ measured, because the Verilog-A model is not built yet.
 | Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 26.423 | dB | tt, 3sigma of 30 samples | 26.423 | 27.211 | met |
 | Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 17.259 | dB | tt, 3sigma of 30 samples | 17.259 | 18.043 | met |
 | Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8093 | mA | tt, 3sigma of 30 samples | 3.9985 | 4.8093 | met |
-| IIP3 at 2.44 GHz, model two-tone run | at least -15 |  | dBm |  |  |  | not measured |
-| Model against transistors, gain error at 915 MHz | at most 1 |  | dB |  |  |  | not measured |
-| Model against transistors, gain error at 2.44 GHz | at most 1 |  | dB |  |  |  | not measured |
+| IIP3 at 2.44 GHz, model two-tone run | at least -15 | -1.9881 | dBm | ss_hot | -1.9881 | 4.1818 | met |
+| Model against transistors, gain error at 915 MHz | at most 1 | 0.013221 | dB | ss_hot | 0.0057595 | 0.013221 | met |
+| Model against transistors, gain error at 2.44 GHz | at most 1 | 0.036061 | dB | ss_cold | 0.022973 | 0.036061 | met |
 | S11 at 915 MHz, stretch | at most -10 | -24.213 | dB | tt | -24.213 | -24.213 | met (stretch) |
 | S11 at 2.44 GHz, stretch | at most -10 | -26.069 | dB | tt | -26.069 | -26.069 | met (stretch) |
 | Noise figure at 915 MHz, stretch | at most 4 | 2.4989 | dB | tt | 2.4989 | 2.4989 | met (stretch) |
@@ -173,8 +179,8 @@ high corner (0.53 V). That still leaves room for the 915 MHz swing of the functi
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, xschem, Magic, KLayout (for the
-picture only) and the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xschem, Magic, KLayout
+(for the picture only) and the SKY130 kit under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item stands in signoff/pending, which is not a sign-off.
 
 The main job runs the whole amplifier at typical, both tones at once, 1 us after the enable edge:
@@ -191,16 +197,74 @@ make test
 
 Both commands do their own set-up: the first run makes a project-local Python in build/venv with the
 packages pinned in requirements.txt (about half a minute), and the benches' post scripts run in it.
-`make layout` draws the core, `make match` reruns the sizing routine on the extracted core,
-`make plots` remakes doc/plots/sweep_tt.png, and `make signoff` runs the whole sign-off. Three runs are
-too long for CI and record their tables instead: `make explore` (the noise-margin sweep on the
-schematic, doc/notes/noise-margin-sweep.md), `make spread` (the ac and noise benches with Cc and C1
-moved by 11.5%, doc/results/spread.md) and `make crossings` (every bench at 18 crossings of process,
-supply, temperature and passives, doc/results/crossings.md). CI (.ci/run) makes the same build/venv,
-builds the netlists and the layout, checks that the committed match values are what the routine gives
-for the extracted core, runs `make test` and `signoff run` on every configuration in signoff/, and
-prints signoff/pending.
+`make layout` draws the core, `make model` compiles the Verilog-A model, `make match` reruns the
+sizing routine on the extracted core, `make plots` remakes doc/plots/sweep_tt.png, and `make signoff`
+runs the whole sign-off. `make datasheet` remakes doc/datasheet.md and its plots from the last
+`make signoff` (or from another run's build/signoff, given as `DATASHEET_SIGNOFF=...`), and runs the
+sweep bench at the five corners for its curves. `make s2p` writes a Touchstone file of the extracted
+amplifier (no mixer load, 50 ohm ports) at each corner into build/s2p. xschem/guestband_lna.sym places
+the amplifier in a user's schematic. Four runs are too long for CI and record their tables instead:
+`make explore` (the noise-margin sweep on the schematic, doc/notes/noise-margin-sweep.md),
+`make spread` (the ac and noise benches with Cc and C1 moved by 11.5%, doc/results/spread.md),
+`make crossings` (every bench at 18 crossings of process, supply, temperature and passives,
+doc/results/crossings.md) and `make iip3-check` (two-tone runs of the extracted amplifier against the
+model at tt and ss_cold, doc/results/iip3-check.md). CI (.ci/run) makes the same build/venv, builds
+the netlists, the layout and the model, checks that the committed match values are what the routine
+gives for the extracted core, runs `make test` and `signoff run` on every configuration in signoff/,
+and prints signoff/pending.
+
+## Model
+
+model/guestband_lna.va is the amplifier with its coils as a two-port (RFIN, RFOUT and VSS). It holds
+the LLC network with the coils' loss, the shunt capacitances of the core's pins, Cgs and Cgd of M1,
+the drain current gm·vgs + g3·vgs³ into the cascode source, M2 as a conductance with its source
+capacitance and output conductance, and RL with the output capacitance. The drain current and every
+resistor carry white noise at the simulation temperature, the drain's scaled by a fitted gamma. The
+model carries the signal about the bias point only, so RFOUT sits at 0 V in it. `make model` compiles
+it into build/model/guestband_lna.osdi, which a deck loads with `pre_osdi` in its control block.
+
+The model bench (guestband/model.py, a command bench) does at each corner:
+
+- one ngspice run of the extracted amplifier through the sign-off's header and netlist: .noise at
+  both centres, .ac from 0.6 to 3.2 GHz with the voltages at RFIN, NA, NB, NG, NS and RFOUT, a
+  40 ns transient with both tones at -44 dBm, and 30 ns transients at 2.44 GHz alone at -25 and
+  -15 dBm;
+- a least-squares fit of the linear network and gamma to the node voltages and the output noise, and
+  of g3 to the 2.44 GHz gain at the three levels (a describing function of the cubic);
+- one run of the compiled model: the same .noise, .ac and two-tone transient, then two tones at 2.435
+  and 2.445 GHz for 200 ns at 30 and 20 dB under the IIP3 that the cubic alone predicts.
+
+It prints iip3_2440_dbm at the lower level, after checking that the products rise 3:1 and the tones
+1:1 between the levels, and gain_err_915_db and gain_err_2440_db, the gain at each centre of the
+transistors' two-tone transient against the same transient of the model. The fit never sees those
+transients. It exits non-zero when a run, a file or the fit fails. It takes about a minute a corner.
+
+At each corner the CI run above printed (gain figures from the two-tone transients, NF from .noise):
+
+| Corner | IIP3 (dBm) | IM3 slope | Gain error 915 MHz / 2.44 GHz (dB) | Worst gain misfit, 0.6 to 3.2 GHz (dB) | NF 915 MHz, transistors / model (dB) | NF 2.44 GHz, transistors / model (dB) |
+|---|---|---|---|---|---|---|
+| tt | +3.32 | 3.09 | 0.013 / 0.032 | 0.069 | 2.50 / 2.76 | 3.18 / 3.04 |
+| ss_cold | +4.18 | 3.10 | 0.009 / 0.036 | 0.096 | 2.30 / 2.55 | 2.74 / 2.62 |
+| ss_hot | -1.99 | 3.10 | 0.013 / 0.035 | 0.100 | 3.19 / 3.54 | 3.81 / 3.63 |
+| ff_hot | +1.38 | 3.07 | 0.009 / 0.023 | 0.046 | 2.65 / 2.82 | 3.69 / 3.62 |
+| ff_hot_1v62 | +1.22 | 3.07 | 0.006 / 0.024 | 0.042 | 2.69 / 2.81 | 3.87 / 3.83 |
+
+The amplifier is far more linear than the plan's estimate of -12 dBm: at -25 dBm the gate-source swing
+of M1 is about 21 mV, and the source coil's feedback lowers the products further. ss_hot is the worst
+corner, with RFOUT at 0.94 V (as at ff_hot_1v62) and RL at its high corner. The model's noise
+figure is within 0.35 dB of the transistors', since one gamma serves both centres. `make iip3-check`
+(doc/results/iip3-check.md, revision a69f702) ran two tones through the extracted amplifier at tt and
+ss_cold: IIP3 +2.1 and +2.5 dBm at -20 dBm a tone, with the model 1.2 and 1.7 dB above them, so the
+model reads somewhat high but the row's margin is 13 dB at the worst corner.
 
 ## Open items
 
 Each item not yet met or built stands in signoff/pending with its reason, and CI prints that list.
+One item stands there now:
+
+- fault-model, the planted circuit fault that must move a figure of the model. The healthy model's
+  IIP3 is 13 to 19 dB above the limit (-2.0 dBm at ss_hot to +4.2 dBm at ss_cold), and no slip tried
+  in the core fails a model row. The strongest that can be drawn (RL with two of its four strips)
+  gives -6.3 dBm, only a replica MR1 twelve times too wide gets under -15 dBm (at ss_cold, with
+  almost no gain left), and the refitted model follows every candidate within 0.2 dB on gain. The
+  candidates, their figures and the method are in doc/notes/fault-iip3-candidates.md.
