@@ -18,7 +18,7 @@ import numpy as np
 from PIL import Image
 import skrf
 
-from . import measure, plots, post, results, sizing
+from . import llc, measure, plots, post, results, sizing
 from .measure import MeasureError
 from .spicedata import SpiceDataError, read_wrdata
 
@@ -468,14 +468,6 @@ def _gds_real(raw):
 
 # COILS
 
-def coil_q(params, inductance, freq):
-    """Q of the lumped coil of spice/coil.spice: L in series with coil_a*L, shunted by L/coil_b."""
-    omega = 2 * math.pi * freq
-    series = 1j * omega * inductance + params["coil_a"] * inductance
-    impedance = 1 / (1 / series + params["coil_b"] / inductance)
-    return impedance.imag / impedance.real
-
-
 # TOUCHSTONE
 
 def series_block(freq, capacitance, z0=Z0):
@@ -487,11 +479,20 @@ def series_block(freq, capacitance, z0=Z0):
     return s
 
 
-def block_capacitance(deck):
+def shunt_block(freq, capacitance, z0=Z0):
+    """S-parameters of a capacitor to ground between two z0 ports."""
+    admittance = 2j * math.pi * np.asarray(freq) * capacitance * z0
+    s = np.empty((len(admittance), 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = -admittance / (2 + admittance)
+    s[:, 0, 1] = s[:, 1, 0] = 2 / (2 + admittance)
+    return s
+
+
+def deck_capacitance(deck, name):
     text = read_text(deck)
-    match = re.search(r"^Cblock\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
     if not match:
-        raise DatasheetError(f"{deck}: no Cblock line")
+        raise DatasheetError(f"{deck}: no {name} line")
     try:
         return sizing.parse_spice_number(match.group(1))
     except sizing.SizingError as error:
@@ -499,7 +500,7 @@ def block_capacitance(deck):
 
 
 def amplifier_network(folder, comments=""):
-    """The two-port of one sparam run with the DC block of port 2 taken out."""
+    """The two-port of one stability run with the mixer load and the DC block of port 2 taken out."""
     folder = Path(folder)
     data = read_wrdata(folder / "sparams.txt", ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
     freq = np.real(data["frequency"])
@@ -507,10 +508,13 @@ def amplifier_network(folder, comments=""):
     s[:, 0, 0], s[:, 0, 1] = data["S_1_1"], data["S_1_2"]
     s[:, 1, 0], s[:, 1, 1] = data["S_2_1"], data["S_2_2"]
     frequency = skrf.Frequency.from_f(freq, unit="Hz")
+    deck = folder / "run.sp"
     measured = skrf.Network(frequency=frequency, s=s, z0=Z0)
-    block = skrf.Network(frequency=frequency, s=series_block(freq, block_capacitance(folder / "run.sp")),
+    block = skrf.Network(frequency=frequency, s=series_block(freq, deck_capacitance(deck, "Cblock")),
                          z0=Z0)
-    network = measured ** block.inv
+    load = skrf.Network(frequency=frequency, s=shunt_block(freq, deck_capacitance(deck, "Cmixer")),
+                        z0=Z0)
+    network = measured ** block.inv ** load.inv
     network.comments = comments
     return network
 
@@ -519,21 +523,23 @@ def write_s2p(root=ROOT, output=S2P, run=None):
     config = read_config(Path(root) / CONFIG, root)
     corners = corners_of(config)
     revision = tree_revision(root)
-    folder = Path(run) if run else run_sim("sparam", list(corners), root)
+    folder = Path(run) if run else run_sim("stability", list(corners), root)
     if run:
         revision = "unknown (an existing run folder was given)"
     output.mkdir(parents=True, exist_ok=True)
     netlist = configured_netlist(config)
     for name, corner in corners.items():
+        deck = folder / name / "run.sp"
         comments = "\n".join([
             " guestband_lna two-port, port 1 RFIN, port 2 RFOUT, 50 ohm at both ports",
             f" {netlist}{' (capacitance only)' if netlist == 'extracted core' else ''} with the "
             "three coils of spice/coil.spice, no mixer load",
             f" corner {name}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
             f"res {corner['res']}, cap {corner['cap']}",
-            f" signoff sim {CONFIG} sparam, revision {revision}, written by {GENERATOR}",
-            f" the {block_capacitance(folder / name / 'run.sp') * 1e9:g} nF DC block of the "
-            "bench at port 2 is taken out of the data",
+            f" signoff sim {CONFIG} stability, revision {revision}, written by {GENERATOR}",
+            f" the {deck_capacitance(deck, 'Cblock') * 1e9:g} nF DC block at port 2 and the "
+            f"{deck_capacitance(deck, 'Cmixer') * 1e15:g} fF mixer load of the bench are taken "
+            "out of the data",
         ])
         network = amplifier_network(folder / name, comments)
         network.name = f"guestband_lna_{name}"
@@ -593,29 +599,13 @@ def corner_curves(folder, corners):
 def wake_curves(folder, edge):
     """Drain current over its 5 us value and 2.44 GHz gain after the EN edge."""
     try:
-        return _wake_curves(folder, edge)
-    except (SpiceDataError, MeasureError) as error:
+        curves = post.wake_curves(folder, edge)
+    except (SpiceDataError, MeasureError, post.PostError) as error:
         raise DatasheetError(f"wake run: {error}") from None
-
-
-def _wake_curves(folder, edge):
-    data = read_wrdata(Path(folder) / "wake.txt", ["time", "vdd", "rfout", "src"])
-    time = data["time"]
-    reference = edge + post.REFERENCE_DELAY
-    if time[0] > edge or time[-1] < reference + post.WAKE_PERIODS_PER_BLOCK / post.F_HIGH:
-        raise DatasheetError(f"{folder}/wake.txt does not span the edge and the 5 us reference")
-    times, drop = measure.period_average(time, data["vdd"] - data["rfout"], 1 / post.F_HIGH,
-                                         edge, time[-1])
-    drop_reference = float(np.interp(reference, times, drop))
-    if not drop_reference >= post.MIN_RL_DROP:
-        raise DatasheetError(f"{folder}/wake.txt: the bias is dead at the reference time")
-    gain_times, out = measure.block_amplitude(time, data["rfout"], post.F_HIGH, edge, time[-1],
-                                              post.WAKE_PERIODS_PER_BLOCK)
-    _, source = measure.block_amplitude(time, data["src"], post.F_HIGH, edge, time[-1],
-                                        post.WAKE_PERIODS_PER_BLOCK)
-    return {"current_time": times - edge, "current": drop / drop_reference,
-            "gain_time": gain_times - edge, "gain_db": measure.gain_db(out, source),
-            "gain_reference": float(np.interp(reference, gain_times, measure.gain_db(out, source)))}
+    return {"current_time": curves["current_time"] - edge, "current": curves["current"],
+            "gain_time": curves["gain_time"] - edge, "gain_db": curves["gain_db"],
+            "gain_reference": float(np.interp(curves["reference"], curves["gain_time"],
+                                              curves["gain_db"]))}
 
 
 def plot_wake(curves, settle, output, note, title):
@@ -989,18 +979,16 @@ def model_use(fitted):
 
 
 def sweep_span(deck):
-    match = re.search(r"^sp\s+lin\s+(\d+)\s+(\S+)\s+(\S+)", read_text(deck), re.MULTILINE)
+    match = re.search(r"^sp\s+dec\s+(\d+)\s+(\S+)\s+(\S+)", read_text(deck), re.MULTILINE)
     if not match:
-        raise DatasheetError(f"{deck}: no linear sp line")
-    points = int(match.group(1))
+        raise DatasheetError(f"{deck}: no sp dec line")
     try:
         start, stop = (sizing.parse_spice_number(match.group(index)) for index in (2, 3))
     except sizing.SizingError as error:
         raise DatasheetError(f"{deck}: {error}") from None
-    if points < 2 or not stop > start:
+    if not stop > start > 0:
         raise DatasheetError(f"{deck}: the sp sweep is empty")
-    step = (stop - start) / (points - 1)
-    return (f"from {start / 1e6:g} MHz to {stop / 1e9:g} GHz in {step / 1e6:g} MHz steps")
+    return f"from {start / 1e9:g} to {stop / 1e9:g} GHz at {int(match.group(1))} points a decade"
 
 
 def above_text(supply, bound):
@@ -1097,8 +1085,8 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
         "resistor):", "",
         table(("Coil", "From", "To", "Inductance (nH)", "Q at 915 MHz", "Q at 2.44 GHz"),
               [(label, start, end, f"{match[key] * 1e9:.4g}",
-                f"{coil_q(match, match[key], post.F_LOW):.3g}",
-                f"{coil_q(match, match[key], post.F_HIGH):.3g}")
+                f"{llc.coil_q(match[key], post.F_LOW, match['coil_a'], match['coil_b']):.3g}",
+                f"{llc.coil_q(match[key], post.F_HIGH, match['coil_a'], match['coil_b']):.3g}")
                for label, key, start, end in COILS]), "",
         "The values are those of spice/match_values.spice, solved for the extracted core. "
         "The sign-off corners are:", "",
@@ -1159,8 +1147,9 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
         "## Touchstone files", "",
         "`make s2p` writes build/s2p/guestband_lna_CORNER.s2p for each corner. Each is the "
         f"two-port of the amplifier ({netlist}) from RFIN to RFOUT with 50 ohm at both ports, "
-        f"{sweep_span(Path(sources.root) / 'benches' / 'sparam.sp')}. The 100 fF mixer load is not in it, and its comment "
-        "lines name the corner and the revision. S21 into 50 ohm is well below the gain of the "
+        f"{sweep_span(Path(sources.root) / 'benches' / 'stability.sp')}. They come from the "
+        "stability bench, with its DC block and its 100 fF mixer load taken out, and their "
+        "comment lines name the corner and the revision. S21 into 50 ohm is well below the gain of the "
         "table, which is into the mixer gate, and S11 also moves with the load.", "",
     ]
     return "\n".join(text)
@@ -1174,7 +1163,7 @@ def main(argv=None):
     parser.add_argument("--signoff", type=Path, default=SIGNOFF,
                         help="folder holding guestband_lna/ and guestband_core/ of signoff run")
     parser.add_argument("--run", type=Path,
-                        help="an existing sweep or sparam run folder, in place of a new run")
+                        help="an existing sweep or stability run folder, in place of a new run")
     parser.add_argument("--output", type=Path)
     arguments = parser.parse_args(argv)
     try:

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from . import measure, sizing
+from . import llc, measure, sizing
 from .measure import MeasureError
 from .spicedata import SpiceDataError, read_wrdata
 
@@ -75,8 +75,7 @@ def _index(name):
 
 
 def coil_admittance(params, inductance, freq):
-    s = 2j * np.pi * np.asarray(freq, dtype=float)
-    return 1.0 / (s * inductance + params["coil_a"] * inductance) + params["coil_b"] / inductance
+    return 1.0 / llc.coil_impedance(inductance, freq, params["coil_a"], params["coil_b"])
 
 
 def admittance(params, freq, c_load=C_LOAD, gm=None):
@@ -361,7 +360,6 @@ wrdata tran_bands.txt {save}
 
 
 TRANSISTOR_PROBES = "v(rfin) v(xdut.na) v(xdut.nb) v(xdut.ng) v(xdut.ns) v(rfout)"
-PROBE_NODES = ("rfin", "na", "nb", "ng", "ns", "rfout")
 
 
 def _amplifier(title, header, netlist, root, sources):

@@ -55,37 +55,46 @@ def _check_span(time, edge, name):
     return reference
 
 
-def _current_settle(time, drop, edge, reference):
-    """Settle of the drain current read across RL, averaged over 2.44 GHz periods.
+def _current_curve(time, drop, edge, reference):
+    """Drain current read across RL, as period means relative to its value at the reference.
 
-    The RL scale drops out of the relative band.
+    A dead bias leaves only leakage across RL, and a relative band around that would
+    report a settled current, so it fails here.
     """
-    period = 1.0 / F_HIGH
-    times, current = measure.period_average(time, drop, period, edge, time[-1])
-    # A dead bias leaves only leakage across RL, and a relative band around that
-    # would report a settled current.
+    times, current = measure.period_average(time, drop, 1.0 / F_HIGH, edge, time[-1])
     at_reference = float(np.interp(reference, times, current))
     if not at_reference >= MIN_RL_DROP:
         raise PostError(f"drop across RL is {at_reference * 1e3:.3g} mV at "
                         f"{reference * 1e6:.4g} us, below {MIN_RL_DROP * 1e3:g} mV, so the bias is dead")
+    return times, current / at_reference
+
+
+def _current_settle(times, current, edge, reference):
     return measure.settle_time(times, current, edge, reference, CURRENT_BAND, "relative",
-                               width=period)
+                               width=1.0 / F_HIGH)
 
 
-def wake_figures(folder, edge):
+def wake_curves(folder, edge):
+    """Drain current (relative to the 5 us reference) and 2.44 GHz gain after the edge."""
     data = read_wrdata(Path(folder) / "wake.txt", ["time", "vdd", "rfout", "src"])
     time = data["time"]
     reference = _check_span(time, edge, "wake")
-    id_settle = _current_settle(time, data["vdd"] - data["rfout"], edge, reference)
-
+    times, current = _current_curve(time, data["vdd"] - data["rfout"], edge, reference)
     gain_times, out = measure.block_amplitude(
         time, data["rfout"], F_HIGH, edge, time[-1], WAKE_PERIODS_PER_BLOCK)
     _, source = measure.block_amplitude(
         time, data["src"], F_HIGH, edge, time[-1], WAKE_PERIODS_PER_BLOCK)
-    gain = measure.gain_db(out, source)
-    gain_settle = measure.settle_time(gain_times, gain, edge, reference, GAIN_BAND_DB, "db",
-                                      width=WAKE_PERIODS_PER_BLOCK / F_HIGH)
+    return {"reference": reference, "current_time": times, "current": current,
+            "gain_time": gain_times, "gain_db": measure.gain_db(out, source)}
 
+
+def wake_figures(folder, edge):
+    curves = wake_curves(folder, edge)
+    id_settle = _current_settle(curves["current_time"], curves["current"], edge,
+                                curves["reference"])
+    gain_settle = measure.settle_time(curves["gain_time"], curves["gain_db"], edge,
+                                      curves["reference"], GAIN_BAND_DB, "db",
+                                      width=WAKE_PERIODS_PER_BLOCK / F_HIGH)
     return {"id_settle_us": id_settle * 1e6, "gain_settle_us": gain_settle * 1e6}
 
 
@@ -93,8 +102,8 @@ def rewake_figures(folder, edge):
     data = read_wrdata(Path(folder) / "rewake.txt", ["time", "vdd", "rfout"])
     time = data["time"]
     reference = _check_span(time, edge, "rewake")
-    id_settle = _current_settle(time, data["vdd"] - data["rfout"], edge, reference)
-    return {"id_settle_us": id_settle * 1e6}
+    times, current = _current_curve(time, data["vdd"] - data["rfout"], edge, reference)
+    return {"id_settle_us": _current_settle(times, current, edge, reference) * 1e6}
 
 
 def function_figures(folder, edge):

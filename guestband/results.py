@@ -12,6 +12,7 @@ import json
 from pathlib import Path
 import subprocess
 import sys
+import tomllib
 
 from .model import CHECK_DBM as CHECK_LEVELS_DBM
 
@@ -172,6 +173,18 @@ def _failure(folder):
     return lines[-1] if lines else "the run left an empty log"
 
 
+def iip3_limit(path=ROOT / "signoff" / "guestband_lna.limits.toml"):
+    """The specification's least IIP3, as the locked limits give it."""
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{path}: {error}") from None
+    for row in limits.get("spec", []):
+        if row.get("name") == "iip3_2440" and "min" in row:
+            return float(row["min"])
+    raise ResultsError(f"{path}: no row iip3_2440 with a min")
+
+
 def iip3_rows(runs, corners):
     """Table lines comparing the transistors' two-tone IIP3 with the model's, one a corner.
 
@@ -199,7 +212,8 @@ def iip3_rows(runs, corners):
             in zip(zip(transistors["pin_dbm"], transistors["im3_db"]),
                    list(zip(transistors["pin_dbm"], transistors["im3_db"]))[1:]))
         rows.append(f"| {corner} | {figures} | {slopes} | {model_iip3:.2f} | "
-                    f"{model_iip3 - reference:+.2f} | {'met' if model_iip3 >= -15 else 'missed'} |")
+                    f"{model_iip3 - reference:+.2f} | "
+                    f"{'met' if model_iip3 >= iip3_limit() else 'missed'} |")
     return rows
 
 
@@ -220,7 +234,8 @@ def iip3_check(args):
             "the parameters it fitted there. The difference is taken against the transistors at "
             f"{CHECK_LEVEL_DBM:g} dBm.", "",
             f"| Corner | Transistors, IIP3 at {levels} dBm | IM3 slope between levels (dB/dB) | "
-            f"Model IIP3 (dBm) | Model minus transistors (dB) | Model row, at least -15 dBm |",
+            f"Model IIP3 (dBm) | Model minus transistors (dB) | Model row, at least "
+            f"{iip3_limit():g} dBm |",
             "|---|---|---|---|---|---|"]
     text += iip3_rows(out / "spec", IIP3_CORNERS)
     target = ROOT / "doc" / "results" / "iip3-check.md"

@@ -155,33 +155,28 @@ def test_module_ports(tmp_path):
 
 # COILS, TOUCHSTONE AND LAYOUT
 
-def test_coil_q():
-    inductance = 10e-9
-    series = {"coil_a": 2 * math.pi * 1e9 / 10, "coil_b": 0.0}
-    assert datasheet.coil_q(series, inductance, 1e9) == pytest.approx(10)
-    assert datasheet.coil_q(series, inductance, 2e9) == pytest.approx(20)
-    parallel = {"coil_a": 0.0, "coil_b": 1 / (2 * math.pi * 1e9 * 10)}
-    assert datasheet.coil_q(parallel, inductance, 1e9) == pytest.approx(10)
-    assert datasheet.coil_q(parallel, inductance, 2e9) == pytest.approx(5)
-
-
-def test_dc_block_is_taken_out(tmp_path):
+def test_dc_block_and_mixer_load_are_taken_out(tmp_path):
     freq = np.array([0.1e9, 1e9, 5e9])
-    resistance, capacitance = 30.0, 1e-9
+    resistance, capacitance, load = 30.0, 1e-9, 100e-15
 
     def series(impedance):
         return [impedance / (impedance + 100), 2 * 50 / (impedance + 100)]
 
-    measured = series(resistance + 1 / (2j * np.pi * freq * capacitance))
+    # a series resistor, then the mixer load to ground, then the DC block, as the bench has them
+    frequency = datasheet.skrf.Frequency.from_f(freq, unit="Hz")
+    reflect, through = series(resistance + 0j)
+    device = np.tile(np.array([[reflect, through], [through, reflect]]), (3, 1, 1))
+    whole = datasheet.skrf.Network(frequency=frequency, s=device, z0=50)
+    for part in (datasheet.shunt_block(freq, load), datasheet.series_block(freq, capacitance)):
+        whole = whole ** datasheet.skrf.Network(frequency=frequency, s=part, z0=50)
     lines = [" frequency" + "".join(f" {name} {name}" for name in ("S_1_1", "S_1_2", "S_2_1",
                                                                     "S_2_2"))]
     for index, f in enumerate(freq):
-        reflect, through = measured[0][index], measured[1][index]
-        fields = [f] + [part for value in (reflect, through, through, reflect)
+        fields = [f] + [part for value in whole.s[index].ravel()
                         for part in (value.real, value.imag)]
         lines.append(" ".join(f"{field:.12e}" for field in fields))
     (tmp_path / "sparams.txt").write_text("\n".join(lines) + "\n")
-    (tmp_path / "run.sp").write_text("* deck\nCblock rfout p2 1n\n")
+    (tmp_path / "run.sp").write_text("* deck\nCmixer rfout 0 100f\nCblock rfout p2 1n\n")
     network = datasheet.amplifier_network(tmp_path)
     expected = series(resistance + 0j)
     assert network.s[:, 0, 0] == pytest.approx(np.full(3, expected[0]), abs=1e-9)
@@ -189,10 +184,21 @@ def test_dc_block_is_taken_out(tmp_path):
     assert network.s[:, 1, 1] == pytest.approx(np.full(3, expected[0]), abs=1e-9)
 
 
-def test_dc_block_must_be_named(tmp_path):
-    (tmp_path / "run.sp").write_text("* deck\n")
+def test_shunt_capacitor_of_known_admittance():
+    # omega*C*50 = 2, so Y*z0 = 2j
+    freq = np.array([1e9])
+    capacitance = 2 / (2 * math.pi * 1e9 * 50)
+    s = datasheet.shunt_block(freq, capacitance)[0]
+    assert s[0, 0] == pytest.approx(-2j / (2 + 2j))
+    assert s[1, 0] == pytest.approx(2 / (2 + 2j))
+    assert abs(s[0, 0]) ** 2 + abs(s[1, 0]) ** 2 == pytest.approx(1)
+
+
+def test_dc_block_and_load_must_be_named(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\nCblock rfout p2 1n\n")
+    assert datasheet.deck_capacitance(tmp_path / "run.sp", "Cblock") == pytest.approx(1e-9)
     with pytest.raises(DatasheetError):
-        datasheet.block_capacitance(tmp_path / "run.sp")
+        datasheet.deck_capacitance(tmp_path / "run.sp", "Cmixer")
 
 
 def gds_record(kind, body=b""):
@@ -215,9 +221,12 @@ def test_gds_extent(tmp_path):
 
 
 def test_sweep_span(tmp_path):
-    deck = tmp_path / "sparam.sp"
-    deck.write_text("* deck\n.control\nsp lin 1191 0.05e9 6e9\n.endc\n")
-    assert datasheet.sweep_span(deck) == "from 50 MHz to 6 GHz in 5 MHz steps"
+    deck = tmp_path / "stability.sp"
+    deck.write_text("* deck\n.control\nsp dec 40 0.1e9 10e9\n.endc\n")
+    assert datasheet.sweep_span(deck) == "from 0.1 to 10 GHz at 40 points a decade"
+    deck.write_text("* deck\n.control\nsp lin 40 0.1e9 10e9\n.endc\n")
+    with pytest.raises(DatasheetError):
+        datasheet.sweep_span(deck)
 
 
 # MODEL BENCH FIGURES

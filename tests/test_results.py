@@ -63,3 +63,13 @@ def test_iip3_rows_record_a_failed_run():
     rows = results.iip3_rows(CASE.parent / "iip3", ["ss_cold", "ff_hot"])
     assert "no result: iip3 run failed: model bench failed: ngspice exited 1" in rows[0]
     assert "no result" in rows[1] and "no such file" in rows[1]
+
+
+def test_iip3_limit_is_the_locked_one(tmp_path):
+    assert results.iip3_limit() == -15
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain_915"\nmin = 10\n')
+    with pytest.raises(results.ResultsError):
+        results.iip3_limit(tmp_path / "limits.toml")
+    (tmp_path / "limits.toml").write_text("[[spec\n")
+    with pytest.raises(results.ResultsError):
+        results.iip3_limit(tmp_path / "limits.toml")
