@@ -85,7 +85,7 @@ What the drawn core does not yet carry into the figures:
 ## Results
 
 The table is spec/table.md of `signoff run signoff/guestband_lna.toml` in the CI run of .ci/run in a
-clean clone at revision a8251b4 (24.4 minutes in all, with an empty HOME). Every transistor figure
+clean clone at revision 27461e5 (27.9 minutes in all, with an empty HOME). Every transistor figure
 comes from the extracted core (capacitance only, as `signoff extract` writes it) with the three coils
 of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot
 (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). The IIP3 row comes from the model, fitted at each
@@ -115,8 +115,8 @@ built (see Open items), which the verdict does not cover.
 | Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 26.423 | dB | tt, 3sigma of 30 samples | 26.423 | 27.211 | met |
 | Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 17.259 | dB | tt, 3sigma of 30 samples | 17.259 | 18.043 | met |
 | Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8093 | mA | tt, 3sigma of 30 samples | 3.9985 | 4.8093 | met |
-| IIP3 at 2.44 GHz, model two-tone run | at least -15 | -1.9881 | dBm | ss_hot | -1.9881 | 4.1818 | met |
-| Model against transistors, gain error at 915 MHz | at most 1 | 0.013221 | dB | ss_hot | 0.0057595 | 0.013221 | met |
+| IIP3 at 2.44 GHz, model two-tone run | at least -15 | -1.9881 | dBm | ss_hot | -1.9881 | 4.1834 | met |
+| Model against transistors, gain error at 915 MHz | at most 1 | 0.013221 | dB | ss_hot | 0.0057594 | 0.013221 | met |
 | Model against transistors, gain error at 2.44 GHz | at most 1 | 0.036061 | dB | ss_cold | 0.022973 | 0.036061 | met |
 | S11 at 915 MHz, stretch | at most -10 | -24.213 | dB | tt | -24.213 | -24.213 | met (stretch) |
 | S11 at 2.44 GHz, stretch | at most -10 | -26.069 | dB | tt | -26.069 | -26.069 | met (stretch) |
