@@ -12,9 +12,7 @@ Ren enin en 1k
 * PORT AND LOAD
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-* The MIM spread of make spread moves Cc and C1 by these fractions; both are zero otherwise.
-.param spread_cc=0 spread_c1=0
-xdut vdd 0 en rfin rfout guestband_lna spread_cc={spread_cc} spread_c1={spread_c1}
+xdut vdd 0 en rfin rfout guestband_lna
 Cmixer rfout 0 100f
 
 .control

@@ -1,35 +1,106 @@
-* guestband_lna wake: transient from sleep with a 2.44 GHz tone on throughout
+* guestband_lna wake: from sleep, drain current without a tone, 2.44 GHz gain and its 5 us reference
 .include $ROOT/spice/guestband_lna.spice
 .include $ROOT/benches/bias_nodeset.inc
 
+* RUN SETTINGS
+* The control block moves these between the three transients through alterparam and reset.
+.param tone=0 en_op=1 awake=0 en_at=0.2u
+
 * SUPPLY AND ENABLE
-* EN rises at 0.2 us with a 1 ns edge through 1 kohm.
+* EN rises at en_at with a 1 ns edge through 1 kohm, or is high from the start of the reference run.
 Vdd vdd 0 {vdd}
-Ven enin 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
+Ven enin 0 dc {en_op*vdd} pwl(0 {awake*vdd} {en_at} {awake*vdd} {en_at+1e-9} {vdd})
 Ren enin en 1k
 
 * PORT AND LOAD
-Vs src 0 dc 0 sin(0 4m 2.44e9)
+Vs src 0 dc 0 sin(0 {tone} 2.44e9)
 Rs src rfin 50
 xdut vdd 0 en rfin rfout guestband_lna
 Cmixer rfout 0 100f
+
+* INITIAL STATE
+* ngspice's .if breaks the kit's parameters, so the .ic stays in every run. The runs from sleep
+* hold each net at the sleep op, and the reference run at the state of the run without a tone
+* 4.96 us after the edge. Holding every net of the core and its pins, the Schmitt triggers and
+* the one-shot included, keeps the op of the reference run from landing on another solution.
+.param ic_eni=0 ic_enib=0 ic_fc=0 ic_fcb=0 ic_irep=0 ic_itm=0 ic_ivc=0 ic_vcas=0
+.param ic_xbias_dead=0 ic_xbias_inject=0 ic_xbias_ngate=0 ic_xbias_pgate=0 ic_xbias_pullup=0
+.param ic_xbias_rbtop=0 ic_xcascode_mid=0 ic_xmirror_rdrain=0 ic_xmirror_vb=0 ic_xmirror_vdrop=0
+.param ic_xpower_awake=0 ic_xpower_en_clean=0 ic_xpower_en_clean_b=0 ic_xpower_en_filtered=0
+.param ic_xpower_en_inverted=0 ic_xpower_fc_first=0 ic_xpower_fc_second=0 ic_xpower_fcb_first=0
+.param ic_xpower_fcb_second=0 ic_xpower_nand_middle=0 ic_xpower_sense_down=0 ic_xpower_sense_up=0
+.param ic_xpower_sleep=0 ic_xpower_timing_low=0 ic_xpower_trigger_down=0 ic_xpower_trigger_up=0
+.param ic_na=0 ic_nb=0 ic_ng=0 ic_ns=0 ic_rfout=0
+
+.ic v(xdut.xcore.eni)={ic_eni} v(xdut.xcore.enib)={ic_enib} v(xdut.xcore.fc)={ic_fc}
++ v(xdut.xcore.fcb)={ic_fcb} v(xdut.xcore.irep)={ic_irep} v(xdut.xcore.itm)={ic_itm}
++ v(xdut.xcore.ivc)={ic_ivc} v(xdut.xcore.vcas)={ic_vcas}
++ v(xdut.xcore.xbias_dead)={ic_xbias_dead} v(xdut.xcore.xbias_inject)={ic_xbias_inject}
++ v(xdut.xcore.xbias_ngate)={ic_xbias_ngate} v(xdut.xcore.xbias_pgate)={ic_xbias_pgate}
++ v(xdut.xcore.xbias_pullup)={ic_xbias_pullup} v(xdut.xcore.xbias_rbtop)={ic_xbias_rbtop}
++ v(xdut.xcore.xcascode_mid)={ic_xcascode_mid} v(xdut.xcore.xmirror_rdrain)={ic_xmirror_rdrain}
++ v(xdut.xcore.xmirror_vb)={ic_xmirror_vb} v(xdut.xcore.xmirror_vdrop)={ic_xmirror_vdrop}
++ v(xdut.xcore.xpower_awake)={ic_xpower_awake} v(xdut.xcore.xpower_en_clean)={ic_xpower_en_clean}
++ v(xdut.xcore.xpower_en_clean_b)={ic_xpower_en_clean_b}
++ v(xdut.xcore.xpower_en_filtered)={ic_xpower_en_filtered}
++ v(xdut.xcore.xpower_en_inverted)={ic_xpower_en_inverted}
++ v(xdut.xcore.xpower_fc_first)={ic_xpower_fc_first} v(xdut.xcore.xpower_fc_second)={ic_xpower_fc_second}
++ v(xdut.xcore.xpower_fcb_first)={ic_xpower_fcb_first}
++ v(xdut.xcore.xpower_fcb_second)={ic_xpower_fcb_second}
++ v(xdut.xcore.xpower_nand_middle)={ic_xpower_nand_middle}
++ v(xdut.xcore.xpower_sense_down)={ic_xpower_sense_down}
++ v(xdut.xcore.xpower_sense_up)={ic_xpower_sense_up} v(xdut.xcore.xpower_sleep)={ic_xpower_sleep}
++ v(xdut.xcore.xpower_timing_low)={ic_xpower_timing_low}
++ v(xdut.xcore.xpower_trigger_down)={ic_xpower_trigger_down}
++ v(xdut.xcore.xpower_trigger_up)={ic_xpower_trigger_up}
++ v(xdut.na)={ic_na} v(xdut.nb)={ic_nb} v(xdut.ng)={ic_ng} v(xdut.ns)={ic_ns} v(rfout)={ic_rfout}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set core_nets = ( eni enib fc fcb irep itm ivc vcas xbias_dead xbias_inject xbias_ngate
++ xbias_pgate xbias_pullup xbias_rbtop xcascode_mid xmirror_rdrain xmirror_vb xmirror_vdrop
++ xpower_awake xpower_en_clean xpower_en_clean_b xpower_en_filtered xpower_en_inverted
++ xpower_fc_first xpower_fc_second xpower_fcb_first xpower_fcb_second xpower_nand_middle
++ xpower_sense_down xpower_sense_up xpower_sleep xpower_timing_low xpower_trigger_down
++ xpower_trigger_up )
+set pin_nets = ( na nb ng ns )
 
 * ON-STATE REFERENCE
 op
 let drop_ref = v(vdd) - v(rfout)
 set drop_ref = "$&drop_ref"
 
-* WAKE
-save v(vdd) v(rfout) v(src) i(Vdd)
-* 20 ps is 20 points in a 2.44 GHz period. The settle times are taken against the run's own
-* 5 us values, so the small gain offset of the coarser step cancels.
-tran 20p 5.4u 0 20p
-wrdata wake.txt vdd rfout src
+* SLEEP STATE
+alterparam en_op=0
+reset
+op
+foreach net $core_nets
+  let value = v(xdut.xcore.$net)
+  alterparam ic_$net = $&value
+end
+foreach net $pin_nets
+  let value = v(xdut.$net)
+  alterparam ic_$net = $&value
+end
+let value = v(rfout)
+alterparam ic_rfout = $&value
+reset
+
+* DRAIN CURRENT
+* No tone, so the step follows the bias alone. FC goes to the post, which checks that the gain
+* run outlasts the fast-charge pulse.
+save v(vdd) v(rfout) i(Vdd)
+foreach net $core_nets
+  save v(xdut.xcore.$net)
+end
+foreach net $pin_nets
+  save v(xdut.$net)
+end
+tran 2n 5.4u 0 2n
+let fc = v(xdut.xcore.fc)
+wrdata wake_current.txt vdd rfout fc
 let drop = v(vdd) - v(rfout)
 meas tran drop_end avg drop from=5.2u to=5.4u
 let ibias_ma = -1e3*i(Vdd)[length(i(Vdd))-1]
@@ -39,5 +110,74 @@ if abs(ratio - 1) > 0.1
   echo "bias check failed: drain current at 5 us over on-state op is $&ratio"
   quit 1
 end
+
+* The gain run lasts until 0.1 us after FC falls for the last time.
+let fc_half = 0.5*v(vdd)[0]
+meas tran fc_fall when v(xdut.xcore.fc)=$&fc_half fall=last
+if fc_fall > 1.2u
+  echo "fast-charge pulse ends $&fc_fall s, more than 1 us after the edge"
+  quit 1
+end
+let gain_stop = fc_fall + 0.1u - 0.18u
+set gain_stop = "$&gain_stop"
+
+* 5 US REFERENCE
+* EN is high from the start and every net starts from its value at 5.16 us, read on the 2 ns
+* grid of linearize, so no meas adds its figures. The coils start with a few uA, so the post
+* skips the first 20 ns. 20 ps is 20 points in a 2.44 GHz period, and the gain run takes the
+* same step, so the small gain offset of the step cancels.
+unlet drop_end ibias_ma ratio fc_half fc_fall gain_stop
+linearize
+let state = 2580
+if abs(time[state] - 5.16u) > 1p
+  echo "state point of the reference run is not at 5.16 us"
+  quit 1
+end
+foreach net $core_nets
+  let value = v(xdut.xcore.$net)[state]
+  alterparam ic_$net = $&value
+end
+foreach net $pin_nets
+  let value = v(xdut.$net)[state]
+  alterparam ic_$net = $&value
+end
+let value = v(rfout)[state]
+alterparam ic_rfout = $&value
+alterparam en_op=1
+alterparam awake=1
+alterparam tone=4m
+reset
+delete all
+save v(rfout) v(src)
+tran 20p 50n 0 20p
+let time = time + 5.16u
+setscale time
+wrdata wake_reference.txt rfout src
+
+* GAIN AFTER THE EDGE
+* The edge moves to 20 ns to shorten the sleep before it, and the time is written 0.18 us later,
+* so every file shares one time base.
+alterparam en_op=0
+alterparam awake=0
+reset
+op
+foreach net $core_nets
+  let value = v(xdut.xcore.$net)
+  alterparam ic_$net = $&value
+end
+foreach net $pin_nets
+  let value = v(xdut.$net)
+  alterparam ic_$net = $&value
+end
+let value = v(rfout)
+alterparam ic_rfout = $&value
+alterparam en_at=20n
+reset
+delete all
+save v(rfout) v(src)
+tran 20p $gain_stop 0 20p
+let time = time + 0.18u
+setscale time
+wrdata wake_gain.txt rfout src
 .endc
 .end

@@ -210,7 +210,7 @@ Second review: the drawn core and the model
        function bench, the longest, was timed at tt on the extracted core (302 s) and given a 20 ps step
        and an earlier enable edge (180 s).
      - doc/results/spread.md and doc/results/crossings.md.
-   * - 15
+   * - 13a
      - medium
      - Third-order products read by resampling the record onto a drifting grid sat on a floor about
        92 dB under the tones at the tone spacing, so a cubic's IIP3 read 4.7 dB low and its products
@@ -218,7 +218,7 @@ Second review: the drawn core and the model
      - The two-tone measurement integrates the linear interpolant exactly against each tone.
      - ``tests/test_model.py``: a cubic with a known a3/a1 gives the textbook IIP3 within 0.3 dB in
        both tone orders, twice the cubic 3 dB less, and the worse product sets IIP3 on either side.
-   * - 16
+   * - 13b
      - medium
      - The cubic fit held gm's change at the largest level within 90% either way, so a device in weak
        inversion, which expands by more, was clamped near -13 dBm whatever its real IIP3.
@@ -226,3 +226,88 @@ Second review: the drawn core and the model
        refines. The healthy figures did not move.
      - ``tests/test_model.py`` (a strong known expansion is fitted back within 2%) and the replica
        candidates of doc/notes/fault-iip3-candidates.md.
+
+Rows 13a and 13b were found in the work on finding 13 and are not numbered in the review.
+
+Third review: the signed-off design
+-----------------------------------
+
+The signed-off design was run in a clean-clone CI run, checked at five held-out points on the
+extracted core and read by one designer. Findings 20 to 22 concern the band switch of the third
+band, which is not drawn yet, so they are not listed here. Numbers follow the review. A run
+marked "to be run" has not been made on the fixed design yet, so its state is not known.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - 15
+     - high
+     - CI sat on the edge of a time-out. The wake bench at ss_cold took 29.7 minutes (signoff's limit
+       on one run is 30 minutes) and the whole run 41 minutes against the 30-minute aim.
+     - The wake bench is split into a tone-free run for the drain current and short tone runs for the
+       gain and its 5 us reference, so no run keeps the 20 ps step over the whole 5.4 us.
+     - The timed CI run in a clean clone, with no run over 10 minutes at its slowest corner and CI
+       within 25 minutes. To be run.
+   * - 16
+     - high
+     - The model's agreement rows could not fail. The linear fit was given the .ac at exactly both
+       centres and the rows compare a linear -44 dBm transient, so at tt they lay 0.007 and 0.044 dB
+       from the data of the fit.
+     - The model's device parameters come from the operating point of the extracted amplifier, and the
+       fit leaves out 10% either side of each centre.
+     - The model bench at five corners in ``signoff run``, and a model test in which a card with gm 30%
+       off fails the agreement figure. To be run.
+   * - 17
+     - medium
+     - The fitted parameters were degenerate (cgs 94.8 fF against 525 fF at M1's operating point at
+       tt, gm 57.7 against 65.4 mS, gamma 2.37), so the cubic acted on a vgs that is not M1's. At
+       ss_hot the transistors gave -5.1 dBm at -20 dBm a tone against the model's -2.0 dBm.
+     - As 16. gm, gds, Cgs, Cgd and the junctions of M1 and M2 come from the operating point, the
+       coils and MIMs from their solved and drawn values, and only the wiring and gamma are fitted.
+     - The model bench, and ``make iip3-check`` at five corners (doc/results/iip3-check.md). To be run.
+   * - 18
+     - high
+     - No planted circuit fault moves a model figure. No slip in the core fails the model rows, since
+       the healthy IIP3 is 13 to 19 dB above the limit and the refitted model follows every slip on
+       gain (doc/notes/fault-iip3-candidates.md).
+     - The model prints its own gain, S11 and NF at both centres, held to the specification's limits
+       in rows of the project's own. The planted fault ``rb_narrow`` draws RB of bias_gm in
+       res_high_po_0p69 in place of res_high_po_2p85, in the schematic and the layout script. With it
+       the core still passes DRC and LVS, and the ac bench on the extracted core at tt gives 7.97 dB
+       of gain and -14.6 dB of S11 at 2.44 GHz at a supply current of 1.01 mA, against 17.70 dB and
+       4.44 mA healthy (``signoff sim`` ac at tt on the patched tree).
+     - ``signoff run`` faults, with ``rb_narrow`` failing a model row. The model rows and the fault's
+       entry in the configuration are not in place yet. To be run.
+   * - 19
+     - low
+     - The datasheet named a machine path as its source, and two ideal 0 F capacitors for the MIM
+       spread sat in the product netlist spice/guestband_lna.spice.
+     - The datasheet names the command and revision of the run only, and reads the core's extent
+       with KLayout's Python package. The spread capacitors moved to guestband_lna_spread in
+       spice/guestband_lna_spread.spice, which only the ac and noise decks of ``make spread`` include.
+     - ``tests/test_datasheet.py`` and ``tests/test_spread.py`` pass. The ac and noise benches give the
+       same figures at tt as before, and one spread point at tt gives the figures of
+       doc/results/spread.md (S11 at 2.44 GHz -17.74 dB with C1 11.5% high, extracted core).
+       ``make datasheet`` after the next ``signoff run``: to be run.
+   * - 23
+     - high
+     - Devices found by the position of their drain net miss half of them. Magic wrote 35 of M2's 70
+       fingers with the drain on the cascode node and 70 of M1's 140 with the drain on NS, so the
+       noise budget put M2 at 0.06 instead of about 0.12 at tt, and a fit from the operating point
+       would take the cascode node's conductance from half of M2.
+     - Devices are found by their gate net and the unordered pair of drain and source nets, with a
+       test on swapped fingers. gamma is fitted after the network, away from the centres too.
+     - ``tests/test_noise_budget.py`` and the model bench. To be run.
+   * - 24
+     - high
+     - Gating the wake bench's tone does not shorten it, because the 20 ps TMAX holds for the whole
+       run (290,033 points at ss_cold, about 9.7 minutes even with long steps outside the windows).
+     - As 15. The tone-free run takes long steps throughout, and the tone runs are short and start
+       from its state.
+     - The split wake bench timed at ss_cold, then the timed CI run. To be run.

@@ -14,11 +14,12 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import klayout.db
 import numpy as np
 from PIL import Image
 import skrf
 
-from . import llc, measure, plots, post, results, sizing
+from . import llc, measure, model, plots, post, results, sizing
 from .measure import MeasureError
 from .spicedata import SpiceDataError, read_wrdata
 
@@ -34,6 +35,8 @@ DPI = 90
 SIM_TIMEOUT = 1800              # s, five corners one after another
 Z0 = 50.0
 MODEL_CORNERS = ("tt", "ss_cold")
+CARD_SOURCES = ("operating point", "drawn", "fitted")
+IIP3_CHECK = Path("doc") / "results" / "iip3-check.md"
 SHOWN_WAKE_US = 1.5             # after the edge, in the wake plot
 
 # The generator's own outputs do not make the tree dirty, so a rerun on a clean checkout
@@ -187,10 +190,11 @@ def tree_revision(root=ROOT):
 
 
 def run_revision(inputs, root=ROOT):
-    """(sentence, established) on which revision a run's listed inputs match."""
+    """(sentence, revision) on which revision a run's listed inputs match; revision is None
+    when it cannot be established."""
     code, head = _git(root, "rev-parse", "--short", "HEAD")
     if code != 0:
-        return "Its revision cannot be established, since the tree is not under git.", False
+        return "Its revision cannot be established, since the tree is not under git.", None
     head = head.strip()
     tracked, built, differ = [], [], []
     for path, digest in inputs.items():
@@ -205,15 +209,15 @@ def run_revision(inputs, root=ROOT):
             differ.append(path)
     if not tracked:
         return ("Its revision cannot be established, since none of its listed inputs is "
-                "under version control.", False)
+                "under version control.", None)
     if differ:
         return (f"Its revision cannot be established, since {listing(differ)} "
-                f"{'differs' if len(differ) == 1 else 'differ'} from revision {head}.", False)
+                f"{'differs' if len(differ) == 1 else 'differ'} from revision {head}.", None)
     sentence = f"Its {len(tracked)} listed source inputs are those of revision {head}."
     if built:
         sentence += (f" The build products it lists ({listing(built)}) carry dates and paths, "
                      "so they are not compared.")
-    return sentence, True
+    return sentence, head
 
 
 # SIGN-OFF TABLE
@@ -433,37 +437,19 @@ def run_sim(bench, corners, root=ROOT):
 # LAYOUT
 
 def gds_extent_um(path):
-    """Width and height in um of every shape of a flat GDS."""
+    """Width and height in um of the bounding box of a GDS file's one top cell."""
+    layout = klayout.db.Layout()
     try:
-        data = Path(path).read_bytes()
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror or error})") from None
-    offset, unit, xs, ys = 0, None, [], []
-    while offset + 4 <= len(data):
-        length = int.from_bytes(data[offset:offset + 2], "big")
-        kind = data[offset + 2]
-        if length < 4 or offset + length > len(data):
-            raise DatasheetError(f"{path}: broken record at byte {offset}")
-        body = data[offset + 4:offset + length]
-        if kind == 0x03:
-            unit = _gds_real(body[8:16]) * 1e6
-        elif kind == 0x10:
-            points = np.frombuffer(body, dtype=">i4").reshape(-1, 2)
-            xs.extend(points[:, 0])
-            ys.extend(points[:, 1])
-        elif kind == 0x04:
-            break
-        offset += length
-    if unit is None or not xs:
-        raise DatasheetError(f"{path}: no units or no shapes")
-    return (max(xs) - min(xs)) * unit, (max(ys) - min(ys)) * unit
-
-
-def _gds_real(raw):
-    sign = -1 if raw[0] & 0x80 else 1
-    exponent = (raw[0] & 0x7F) - 64
-    mantissa = int.from_bytes(raw[1:8], "big") / 2 ** 56
-    return sign * mantissa * 16.0 ** exponent
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise DatasheetError(f"{path}: cannot read as GDS ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise DatasheetError(f"{path}: {len(tops)} top cells, not one")
+    box = tops[0].dbbox()
+    if box.empty():
+        raise DatasheetError(f"{path}: the top cell {tops[0].name} holds no shapes")
+    return box.width(), box.height()
 
 
 # COILS
@@ -702,6 +688,33 @@ def read_model_line(path):
     return match.group(1), match.group(2), params
 
 
+def read_model_card(path):
+    """(name, module, {parameter: value}, {parameter: source}) of a fitted model's card: one
+    comment line for each source, in the order of CARD_SOURCES, right above the .model line."""
+    name, module, params = read_model_line(path)
+    lines = [line.strip() for line in read_text(path).splitlines() if line.strip()]
+    if len(lines) != len(CARD_SOURCES) + 1 or not lines[-1].lower().startswith(".model"):
+        raise DatasheetError(f"{path}: needs the {len(CARD_SOURCES)} source lines "
+                             f"({', '.join(CARD_SOURCES)}) and the .model line, nothing else")
+    sources = {}
+    for line, source in zip(lines, CARD_SOURCES):
+        match = re.fullmatch(rf"\*\s*{source}:((?:\s+[a-z_][a-z0-9_]*)+)", line)
+        if not match:
+            raise DatasheetError(f"{path}: expected '* {source}: NAME ...', found {line!r}")
+        for parameter in match.group(1).split():
+            if parameter in sources:
+                raise DatasheetError(f"{path}: {parameter} is named as both {sources[parameter]} "
+                                     f"and {source}")
+            sources[parameter] = source
+    unnamed = [parameter for parameter in params if parameter not in sources]
+    absent = [parameter for parameter in sources if parameter not in params]
+    if unnamed or absent:
+        raise DatasheetError(f"{path}: the source lines and the .model line disagree "
+                             f"(no source for {', '.join(unnamed) or 'none'}, no value for "
+                             f"{', '.join(absent) or 'none'})")
+    return name, module, params, sources
+
+
 def module_ports(path, module):
     match = re.search(rf"^\s*module\s+{module}\s*\(([^)]*)\)", read_text(path), re.MULTILINE)
     if not match:
@@ -752,6 +765,7 @@ class Sources:
     pending: dict
     core_report: dict
     core_sentence: str
+    run_revision: str
 
 
 def read_sources(root, signoff):
@@ -762,12 +776,12 @@ def read_sources(root, signoff):
     for key in ("version", "name", "verdict", "figures", "checks", "inputs"):
         if key not in report:
             raise DatasheetError(f"{run / 'report.json'}: no {key!r}")
-    sentence, _ = run_revision(need(report, "inputs", dict, "report"), root)
+    sentence, revision = run_revision(need(report, "inputs", dict, "report"), root)
     core_report = read_json(signoff / "guestband_core" / "report.json")
     core_sentence, _ = run_revision(need(core_report, "inputs", dict, "core report"), root)
     return Sources(root, signoff, tree_revision(root), config, report, sentence,
                    read_values(run / "spec" / "values.csv"), read_pending(root / "signoff" / "pending"),
-                   core_report, core_sentence)
+                   core_report, core_sentence, revision or "unknown")
 
 
 def generated(sources, what):
@@ -775,16 +789,8 @@ def generated(sources, what):
             f"{what}_")
 
 
-def run_folder_text(sources):
-    folder = sources.signoff / "guestband_lna"
-    try:
-        return str(folder.relative_to(sources.root))
-    except ValueError:
-        return str(folder)
-
-
 def signoff_run_name(sources):
-    return (f"`signoff run {CONFIG}` in {run_folder_text(sources)} (verdict "
+    return (f"`signoff run {CONFIG}` (revision {sources.run_revision}, verdict "
             f"{sources.report['verdict']}, signoff {sources.report['version']})")
 
 
@@ -845,7 +851,7 @@ def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, 
     settle = {"current": figure_at(values, "wake_id", "tt"),
               "gain": figure_at(values, "wake_gain", "tt")}
     wake_note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
-                 f"signoff run {CONFIG} in {run_folder_text(sources)}, bench wake at tt, "
+                 f"signoff run {CONFIG}, revision {sources.run_revision}, bench wake at tt, "
                  f"{netlist}")
     plot_wake(wake, settle, plots_dir / "wake_tt.png", wake_note,
               f"guestband_lna wake-up at tt, {netlist}")
@@ -860,10 +866,19 @@ def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, 
     print(f"wrote {output}")
 
 
-MODEL_FIGURES = ("iip3_2440_dbm", "im3_slope", "g3_over_gm", "transistor_gain_915_db",
-                 "gain_err_915_db", "transistor_gain_2440_db", "gain_err_2440_db",
-                 "fit_gain_err_max_db", "transistor_nf_915_db", "model_nf_915_db",
-                 "transistor_nf_2440_db", "model_nf_2440_db")
+MODEL_FIGURES = ("transistor_ac_gain_915_db", "model_gain_915_db", "transistor_ac_gain_2440_db",
+                 "model_gain_2440_db", "transistor_s11_915_db", "model_s11_915_db",
+                 "transistor_s11_2440_db", "model_s11_2440_db", "transistor_nf_915_db",
+                 "model_nf_915_db", "transistor_nf_2440_db", "model_nf_2440_db",
+                 "transistor_gain_915_db", "gain_err_915_db", "transistor_gain_2440_db",
+                 "gain_err_2440_db", "fit_gain_err_max_db", "gamma", "g3_over_gm", "im3_slope",
+                 "iip3_2440_dbm")
+CENTRE_COLUMNS = (("Gain 915 MHz (dB)", "transistor_ac_gain_915_db", "model_gain_915_db"),
+                  ("Gain 2.44 GHz (dB)", "transistor_ac_gain_2440_db", "model_gain_2440_db"),
+                  ("S11 915 MHz (dB)", "transistor_s11_915_db", "model_s11_915_db"),
+                  ("S11 2.44 GHz (dB)", "transistor_s11_2440_db", "model_s11_2440_db"),
+                  ("NF 915 MHz (dB)", "transistor_nf_915_db", "model_nf_915_db"),
+                  ("NF 2.44 GHz (dB)", "transistor_nf_2440_db", "model_nf_2440_db"))
 
 
 def read_bench_figures(path, names):
@@ -883,23 +898,228 @@ def read_bench_figures(path, names):
     return figures
 
 
-def model_table(runs, corners):
-    """One line a corner of the model bench's own figures, from runs/CORNER/command.log."""
-    lines = []
-    for corner in corners:
-        figures = read_bench_figures(Path(runs) / corner / "command.log", MODEL_FIGURES)
-        lines.append((corner, f"{figures['iip3_2440_dbm']:.2f}", f"{figures['im3_slope']:.2f}",
-                      f"{figures['g3_over_gm']:.3g}",
-                      f"{figures['transistor_gain_915_db']:.2f} / {figures['gain_err_915_db']:.3f}",
-                      f"{figures['transistor_gain_2440_db']:.2f} / {figures['gain_err_2440_db']:.3f}",
-                      f"{figures['fit_gain_err_max_db']:.3f}",
-                      f"{figures['transistor_nf_915_db']:.2f} / {figures['model_nf_915_db']:.2f}",
-                      f"{figures['transistor_nf_2440_db']:.2f} / {figures['model_nf_2440_db']:.2f}"))
-    return table(("Corner", "IIP3 (dBm)", "IM3 slope", "g3/gm (1/V^2)",
-                  "Gain 915 MHz, transistors / model error (dB)",
-                  "Gain 2.44 GHz, transistors / model error (dB)",
-                  "Worst gain misfit, 0.6 to 3.2 GHz (dB)", "NF 915 MHz, transistors / model (dB)",
-                  "NF 2.44 GHz, transistors / model (dB)"), lines)
+def model_figures(runs, corners):
+    """{corner: figures} of the model bench, from runs/CORNER/command.log."""
+    return {corner: read_bench_figures(Path(runs) / corner / "command.log", MODEL_FIGURES)
+            for corner in corners}
+
+
+def model_table(figures):
+    """Gain, S11 and NF at both centres, the transistors' beside the model's, a line a corner."""
+    lines = [(corner, *(f"{found[transistors]:.2f} / {found[own]:.2f}"
+                        for _, transistors, own in CENTRE_COLUMNS))
+             for corner, found in figures.items()]
+    return table(("Corner", *(title for title, *_ in CENTRE_COLUMNS)), lines)
+
+
+def agreement_table(figures):
+    """Two-tone gain errors at the centres, the fit's misfit, gamma and the cubic, a line a corner."""
+    lines = [(corner,
+              f"{found['transistor_gain_915_db']:.2f} / {found['gain_err_915_db']:.3f}",
+              f"{found['transistor_gain_2440_db']:.2f} / {found['gain_err_2440_db']:.3f}",
+              f"{found['fit_gain_err_max_db']:.3f}", f"{found['gamma']:.3g}",
+              f"{found['g3_over_gm']:.3g}", f"{found['iip3_2440_dbm']:.2f}",
+              f"{found['im3_slope']:.2f}")
+             for corner, found in figures.items()]
+    return table(("Corner", "Two-tone gain 915 MHz, transistors / model error (dB)",
+                  "Two-tone gain 2.44 GHz, transistors / model error (dB)",
+                  "Worst gain misfit over the .ac (dB)", "gamma", "g3/gm (1/V^2)",
+                  "IIP3 (dBm)", "IM3 slope (dB/dB)"), lines)
+
+
+# IIP3 CHECK
+
+@dataclass
+class CheckLine:
+    corner: str
+    failure: str                # why the corner has no result, else empty
+    iip3: dict                  # transistors' IIP3 by input level, dBm
+    slopes: list
+    model: float
+    far: list                   # slopes the remark names as far from 3
+    level: float                # input level the remark reads the transistors at
+
+
+def check_number(text, where):
+    if not re.fullmatch(r"[+-]?\d+(\.\d+)?", text):
+        raise DatasheetError(f"{where}: {text!r} is not a number")
+    return float(text)
+
+
+def check_numbers(text, count, where):
+    numbers = [check_number(part, where) for part in text.split(" / ")]
+    if len(numbers) != count:
+        raise DatasheetError(f"{where}: {len(numbers)} figures in {text!r}, not {count}")
+    return numbers
+
+
+def table_cells(line, count, where):
+    if not (line.startswith("|") and line.endswith("|")):
+        raise DatasheetError(f"{where}: not a table line: {line!r}")
+    cells = [cell.strip() for cell in line[1:-1].split("|")]
+    if len(cells) != count:
+        raise DatasheetError(f"{where}: {len(cells)} cells, not {count}: {line!r}")
+    return cells
+
+
+def iip3_check_revision(text, path):
+    found = re.findall(r"^Generated by `make iip3-check` \(guestband/results\.py\) at revision "
+                       r"(\S+), from ", text, re.MULTILINE)
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} 'Generated by `make iip3-check`' lines, "
+                             "not one")
+    return found[0]
+
+
+def iip3_check_lines(text, path, corners):
+    """[CheckLine] of the table of an IIP3 check, which must close the file."""
+    lines = text.rstrip().splitlines()
+    start = next((index for index, line in enumerate(lines) if line.startswith("|")), None)
+    if start is None or len(lines) - start < 3:
+        raise DatasheetError(f"{path}: no table with a header, a rule and a line a corner")
+    where = f"{path} table header"
+    header = table_cells(lines[start].strip(), 7, where)
+    level_match = re.fullmatch(r"Transistors, IIP3 at (.+) dBm", header[1])
+    if (header[0] != "Corner" or not level_match
+            or header[2:5] != ["IM3 slope between levels (dB/dB)", "Model IIP3 (dBm)",
+                               "Model minus transistors (dB)"]
+            or not re.fullmatch(r"Model row, at least \S+ dBm", header[5]) or header[6] != "Remark"):
+        raise DatasheetError(f"{where}: unexpected columns {header}")
+    levels = [check_number(part, where) for part in level_match.group(1).split(" / ")]
+    if len(levels) < 2:
+        raise DatasheetError(f"{where}: fewer than two input levels")
+    if not all(re.fullmatch(r"-{3,}", cell) for cell in table_cells(lines[start + 1].strip(), 7,
+                                                                     f"{path} table rule")):
+        raise DatasheetError(f"{path}: the table's second line is not a rule")
+
+    found = []
+    for line in lines[start + 2:]:
+        where = f"{path} table"
+        corner, first, slopes, model_iip3, difference, verdict, remark = table_cells(
+            line.strip(), 7, where)
+        where = f"{path}, corner {corner}"
+        if corner not in corners or any(seen.corner == corner for seen in found):
+            raise DatasheetError(f"{where}: not a sign-off corner, or named twice")
+        if first.startswith("no result: "):
+            if any((slopes, model_iip3, difference, verdict, remark)):
+                raise DatasheetError(f"{where}: a corner without result has figures")
+            found.append(CheckLine(corner, first[len("no result: "):], {}, [], math.nan, [],
+                                   math.nan))
+            continue
+        iip3 = dict(zip(levels, check_numbers(first, len(levels), where)))
+        slope_values = check_numbers(slopes, len(levels) - 1, where)
+        model_value = check_number(model_iip3, where)
+        check_number(difference, where)
+        if verdict not in ("met", "missed"):
+            raise DatasheetError(f"{where}: verdict {verdict!r} is neither met nor missed")
+
+        # the cells are rounded to 0.01, so the tolerance is widened by half a step
+        far, level = [], math.nan
+        if remark:
+            match = re.fullmatch(r"transistors' IM3 slope (.+) is far from 3: transistors (\S+) "
+                                 r"dBm at (\S+) dBm, model (\S+) dBm", remark)
+            if not match:
+                raise DatasheetError(f"{where}: cannot read the remark {remark!r}")
+            far = [check_number(part, where) for part in match.group(1).split(" / ")]
+            level = check_number(match.group(3), where)
+            if (any(slope not in slope_values or abs(slope - 3) < results.SLOPE_TOLERANCE - 0.005
+                    for slope in far)
+                    or level not in iip3
+                    or check_number(match.group(2), where) != iip3[level]
+                    or check_number(match.group(4), where) != model_value):
+                raise DatasheetError(f"{where}: the remark {remark!r} disagrees with its line")
+        elif any(abs(slope - 3) > results.SLOPE_TOLERANCE + 0.005 for slope in slope_values):
+            raise DatasheetError(f"{where}: an IM3 slope is far from 3 and there is no remark")
+        found.append(CheckLine(corner, "", iip3, slope_values, model_value, far, level))
+    return found
+
+
+def same_revision(first, second, root=ROOT):
+    """True when both name one commit; a dirty or unknown revision names none."""
+    commits = set()
+    for revision in (first, second):
+        if not re.fullmatch(r"[0-9A-Za-z][\w.\-]*", revision):
+            return False
+        code, out = _git(root, "rev-parse", "--verify", "--quiet", f"{revision}^{{commit}}")
+        if code != 0 or not out.strip():
+            return False
+        commits.add(out.strip())
+    return len(commits) == 1
+
+
+def iip3_check_text(sources, corners):
+    """The paragraphs on make iip3-check, from its record when that is of the sign-off run's
+    revision."""
+    path = Path(sources.root) / IIP3_CHECK
+    lines = [f"`make iip3-check` compares two-tone runs of the transistors (extracted core) with "
+             f"the model at {listing(results.IIP3_CORNERS)}, outside CI, and records them in "
+             f"{IIP3_CHECK}."]
+    if not path.exists():
+        return [f"{lines[0]} The check was not run at this revision: there is no {IIP3_CHECK}.",
+                ""]
+    text = read_text(path)
+    recorded = iip3_check_revision(text, path)
+    if not same_revision(recorded, sources.run_revision, sources.root):
+        return [f"{lines[0]} The check was not run at this revision: {IIP3_CHECK} records "
+                f"revision {recorded}, and the sign-off run is of revision "
+                f"{sources.run_revision}.", ""]
+
+    found = iip3_check_lines(text, path, corners)
+    results_found = [line for line in found if not line.failure]
+    far = [line for line in results_found if line.far]
+    lines[0] += f" At revision {recorded} it covers {listing(line.corner for line in found)}."
+    lines.append("")
+    if far:
+        lines += [f"At {listing(line.corner for line in far)} the third-order product of the "
+                  "transistors does not rise at 3 dB/dB (a slope more than "
+                  f"{results.SLOPE_TOLERANCE:g} from 3 between two levels), so the intercept read "
+                  "off it depends on the input level. There the transistors' IIP3 is given beside "
+                  "the model's:", "",
+                  table(("Corner", "IM3 slope, transistors (dB/dB)", "IIP3, transistors (dBm)",
+                         "Read at (dBm per tone)", "IIP3, model (dBm)"),
+                        [(line.corner, " / ".join(f"{slope:.2f}" for slope in line.far),
+                          f"{line.iip3[line.level]:.2f}", f"{line.level:g}", f"{line.model:.2f}")
+                         for line in far]), ""]
+    elif results_found:
+        lines += [f"The transistors' IM3 slope lies within {results.SLOPE_TOLERANCE:g} of 3 at "
+                  f"{listing(line.corner for line in results_found)}.", ""]
+    failed = [line for line in found if line.failure]
+    if failed:
+        lines += ["The check has no result at " + listing(f"{line.corner} ({line.failure})"
+                                                          for line in failed) + ".", ""]
+    lines += [generated(sources, f"From {IIP3_CHECK}, `make iip3-check` at revision {recorded}. "
+                        "Transistors of the extracted core, and the model as its own model bench "
+                        "fitted it at each corner."), ""]
+    return lines
+
+
+# MODEL SECTION
+
+def fit_text():
+    """What the model bench takes from where, and which points its fits leave out."""
+    grid = np.linspace(*model.GRID)
+    kept = int(np.count_nonzero(~model.held_out(grid)))
+    left_out = listing(f"{centre * (1 - model.HOLD_OUT) / 1e6:.5g} to "
+                       f"{centre * (1 + model.HOLD_OUT) / 1e6:.5g} MHz"
+                       for centre in (post.F_LOW, post.F_HIGH))
+    return ["The model bench refits the model at every corner from short runs of the "
+            "amplifier in transistors (extracted core) at that corner. Each parameter of the "
+            "card comes from one of three places:", "",
+            "- operating point: gm, gmbs, gds and the capacitances of M1 and M2, summed over "
+            "the fingers from the .op of the extracted core, and r_load, the drop across RL "
+            "over the current of M2.",
+            "- drawn: the three coils with their loss constants, and Cc and C1, at the values "
+            "of spice/match_values.spice.",
+            "- fitted: the wiring capacitances and g_na, the drain noise factor gamma and the "
+            "cubic term g3.", "",
+            "The wiring and g_na are fitted to an .ac from "
+            f"{model.GRID[0] / 1e9:.3g} to {model.GRID[1] / 1e9:.3g} GHz ({len(grid)} points) "
+            "with the voltages at RFIN, the four coil pins and RFOUT, and gamma is fitted to the "
+            "output noise of a .noise on the same points. Both fits leave out every point "
+            f"within {model.HOLD_OUT:.0%} of a band centre ({left_out}), so they use {kept} of "
+            f"the {len(grid)} points and never see the centres. g3 is fitted to the "
+            "compression of the 2.44 GHz gain in transients at "
+            f"{listing(f'{level:g}' for level in model.LARGE_DBM)} dBm against -44 dBm.", ""]
 
 
 def model_text(sources, plots_dir, pending, run, corners=MODEL_CORNERS):
@@ -922,22 +1142,30 @@ def model_text(sources, plots_dir, pending, run, corners=MODEL_CORNERS):
         records.append(record)
     shown = ", ".join(record["corner"] for record in records)
     note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
-            f"signoff run {CONFIG} in {run_folder_text(sources)}, bench model at {shown}, "
+            f"signoff run {CONFIG}, revision {sources.run_revision}, bench model at {shown}, "
             f"model fitted to the {configured_netlist(sources.config)}")
     plot_two_tone(records, Path(plots_dir) / "two_tone.png", note)
-    lines += ["The model bench refits the model at every corner from short runs of the "
-              "amplifier in transistors (extracted core): an .ac from 0.6 to 3.2 GHz with the "
-              "voltages at RFIN and the four coil pins, a .noise at both centres, both tones at "
-              "-44 dBm in one transient, and 2.44 GHz alone at -25 and -15 dBm for the cubic term. "
-              "The gain error compares the two-tone transient of the transistors with the same "
-              "transient of the model, which the fit never sees. The noise figures come from "
-              ".noise on each.", "",
-              model_table(run / "spec" / "model", corners), "",
-              generated(sources, f"Model bench of {signoff_run_name(sources)}, from each "
-                        "corner's command log. Transistor figures from the extracted core, the "
-                        "rest from the model."), "",
-              "`make iip3-check` compares a two-tone run of the transistors with the model at tt "
-              "and ss_cold, outside CI, and records it in doc/results/iip3-check.md.", ""]
+
+    figures = model_figures(run / "spec" / "model", corners)
+    error_limit = max(limit_of(sources.config, row, "max")
+                      for row in ("model_gain_915", "model_gain_2440"))
+    bench_note = generated(sources, f"Model bench of {signoff_run_name(sources)}, from each "
+                           "corner's command log. Transistor figures from the extracted core, the "
+                           "rest from the model.")
+    lines += fit_text()
+    lines += ["At the centres, the .ac and .noise of the transistors and of the model give these "
+              "figures, the transistors' first. The model's own figures are also rows of the "
+              "performance table, held to the same limits as the transistors.", "",
+              model_table(figures), "",
+              bench_note, "",
+              "The agreement rows compare the gain at each centre in a transient with both tones "
+              "at -44 dBm, the transistors against the same transient of the model, and allow "
+              f"at most {error_limit:g} dB. The worst gain misfit is taken over every point of "
+              "the .ac, the left-out ones included. IIP3 and its IM3 slope come from the model's "
+              "own two-tone run near 2.44 GHz.", "",
+              agreement_table(figures), "",
+              bench_note, ""]
+    lines += iip3_check_text(sources, list(corners_of(sources.config)))
     lines += ["The two-tone plot comes from the model bench of the sign-off run. The fitted model "
               "is driven with two tones near 2.44 GHz at two levels, and the lines are drawn at "
               "slopes of 1 and 3 to meet at the reported IIP3 (the worse of the two third-order "
@@ -945,22 +1173,22 @@ def model_text(sources, plots_dir, pending, run, corners=MODEL_CORNERS):
               "![Two-tone run of the model](plots/two_tone.png)", "",
               generated(sources, f"Model runs of {signoff_run_name(sources)} at {shown}. "
                         f"Model fitted to the {configured_netlist(sources.config)}."), ""]
-    fitted = read_model_line(run / "spec" / "model" / "tt" / "model.txt")
-    lines += model_use(fitted + (module_ports(Path(sources.root) / "model" / "guestband_lna.va",
-                                              fitted[1]),))
+    card = read_model_card(run / "spec" / "model" / "tt" / "model.txt")
+    lines += model_use(card + (module_ports(Path(sources.root) / "model" / "guestband_lna.va",
+                                            card[1]),))
     return "\n".join(lines)
 
 
-def model_use(fitted):
+def model_use(card):
     lines = ["### System simulation", "",
              "The behavioural model is model/guestband_lna.va. `make model` compiles it with "
              "OpenVAF into build/model/guestband_lna.osdi, which ngspice loads in its control "
              "block before the circuit is parsed:", "",
              "```", ".control", "pre_osdi build/model/guestband_lna.osdi", ".endc", "```", ""]
     # MODEL PARAMETERS, read from model.txt of the fitted model run at tt
-    if fitted is None:
+    if card is None:
         return lines
-    name, module, params, ports = fitted
+    name, module, params, sources, ports = card
     lines += [f"The module has the ports {', '.join(ports)} and no supply or enable pin, so it "
               "stands for the enabled amplifier with its three coils. It carries the signal "
               "about the bias point only: RFOUT sits at 0 V in the model, against VDD less about "
@@ -972,8 +1200,10 @@ def model_use(fitted):
               f"The fitted model at tt is the .model card `{name}` of module `{module}`, with "
               "these parameters. The card of every corner is model.txt in that corner's folder "
               "of the model bench (build/signoff/guestband_lna/spec/model/CORNER after `make "
-              "signoff`).", "",
-              table(("Parameter", "Value"), [(key, f"{value:.6g}") for key, value in params.items()]),
+              "signoff`), where three comment lines above the .model line name the source of "
+              "each parameter.", "",
+              table(("Parameter", "Value", "Source"),
+                    [(key, f"{value:.6g}", sources[key]) for key, value in params.items()]),
               ""]
     return lines
 
@@ -1129,7 +1359,9 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
         "![Wake-up at tt](plots/wake_tt.png)", "",
         "The shaded bands are the settling bands and the dashed lines the settle times of the "
         "table.", "",
-        generated(sources, f"Wake bench of {run_name} at tt (its wake.txt). {shown}."), "",
+        generated(sources, f"Wake bench of {run_name} at tt (its wake_current.txt, wake_gain.txt and "
+                  f"wake_reference.txt). The gain trace ends where the tone run ends, 0.1 us after "
+                  f"FC falls. {shown}."), "",
         "### Mismatch", "",
         table(("Row", "At", "Mean less 3 sigma", "Mean plus 3 sigma", "Unit", "Limit", "Status"),
               [(row.about, row.where, row.least, row.greatest, row.unit, row.limit, row.status)

@@ -10,6 +10,7 @@ import numpy as np
 from scipy import optimize
 
 from . import llc, measure, sizing
+from .netlist import NetlistError, amplifier as amplifier_devices
 from .measure import MeasureError
 from .spicedata import SpiceDataError, read_wrdata
 
@@ -23,8 +24,9 @@ F_LOW = 915e6
 F_HIGH = 2.44e9
 NGSPICE_TIMEOUT = 600           # s
 
-# ac grid of the fit, both centres and the span between and around them
-GRID = (0.6e9, 3.2e9, 27)
+# ac and noise grid, with both centres on it (915 MHz is point 4, 2.44 GHz point 24)
+GRID = (0.61e9, 3.2025e9, 35)
+HOLD_OUT = 0.1                  # the fit leaves out this fraction either side of each centre
 
 # transient of both bands at once, as the function bench feeds them
 SMALL_OPEN = 4e-3               # V open circuit a tone, -44 dBm available
@@ -50,14 +52,22 @@ CHECK_DBM = (-30.0, -20.0, -10.0)
 CHECK_SETTLE = 50e-9            # the bias network's slow poles settle first
 CHECK_STEP = 10e-12
 
-FIT_NAMES = ("cc", "c1", "c_rfin", "g_na", "c_na", "c_nb", "c_ng", "cgs", "c_ns", "c_gd",
-             "gm", "g_mid", "g_ds", "c_mid", "r_load", "c_out")
+# PARAMETERS, by where each comes from
 COIL_NAMES = ("lg", "l1", "ls", "coil_a", "coil_b")
-START = {"c_rfin": 0.3e-12, "g_na": 3e-4, "c_na": 0.1e-12, "c_nb": 0.1e-12, "c_ng": 0.5e-12,
-         "cgs": 1.5e-12, "c_ns": 0.3e-12, "c_gd": 0.2e-12, "gm": 60e-3, "g_mid": 50e-3,
-         "g_ds": 2e-3, "c_mid": 0.5e-12, "r_load": 300.0, "c_out": 0.3e-12}
-NOISE_WEIGHT = 0.5              # a 0.1 dB noise misfit weighs as 1% on a voltage
-FIT_RANGE = 30.0                # each parameter within START times or over this
+DRAWN_NAMES = COIL_NAMES + ("cc", "c1")
+M1_NAMES = ("gm", "gmbs", "gds", "cgs", "cgd", "cgb", "csb", "cdb")
+M2_NAMES = ("gm2", "gmbs2", "gds2", "cgs2", "cgd2", "csb2", "cdb2")
+OP_NAMES = M1_NAMES + M2_NAMES + ("r_load",)
+WIRING_NAMES = ("c_rfin", "g_na", "c_na", "c_nb", "c_ng", "c_ns", "c_mid", "c_out",
+                "c_rfin_na", "c_nb_ng", "c_ng_ns", "c_ng_mid", "c_ns_mid", "c_mid_rfout")
+FITTED_NAMES = WIRING_NAMES + ("gamma", "g3")
+SOURCES = (("operating point", OP_NAMES), ("drawn", DRAWN_NAMES), ("fitted", FITTED_NAMES))
+START = {"c_rfin": 0.1e-12, "g_na": 3e-4, "c_na": 0.1e-12, "c_nb": 0.1e-12, "c_ng": 0.1e-12,
+         "c_ns": 0.05e-12, "c_mid": 0.05e-12, "c_out": 0.1e-12, "c_rfin_na": 0.1e-12,
+         "c_nb_ng": 0.05e-12, "c_ng_ns": 0.02e-12, "c_ng_mid": 0.02e-12, "c_ns_mid": 0.05e-12,
+         "c_mid_rfout": 0.03e-12}
+FIT_RANGE = 30.0                # each wiring element from zero to START times this
+GAMMA_RANGE = (0.1, 10.0)
 NODES = ("rfin", "na", "nb", "ng", "ns", "mid", "rfout")
 PIN_NODES = ("na", "nb", "ng", "ns", "rfout")
 
@@ -93,6 +103,15 @@ def admittance(params, freq, c_load=C_LOAD, gm=None):
             y[:, i, j] -= value
             y[:, j, i] -= value
 
+    def source(start, end, control_plus, control_minus, value):
+        """Current value*V(control_plus, control_minus) through the element from start to end."""
+        for node, sign in ((start, 1), (end, -1)):
+            row = _index(node)
+            if control_plus is not None:
+                y[:, row, _index(control_plus)] += sign * value
+            if control_minus is not None:
+                y[:, row, _index(control_minus)] -= sign * value
+
     # input network
     branch("rfin", None, 1.0 / RS + s * params["c_rfin"])
     branch("rfin", "na", s * params["cc"])
@@ -101,24 +120,31 @@ def admittance(params, freq, c_load=C_LOAD, gm=None):
     branch("nb", None, s * params["c_nb"])
     branch("nb", "ng", coil_admittance(params, params["l1"], freq) + s * params["c1"])
     branch("ng", None, s * params["c_ng"])
-    branch("ng", "ns", s * params["cgs"])
     branch("ns", None, coil_admittance(params, params["ls"], freq) + s * params["c_ns"])
-    branch("ng", "mid", s * params["c_gd"])
+    branch("rfin", "na", s * params["c_rfin_na"])
+    branch("nb", "ng", s * params["c_nb_ng"])
+    branch("ng", "ns", s * params["c_ng_ns"])
+    branch("ng", "mid", s * params["c_ng_mid"])
+    branch("ns", "mid", s * params["c_ns_mid"])
+    branch("mid", "rfout", s * params["c_mid_rfout"])
 
-    # M1 drain current from the cascode source into NS
-    mid, ng, ns, rfout = _index("mid"), _index("ng"), _index("ns"), _index("rfout")
+    # M1, its current leaving the cascode node for NS
     gm = np.broadcast_to(np.asarray(gm, dtype=complex), freq.shape)
-    y[:, mid, ng] += gm
-    y[:, mid, ns] -= gm
-    y[:, ns, ng] -= gm
-    y[:, ns, ns] += gm
+    source("mid", "ns", "ng", "ns", gm)
+    source("mid", "ns", None, "ns", params["gmbs"])
+    branch("mid", "ns", params["gds"] + 0 * s)
+    branch("ng", "ns", s * params["cgs"])
+    branch("ng", "mid", s * params["cgd"])
+    branch("ng", None, s * params["cgb"])
+    branch("ns", None, s * params["csb"])
+    branch("mid", None, s * params["cdb"])
 
-    # M2 and the load
-    y[:, mid, mid] += params["g_mid"]
-    y[:, rfout, mid] -= params["g_mid"]
-    branch("rfout", "mid", params["g_ds"] + 0 * s)
-    branch("mid", None, s * params["c_mid"])
-    branch("rfout", None, 1.0 / params["r_load"] + s * (params["c_out"] + c_load))
+    # M2 with its gate at AC ground, and the load
+    source("rfout", "mid", None, "mid", params["gm2"] + params["gmbs2"])
+    branch("rfout", "mid", params["gds2"] + 0 * s)
+    branch("mid", None, s * (params["cgs2"] + params["csb2"] + params["c_mid"]))
+    branch("rfout", None, 1.0 / params["r_load"]
+           + s * (params["cgd2"] + params["cdb2"] + params["c_out"] + c_load))
     return y
 
 
@@ -159,7 +185,8 @@ def noise_terms(params, freq, temp_k, c_load=C_LOAD):
                + share("nb", "ng", thermal * coil_admittance(params, params["l1"], freq).real)
                + share("ns", None, thermal * coil_admittance(params, params["ls"], freq).real)
                + share("rfout", None, thermal / params["r_load"]))
-    drain = share("mid", "ns", thermal * params["gm"])
+    drain = (share("mid", "ns", thermal * params["gm"])
+             + share("rfout", "mid", thermal * params["gm2"]))
     return passive, drain
 
 
@@ -187,14 +214,145 @@ def fundamental(params, freq, incident, c_load=C_LOAD):
     raise ModelError(f"describing function did not settle at {incident:.4g} V incident")
 
 
+# OPERATING POINT
+# ngspice reports gm, gds, gmbs and the intrinsic capacitances (cgs, cgd, cgb) of a BSIM4
+# instance for the terminal that acts as the source, so a finger written with drain and source
+# exchanged gives the same values as one written the right way round. The overlap (cgso, cgdo)
+# and junction (capbs, capbd) capacitances follow the terminal names as written.
+
+FINGER_QUANTITIES = ("vds", "id", "gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo",
+                     "capbs", "capbd")
+
+
+def finger_vector(element, quantity):
+    return f"@m.{element.path}.m{element.model}[{quantity}]"
+
+
+def op_prints(devices, file="op_devices.txt"):
+    """Control lines that write every finger's op quantities and the load's nodes to file."""
+    lines = [f"print v({devices.nets['vdd']}) v({devices.nets['rfout']}) > {file}"]
+    for finger in devices.m1 + devices.m2:
+        vectors = " ".join(finger_vector(finger.element, quantity)
+                           for quantity in FINGER_QUANTITIES)
+        lines.append(f"print {vectors} >> {file}")
+    return "\n".join(lines)
+
+
+def read_op(path):
+    """{vector name: value} of the 'name = value' lines that print wrote."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            values[name.strip().lower()] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}: cannot read {line.strip()!r}") from None
+        if not equals:
+            raise ModelError(f"{path}: cannot read {line.strip()!r}")
+    if not values:
+        raise ModelError(f"{path}: no values")
+    return values
+
+
+def _finger(values, finger, nets, source_net, role):
+    """(gm, gds, gmbs, {frozenset of two nets: capacitance}) of one finger."""
+    element = finger.element
+
+    def value(quantity):
+        name = finger_vector(element, quantity)
+        if name not in values:
+            raise ModelError(f"no op value {name}")
+        return values[name]
+
+    drain, gate, source, bulk = element.nets
+    if bulk != nets["vss"]:
+        raise ModelError(f"{element.path}: body on {bulk}, not on VSS")
+    acting_drain, acting_source = (drain, source) if value("vds") >= 0 else (source, drain)
+    if acting_source != source_net:
+        raise ModelError(f"{role} finger {element.path} conducts with its source on "
+                         f"{acting_source}, not on {source_net}")
+    caps = {}
+
+    def add(a, b, capacitance):
+        key = frozenset((a, b))
+        caps[key] = caps.get(key, 0.0) + capacitance
+
+    # the intrinsic matrix holds dQg/dVx, negative off the diagonal
+    add(gate, acting_source, -value("cgs"))
+    add(gate, acting_drain, -value("cgd"))
+    add(gate, bulk, -value("cgb"))
+    add(gate, source, value("cgso"))
+    add(gate, drain, value("cgdo"))
+    add(source, bulk, value("capbs"))
+    add(drain, bulk, value("capbd"))
+    return value("gm"), value("gds"), value("gmbs"), value("id"), caps
+
+
+def device_params(values, devices):
+    """M1, M2 and the load of the card, summed over fingers from the op values."""
+    nets = devices.nets
+    params = {}
+    current = 0.0
+    for role, fingers, source_net, names, layout in (
+            ("M1", devices.m1, nets["ns"], M1_NAMES,
+             {"cgs": ("ng", "ns"), "cgd": ("ng", "mid"), "cgb": ("ng", "vss"),
+              "csb": ("ns", "vss"), "cdb": ("mid", "vss")}),
+            ("M2", devices.m2, nets["mid"], M2_NAMES,
+             {"cgs2": ("vcas", "mid"), "cgd2": ("vcas", "rfout"), "csb2": ("mid", "vss"),
+              "cdb2": ("rfout", "vss"), None: ("vcas", "vss")})):
+        gm = gds = gmbs = drain_current = 0.0
+        caps = {}
+        for finger in fingers:
+            finger_gm, finger_gds, finger_gmbs, finger_id, finger_caps = _finger(
+                values, finger, nets, source_net, role)
+            gm, gds, gmbs = gm + finger_gm, gds + finger_gds, gmbs + finger_gmbs
+            drain_current += finger_id
+            for key, capacitance in finger_caps.items():
+                caps[key] = caps.get(key, 0.0) + capacitance
+        params.update(zip(names[:3], (gm, gmbs, gds)))
+        for name, (a, b) in layout.items():
+            capacitance = caps.pop(frozenset((nets[a], nets[b])), 0.0)
+            if name is not None:
+                params[name] = capacitance
+        if caps:
+            pairs = ", ".join("-".join(sorted(key)) for key in caps)
+            raise ModelError(f"{role} has capacitance between nets the model does not hold: {pairs}")
+        if role == "M2":
+            current = drain_current
+    drop = values.get(f"v({nets['vdd']})", math.nan) - values.get(f"v({nets['rfout']})", math.nan)
+    if not (drop > 0 and current > 0):
+        raise ModelError(f"no drop across the load ({drop:.4g} V) or no M2 current ({current:.4g} A)")
+    params["r_load"] = drop / current
+    for name in OP_NAMES:
+        if not (math.isfinite(params[name]) and params[name] >= 0):
+            raise ModelError(f"{name} from the op is {params[name]:.4g}")
+    if not (params["gm"] > 0 and params["gm2"] > 0):
+        raise ModelError("M1 or M2 has no transconductance at the op")
+    return params
+
+
 # FITTING
 
-def fit_linear(freq, measured, fixed, noise, temp_k, start=None):
-    """Fit the network to the transistors' node voltages and output noise.
+def held_out(freq):
+    """True where a frequency lies within HOLD_OUT of a band centre."""
+    freq = np.asarray(freq, dtype=float)
+    return np.any([np.abs(freq - centre) <= HOLD_OUT * centre for centre in (F_LOW, F_HIGH)],
+                  axis=0)
 
-    measured holds rfin and the PIN_NODES as complex arrays over freq, for a unit
-    incident wave; noise is (frequencies, output PSD) from .noise; fixed holds the
-    coil values. Returns the full parameter dict with g3 = 0.
+
+def fit_network(freq, measured, fixed, start=None):
+    """Wiring of the network fitted to the transistors' node voltages away from the centres.
+
+    measured holds rfin and the PIN_NODES as complex arrays over freq, for a unit incident
+    wave; fixed holds every parameter from the operating point and as drawn. Returns the
+    full parameter dict, with gamma = 1 and g3 = 0 until they are fitted.
     """
     freq = np.asarray(freq, dtype=float)
     for name in ("rfin",) + PIN_NODES:
@@ -202,41 +360,74 @@ def fit_linear(freq, measured, fixed, noise, temp_k, start=None):
             raise ModelError(f"measured {name} is missing or not on the fit grid")
         if not np.all(np.isfinite(measured[name])) or np.any(measured[name] == 0):
             raise ModelError(f"measured {name} is not finite and non-zero")
-    for name in COIL_NAMES:
-        if not fixed.get(name, 0) > 0:
-            raise ModelError(f"coil value {name} is missing")
-    noise_freq, onoise = (np.asarray(part, dtype=float) for part in noise)
-    if onoise.shape != noise_freq.shape or not np.all(onoise > 0):
-        raise ModelError("output noise must be positive at every noise frequency")
-    if not (temp_k > 0):
-        raise ModelError(f"temperature must be positive in kelvin, got {temp_k}")
-
-    names = FIT_NAMES + ("gamma",)
-    start = dict(START, gamma=1.0, **(start or {}))
-    base = np.array([start[name] for name in names])
-    target_gamma = measured["rfin"] - 1.0
+    for name in DRAWN_NAMES + OP_NAMES:
+        value = fixed.get(name)
+        if value is None or not math.isfinite(value) or value < 0:
+            raise ModelError(f"{name} is missing or negative")
+    for name in COIL_NAMES + ("cc", "c1", "gm", "gm2", "r_load"):
+        if not fixed[name] > 0:
+            raise ModelError(f"{name} must be positive")
+    keep = ~held_out(freq)
+    if np.count_nonzero(keep) < len(WIRING_NAMES):
+        raise ModelError("too few fit points away from the band centres")
+    freq = freq[keep]
+    target = {name: np.asarray(measured[name])[keep] for name in ("rfin",) + PIN_NODES}
+    base = np.array([dict(START, **(start or {}))[name] for name in WIRING_NAMES])
 
     def unpack(x):
-        params = dict(fixed, g3=0.0)
-        params.update(zip(names, base * np.exp(x)))
+        params = dict(fixed, gamma=1.0, g3=0.0)
+        params.update(zip(WIRING_NAMES, base * x))
         return params
 
     def residual(x):
-        params = unpack(x)
-        volts = small_signal(params, freq)
-        parts = [2.0 * (gamma_in(volts) - target_gamma)]
+        volts = small_signal(unpack(x), freq)
+        parts = [2.0 * (gamma_in(volts) - (target["rfin"] - 1.0))]
         for name in PIN_NODES:
-            parts.append((volts[name] - measured[name]) / np.abs(measured[name]))
-        parts.append(NOISE_WEIGHT * np.log(output_noise(params, noise_freq, temp_k) / onoise))
+            parts.append((volts[name] - target[name]) / np.abs(target[name]))
         error = np.concatenate(parts)
         return np.concatenate([error.real, error.imag])
 
-    bound = math.log(FIT_RANGE)
-    result = optimize.least_squares(residual, np.zeros(base.size), bounds=(-bound, bound),
-                                    x_scale=1.0, max_nfev=4000)
+    result = optimize.least_squares(residual, np.ones(base.size), bounds=(0.0, FIT_RANGE),
+                                    x_scale=1.0, max_nfev=2000)
     if not result.success:
         raise ModelError(f"the small-signal fit did not converge: {result.message}")
-    return unpack(result.x)
+    # an element that the fit drove onto its lower bound is written as zero
+    return unpack(np.where(result.x < 1e-6, 0.0, result.x))
+
+
+def fit_gamma(params, noise_freq, onoise, temp_k):
+    """Drain noise factor from the output noise away from the band centres.
+
+    The output noise at a centre scales with the gain there, which the fit must not see.
+    """
+    noise_freq = np.asarray(noise_freq, dtype=float)
+    onoise = np.asarray(onoise, dtype=float)
+    if onoise.shape != noise_freq.shape or not np.all(onoise > 0):
+        raise ModelError("output noise must be positive at every noise frequency")
+    if not temp_k > 0:
+        raise ModelError(f"temperature must be positive in kelvin, got {temp_k}")
+    keep = ~held_out(noise_freq)
+    if np.count_nonzero(keep) < 2:
+        raise ModelError("too few noise points away from the band centres")
+    passive, drain = noise_terms(params, noise_freq[keep], temp_k)
+
+    def error(log_gamma):
+        return float(np.sum(np.log((passive + math.exp(log_gamma) * drain) / onoise[keep]) ** 2))
+
+    low, high = (math.log(bound) for bound in GAMMA_RANGE)
+    result = optimize.minimize_scalar(error, bounds=(low, high), method="bounded",
+                                      options={"xatol": 1e-6})
+    gamma = math.exp(result.x)
+    if not GAMMA_RANGE[0] * 1.01 < gamma < GAMMA_RANGE[1] / 1.01:
+        raise ModelError(f"the drain noise factor ran onto its bound at {gamma:.3g}")
+    return gamma
+
+
+def fit_linear(freq, measured, fixed, noise, temp_k, start=None):
+    """The network, then gamma, each on the points away from the band centres."""
+    params = fit_network(freq, measured, fixed, start)
+    params["gamma"] = fit_gamma(params, noise[0], noise[1], temp_k)
+    return params
 
 
 def fit_cubic(params, freq, incident, gain):
@@ -297,7 +488,12 @@ def open_amplitude(dbm):
 
 # DECKS
 
-def lna_text(root=ROOT):
+def _include(path, base):
+    """An include line, relative to the deck's folder base when one is given."""
+    return f".include {os.path.relpath(path, base) if base is not None else path}"
+
+
+def lna_text(root=ROOT, base=None):
     """guestband_lna and the coil model, with the core left to the sign-off netlist."""
     spice = Path(root) / "spice"
     lines = []
@@ -307,7 +503,7 @@ def lna_text(root=ROOT):
             name = words[1].strip("'\"")
             if name == "guestband_core.spice":
                 continue
-            line = f".include {spice / name}"
+            line = _include(spice / name, base)
         lines.append(line)
     if not any(line.lower().startswith(".subckt guestband_lna") for line in lines):
         raise ModelError(f"{spice / 'guestband_lna.spice'} holds no guestband_lna subcircuit")
@@ -340,7 +536,7 @@ alter @{source915}[sin] = [ 0 0 {F_LOW} ]
     return f"""
 * NOISE
 * The spectrum plot is named noise1 only while no ac run comes before it.
-noise v(rfout) {source915} lin 2 {F_LOW} {F_HIGH}
+noise v(rfout) {source915} lin {GRID[2]} {GRID[0]} {GRID[1]}
 setplot noise1
 let onoise_psd = onoise_spectrum^2
 wrdata noise.txt onoise_psd
@@ -348,9 +544,6 @@ wrdata noise.txt onoise_psd
 * SMALL SIGNAL
 ac lin {GRID[2]} {GRID[0]} {GRID[1]}
 wrdata ac_grid.txt {probes}
-* lin 2 gives one point in ngspice 45, so the centres come with the midpoint
-ac lin 3 {F_LOW} {F_HIGH}
-wrdata ac_centres.txt {probes}
 
 * BOTH BANDS, SMALL
 save {save}
@@ -362,13 +555,17 @@ wrdata tran_bands.txt {save}
 TRANSISTOR_PROBES = "v(rfin) v(xdut.na) v(xdut.nb) v(xdut.ng) v(xdut.ns) v(rfout)"
 
 
-def _amplifier(title, header, netlist, root, sources):
-    """Deck head with the whole amplifier in transistors, driven and loaded as the benches do."""
+def _amplifier(title, header, netlist, root, sources, base=None):
+    """Deck head with the whole amplifier in transistors, driven and loaded as the benches do.
+
+    With base, the deck's folder, everything but the kit's header is included by a relative
+    path, which netlist.flatten follows to find the devices.
+    """
     return f"""* {title}
-.include {header}
-.include {netlist}
-{lna_text(root)}
-.include {Path(root) / 'benches' / 'bias_nodeset.inc'}
+.include {Path(header).resolve()}
+{_include(netlist, base)}
+{lna_text(root, base)}
+{_include(Path(root) / 'benches' / 'bias_nodeset.inc', base)}
 * KLU breaks .noise, so these decks keep the sparse solver.
 .options sparse
 
@@ -386,24 +583,32 @@ set wr_vecnames
 """
 
 
-def transistor_deck(header, netlist, root=ROOT):
+def transistor_deck(header, netlist, folder, devices=None, root=ROOT):
+    """The transistor runs, written to be read from folder; devices adds the op of M1 and M2."""
     sources = (f"Vs915 mid 0 dc 0 ac 2 sin(0 {SMALL_OPEN} {F_LOW})\n"
                f"Vs2440 src mid dc 0 sin(0 {SMALL_OPEN} {F_HIGH})")
+    prints = "" if devices is None else op_prints(devices) + "\n"
     return _amplifier("guestband_lna model bench: transistor runs of the whole amplifier",
-                      header, netlist, root, sources) + f"""op
+                      header, Path(netlist).resolve(), root, sources,
+                      Path(folder).resolve()) + f"""op
 let ibias_ma = -1e3*i(Vdd)
 print ibias_ma
 wrdata op.txt ibias_ma
-{_runs("Vs915", "Vs2440", TRANSISTOR_PROBES, "v(rfout) i(Vdd)")}
+{prints}{_runs("Vs915", "Vs2440", TRANSISTOR_PROBES, "v(rfout) i(Vdd)")}
 .endc
 .end
 """
 
 
 def model_line(params, name="lna"):
-    values = " ".join(f"{key}={params[key]:.8g}"
-                      for key in COIL_NAMES + FIT_NAMES + ("g3", "gamma"))
+    values = " ".join(f"{key}={params[key]:.8g}" for _, names in SOURCES for key in names)
     return f".model {name} guestband_lna {values}"
+
+
+def card(params, name="lna"):
+    """The .model line with one comment line above it for each source of parameters."""
+    lines = [f"* {source}: {' '.join(names)}" for source, names in SOURCES]
+    return "\n".join(lines + [model_line(params, name)]) + "\n"
 
 
 def _two_tone_runs(amplitudes, settle, step):
@@ -416,7 +621,7 @@ def _two_tone_runs(amplitudes, settle, step):
                    for level, amplitude in enumerate(amplitudes))
 
 
-def model_deck(params, temp_c, two_tone_open, osdi=OSDI):
+def model_deck(params, temp_c, two_tone_open=(), osdi=OSDI):
     """The fitted model through the same runs, then the two-tone runs near 2.44 GHz."""
     tones = _two_tone_runs(two_tone_open, TWO_TONE_SETTLE, TWO_TONE_STEP)
     return f"""* guestband_lna model bench: the fitted model
@@ -509,28 +714,35 @@ def transistor_iip3(folder, header, netlist, corner=""):
 
 # READING RUNS
 
+def _grid_frequencies(freq, what):
+    expected = np.linspace(*GRID)
+    if freq.shape != expected.shape or not np.allclose(freq, expected, rtol=1e-9):
+        raise ModelError(f"{what} is not on the fit grid")
+    for centre in (F_LOW, F_HIGH):
+        if np.count_nonzero(np.isclose(freq, centre, rtol=1e-9, atol=0.0)) != 1:
+            raise ModelError(f"{what} has no single point at {centre:.6g} Hz")
+    return freq
+
+
+def centre_index(freq, centre):
+    return int(np.flatnonzero(np.isclose(freq, centre, rtol=1e-9, atol=0.0))[0])
+
+
 def read_ac(folder, names):
-    """{frequency, node: complex array} from ac_grid.txt and ac_centres.txt together."""
+    """{frequency, node: complex array} from ac_grid.txt."""
     columns = ["frequency"] + [f"v({name})" for name in names]
-    parts = [read_wrdata(Path(folder) / file, columns)
-             for file in ("ac_grid.txt", "ac_centres.txt")]
-    centres = np.real(parts[1]["frequency"])
-    if centres.size != 3 or not np.allclose(centres[[0, 2]], [F_LOW, F_HIGH], rtol=1e-9):
-        raise ModelError(f"ac run is not at the band centres: {centres}")
-    parts[1] = {key: value[[0, 2]] for key, value in parts[1].items()}
-    freq = np.concatenate([np.real(part["frequency"]) for part in parts])
-    data = {"frequency": freq}
+    part = read_wrdata(Path(folder) / "ac_grid.txt", columns)
+    data = {"frequency": _grid_frequencies(np.real(part["frequency"]), "the ac run")}
     for name, column in zip(names, columns[1:]):
-        data[name.split(".")[-1]] = np.concatenate([part[column] for part in parts])
+        data[name.split(".")[-1]] = part[column]
     return data
 
 
 def read_noise(folder):
+    """(frequency, output PSD) over the grid from noise.txt."""
     data = read_wrdata(Path(folder) / "noise.txt", ["frequency", "onoise_psd"])
-    freq = np.real(data["frequency"])
-    if not np.allclose(freq, [F_LOW, F_HIGH], rtol=1e-9):
-        raise ModelError(f"noise run is not at the band centres: {freq}")
-    return np.real(data["onoise_psd"])
+    freq = _grid_frequencies(np.real(data["frequency"]), "the noise run")
+    return freq, np.real(data["onoise_psd"])
 
 
 def tone_gains(folder, incident):
@@ -609,6 +821,31 @@ def _environment():
     return {name: os.environ[name] for name in names}
 
 
+def centre_figures(ac, noise, temp_k):
+    """{band: (gain dB, S11 dB, NF dB)} at both centres from an ac and a noise run on the grid."""
+    noise_freq, onoise = noise
+    figures = {}
+    for centre, band in ((F_LOW, "915"), (F_HIGH, "2440")):
+        out = ac["rfout"][centre_index(ac["frequency"], centre)]
+        reflection = ac["rfin"][centre_index(ac["frequency"], centre)] - 1.0
+        source = 4 * BOLTZMANN * temp_k * RS * abs(out / 2) ** 2
+        nf = measure.noise_figure_db(onoise[centre_index(noise_freq, centre)], source, temp_k)
+        figures[band] = (20 * math.log10(abs(out)), 20 * math.log10(abs(reflection)), nf)
+    return figures
+
+
+def agreement(transistor_gains, model_gains):
+    """Transient gain of the model at each centre against the transistors'."""
+    figures = {}
+    for freq, band in ((F_LOW, "915"), (F_HIGH, "2440")):
+        transistors = 20 * math.log10(transistor_gains[freq])
+        model = 20 * math.log10(model_gains[freq])
+        figures[f"transistor_gain_{band}_db"] = transistors
+        figures[f"model_tran_gain_{band}_db"] = model
+        figures[f"gain_err_{band}_db"] = abs(model - transistors)
+    return figures
+
+
 def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     folder = Path(folder)
     if not Path(osdi).is_file():
@@ -616,34 +853,41 @@ def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     temp_k = temp_c + ZERO_CELSIUS
     figures = {}
 
-    # transistor runs
+    # transistor runs, the deck written once to find M1 and M2 in it
     transistors = folder / "transistors"
-    run_ngspice(transistors, "transistors.sp", transistor_deck(header, netlist))
+    transistors.mkdir(parents=True, exist_ok=True)
+    deck = transistors / "transistors.sp"
+    deck.write_text(transistor_deck(header, netlist, transistors))
+    try:
+        devices = amplifier_devices(deck)
+    except NetlistError as error:
+        raise ModelError(str(error)) from None
+    run_ngspice(transistors, deck.name, transistor_deck(header, netlist, transistors, devices))
     ibias = float(np.real(read_wrdata(transistors / "op.txt", ["ibias_ma"])["ibias_ma"][0]))
     figures["ibias_ma"] = ibias
     ratio = supply_ratio(transistors, ibias)
     if abs(ratio - 1) > 0.1:
         raise ModelError(f"supply current in the two-band window is {ratio:.3f} of the op")
     measured = read_ac(transistors, ("rfin", "xdut.na", "xdut.nb", "xdut.ng", "xdut.ns", "rfout"))
-    onoise = read_noise(transistors)
+    noise = read_noise(transistors)
     tran_gains = tone_gains(transistors, SMALL_OPEN / 2)
     large = large_gains(transistors)
 
-    # fit
+    # parameters from the op and as drawn, then the wiring, gamma and the cubic fitted
     try:
-        fixed = sizing.read_params(ROOT / "spice" / "match_values.spice",
+        drawn = sizing.read_params(ROOT / "spice" / "match_values.spice",
                                    COIL_NAMES + ("cc_drawn", "c1_drawn"))
     except sizing.SizingError as error:
         raise ModelError(str(error)) from None
-    start = {"cc": fixed["cc_drawn"], "c1": fixed["c1_drawn"]}
-    params = fit_linear(measured["frequency"], measured,
-                        {name: fixed[name] for name in COIL_NAMES},
-                        ([F_LOW, F_HIGH], onoise), temp_k, start)
+    fixed = {name: drawn[name] for name in COIL_NAMES}
+    fixed.update(cc=drawn["cc_drawn"], c1=drawn["c1_drawn"])
+    fixed.update(device_params(read_op(transistors / "op_devices.txt"), devices))
+    params = fit_linear(measured["frequency"], measured, fixed, noise, temp_k)
     incident = [SMALL_OPEN / 2] + [open_amplitude(dbm) / 2 for dbm in LARGE_DBM]
     params["g3"] = fit_cubic(params, F_HIGH, incident, [tran_gains[F_HIGH]] + large)
     estimate = iip3_estimate_dbm(params, F_HIGH)
     p_in = [estimate - below for below in TWO_TONE_BELOW_DB]
-    (folder / "model.txt").write_text(model_line(params) + "\n")
+    (folder / "model.txt").write_text(card(params))
 
     # model runs
     model = folder / "model"
@@ -654,25 +898,23 @@ def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     model_gains = tone_gains(model, SMALL_OPEN / 2)
     model_noise = read_noise(model)
 
-    # agreement on a figure the fit never used
-    for freq, name in ((F_LOW, "915"), (F_HIGH, "2440")):
-        figures[f"transistor_gain_{name}_db"] = 20 * math.log10(tran_gains[freq])
-        figures[f"model_gain_{name}_db"] = 20 * math.log10(model_gains[freq])
-        figures[f"gain_err_{name}_db"] = abs(figures[f"model_gain_{name}_db"]
-                                             - figures[f"transistor_gain_{name}_db"])
+    # agreement at the centres, which the fit left out
+    figures.update(agreement(tran_gains, model_gains))
 
-    # how well the fitted points hold over the grid
+    # gain, S11 and NF at the centres, from ac and noise of each
+    for who, ac, run_noise in (("transistor", measured, noise), ("model", model_ac, model_noise)):
+        for band, (gain, s11, nf) in centre_figures(ac, run_noise, temp_k).items():
+            gain_name = "transistor_ac_gain" if who == "transistor" else "model_gain"
+            figures[f"{gain_name}_{band}_db"] = gain
+            figures[f"{who}_s11_{band}_db"] = s11
+            figures[f"{who}_nf_{band}_db"] = nf
+
+    # how well the fit holds over the grid, the held-out points too
     tr_gain = 20 * np.log10(np.abs(measured["rfout"]))
     md_gain = 20 * np.log10(np.abs(model_ac["rfout"]))
     figures["fit_gain_err_max_db"] = float(np.max(np.abs(md_gain - tr_gain)))
     figures["fit_gamma_err_max"] = float(np.max(np.abs(model_ac["rfin"] - measured["rfin"])))
-
-    # noise, from .noise on both
-    for index, name in ((0, "915"), (1, "2440")):
-        source = 4 * BOLTZMANN * temp_k * RS * abs(measured["rfout"][-2 + index] / 2) ** 2
-        figures[f"transistor_nf_{name}_db"] = measure.noise_figure_db(onoise[index], source, temp_k)
-        source = 4 * BOLTZMANN * temp_k * RS * abs(model_ac["rfout"][-2 + index] / 2) ** 2
-        figures[f"model_nf_{name}_db"] = measure.noise_figure_db(model_noise[index], source, temp_k)
+    figures["gamma"] = params["gamma"]
 
     # third-order term
     figures["compression_2440_db"] = 20 * math.log10(large[-1] / tran_gains[F_HIGH])

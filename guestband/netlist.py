@@ -166,3 +166,81 @@ def instance_nets(path, instance):
     if not found:
         raise NetlistError(f"{path}: no instance {instance}")
     return found
+
+
+# AMPLIFIER DEVICES
+
+@dataclass(frozen=True)
+class Finger:
+    element: Element
+    reversed: bool       # drain written on the net that the rule calls the source
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    nets: dict           # {vdd, vss, ng, ns, mid, vcas, rfout: flat net}
+    m1: tuple            # Finger, drain on mid when not reversed
+    m2: tuple            # Finger, drain on RFOUT when not reversed
+    load: tuple          # Element, res between VDD and RFOUT
+    elements: tuple
+
+
+def _channel(element):
+    return terminal(element, "d"), terminal(element, "s")
+
+
+def amplifier(path, core="xdut.xcore"):
+    """M1, M2 and RL of the core instance at core, found by the nets on their terminals.
+
+    M1 has its gate on NG and its drain and source on the cascode node and NS, M2 its gate on
+    VCAS and its drain and source on the cascode node and RFOUT, in either order: an extracted
+    netlist writes about half of a multi-finger device's fingers with drain and source exchanged.
+    The cascode node is the one net that both devices share.
+    """
+    elements = tuple(flatten(path))
+    ports = instance_nets(path, core)
+    for name in ("vdd", "vss", "ng", "ns", "rfout"):
+        if name not in ports:
+            raise NetlistError(f"{path}: {core} has no port {name}")
+    nets = {name: ports[name] for name in ("vdd", "vss", "ng", "ns", "rfout")}
+    nets["vcas"] = f"{core}.vcas"
+
+    def others(gate, end):
+        found = set()
+        for element in elements:
+            if element.kind != "nfet" or terminal(element, "g") != gate:
+                continue
+            drain, source = _channel(element)
+            if end in (drain, source) and drain != source:
+                found.add(source if drain == end else drain)
+        return found
+
+    lower, upper = others(nets["ng"], nets["ns"]), others(nets["vcas"], nets["rfout"])
+    for name, found in (("M1", lower), ("M2", upper)):
+        if not found:
+            raise NetlistError(f"{path}: no device is {name}")
+    shared = lower & upper
+    if len(shared) != 1:
+        raise NetlistError(f"{path}: M1 and M2 share {len(shared)} nets, not one cascode node")
+    nets["mid"] = shared.pop()
+
+    def fingers(gate, drain_net, source_net):
+        found = []
+        for element in elements:
+            if element.kind != "nfet" or terminal(element, "g") != gate:
+                continue
+            channel = _channel(element)
+            if channel == (drain_net, source_net):
+                found.append(Finger(element, False))
+            elif channel == (source_net, drain_net):
+                found.append(Finger(element, True))
+        return tuple(found)
+
+    m1 = fingers(nets["ng"], nets["mid"], nets["ns"])
+    m2 = fingers(nets["vcas"], nets["rfout"], nets["mid"])
+    load = tuple(element for element in elements if element.kind == "res"
+                 and {element.nets[0], element.nets[1]} == {nets["vdd"], nets["rfout"]})
+    for name, found in (("M1", m1), ("M2", m2), ("RL", load)):
+        if not found:
+            raise NetlistError(f"{path}: no device is {name}")
+    return Amplifier(nets, m1, m2, load, elements)

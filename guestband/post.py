@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 from pathlib import Path
@@ -13,6 +14,8 @@ F_LOW = 915e6
 F_HIGH = 2.44e9
 REFERENCE_DELAY = 5e-6          # after the edge
 WAKE_PERIODS_PER_BLOCK = 24
+RESTART_SETTLE = 20e-9          # skipped at the start of the reference run
+GAIN_TAIL = 50e-9               # of the gain run after FC falls and after the last exit
 CURRENT_BAND = 0.02
 GAIN_BAND_DB = 1.0
 FUNCTION_START = 1.0e-6         # after the edge
@@ -74,27 +77,89 @@ def _current_settle(times, current, edge, reference):
                                width=1.0 / F_HIGH)
 
 
-def wake_curves(folder, edge):
-    """Drain current (relative to the 5 us reference) and 2.44 GHz gain after the edge."""
-    data = read_wrdata(Path(folder) / "wake.txt", ["time", "vdd", "rfout", "src"])
+def _gain_blocks(data, start, name):
+    """2.44 GHz gain of one tone run in blocks of whole periods from start to its end."""
     time = data["time"]
-    reference = _check_span(time, edge, "wake")
-    times, current = _current_curve(time, data["vdd"] - data["rfout"], edge, reference)
-    gain_times, out = measure.block_amplitude(
-        time, data["rfout"], F_HIGH, edge, time[-1], WAKE_PERIODS_PER_BLOCK)
-    _, source = measure.block_amplitude(
-        time, data["src"], F_HIGH, edge, time[-1], WAKE_PERIODS_PER_BLOCK)
-    return {"reference": reference, "current_time": times, "current": current,
-            "gain_time": gain_times, "gain_db": measure.gain_db(out, source)}
+    if time[0] > start:
+        raise PostError(f"{name} starts at {time[0]:.6g} s, after {start:.6g} s")
+    times, out = measure.block_amplitude(time, data["rfout"], F_HIGH, start, time[-1],
+                                         WAKE_PERIODS_PER_BLOCK)
+    _, source = measure.block_amplitude(time, data["src"], F_HIGH, start, time[-1],
+                                        WAKE_PERIODS_PER_BLOCK)
+    return times, measure.gain_db(out, source)
+
+
+def _last_fall(time, fc, vdd):
+    """Time at which FC last falls through half the supply, or None for no pulse."""
+    high = fc > vdd / 2
+    if high[-1]:
+        raise PostError(f"FC is still high at {time[-1]:.6g} s, the end of wake_current.txt")
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    if falls.size == 0:
+        return None
+    index = falls[-1]
+    share = (fc[index] - vdd[index] / 2) / (fc[index] - fc[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def wake_curves(folder, edge):
+    """Drain current (relative to the 5 us reference) and 2.44 GHz gain after the edge.
+
+    The current comes from the run without a tone. The gain comes from the tone run after the
+    edge and from the short tone run around the reference, which starts from the state of the
+    run without a tone and is read on the same block grid after RESTART_SETTLE.
+    """
+    folder = Path(folder)
+    current = read_wrdata(folder / "wake_current.txt", ["time", "vdd", "rfout", "fc"])
+    early = read_wrdata(folder / "wake_gain.txt", ["time", "rfout", "src"])
+    late = read_wrdata(folder / "wake_reference.txt", ["time", "rfout", "src"])
+
+    time = current["time"]
+    reference = _check_span(time, edge, "wake_current.txt")
+    times, relative = _current_curve(time, current["vdd"] - current["rfout"], edge, reference)
+
+    start = late["time"][0]
+    if not time[0] <= start <= time[-1]:
+        raise PostError(f"wake_reference.txt starts at {start:.6g} s, outside wake_current.txt "
+                        f"[{time[0]:.6g}, {time[-1]:.6g}] s, whose state it starts from")
+    block = WAKE_PERIODS_PER_BLOCK / F_HIGH
+    first = edge + block * math.ceil((start + RESTART_SETTLE - edge) / block - 1e-9)
+    early_times, early_db = _gain_blocks(early, edge, "wake_gain.txt")
+    late_times, late_db = _gain_blocks(late, first, "wake_reference.txt")
+    if not late_times[0] <= reference <= late_times[-1]:
+        raise PostError(f"wake_reference.txt holds blocks from {late_times[0]:.6g} to "
+                        f"{late_times[-1]:.6g} s, which miss the reference at {reference:.6g} s")
+    if early_times[-1] >= late_times[0]:
+        raise PostError("wake_gain.txt reaches into the blocks of wake_reference.txt")
+    return {"reference": reference, "current_time": times, "current": relative,
+            "gain_time": np.concatenate((early_times, late_times)),
+            "gain_db": np.concatenate((early_db, late_db)),
+            "gain_end": early_times[-1] + block / 2,
+            "fc_fall": _last_fall(time, current["fc"], current["vdd"])}
 
 
 def wake_figures(folder, edge):
+    """Settle times, which must come GAIN_TAIL or more before the end of the gain run.
+
+    Between the gain run and the reference run the gain is not simulated. So the gain run must
+    outlast the fast-charge pulse, after which no switch moves, and both the gain and the drain
+    current must have settled while it lasts.
+    """
     curves = wake_curves(folder, edge)
+    if curves["fc_fall"] is not None and curves["gain_end"] < curves["fc_fall"] + GAIN_TAIL:
+        raise PostError(f"the gain run ends {curves['gain_end'] * 1e6:.4g} us, less than "
+                        f"{GAIN_TAIL * 1e9:g} ns after FC falls at {curves['fc_fall'] * 1e6:.4g} us")
     id_settle = _current_settle(curves["current_time"], curves["current"], edge,
                                 curves["reference"])
     gain_settle = measure.settle_time(curves["gain_time"], curves["gain_db"], edge,
                                       curves["reference"], GAIN_BAND_DB, "db",
                                       width=WAKE_PERIODS_PER_BLOCK / F_HIGH)
+    latest = curves["gain_end"] - edge - GAIN_TAIL
+    for name, settle in (("drain current", id_settle), ("gain", gain_settle)):
+        if settle > latest:
+            raise PostError(f"the {name} settles {settle * 1e6:.4g} us after the edge, later "
+                            f"than {latest * 1e6:.4g} us, so the gain run is too short to show "
+                            f"the settled gain")
     return {"id_settle_us": id_settle * 1e6, "gain_settle_us": gain_settle * 1e6}
 
 
@@ -169,33 +234,25 @@ NEEDED_GROUPS = ("coils", "m1", "m2", "load")
 def budget_groups(deck):
     """{element path: group} from the nets on each device's terminals.
 
-    M1 has its gate on NG, M2 its gate on VCAS and its drain on RFOUT, RL runs from VDD to RFOUT,
-    and the coils are the elements of the coil subcircuits. Everything else is bias. The same rule
-    holds for the extracted core, whose devices are renumbered and whose inner nets are flattened.
+    M1, M2 and RL are found as netlist.amplifier finds them, so a finger written with drain and
+    source exchanged stays with its device. The coils are the elements of the coil subcircuits,
+    and everything else is bias.
     """
     try:
-        elements = netlist.flatten(deck)
-        core = netlist.instance_nets(deck, CORE)
+        devices = netlist.amplifier(deck, CORE)
     except netlist.NetlistError as error:
         raise PostError(str(error)) from None
-    vcas = f"{CORE}.vcas"
-    groups = {}
-    for element in elements:
+    groups = {element.path: "bias" for element in devices.elements}
+    for element in devices.elements:
         if element.path == "rs":
-            group = "source"
+            groups[element.path] = "source"
         elif element.parent == "coil":
-            group = "coils"
-        elif element.kind == "nfet" and netlist.terminal(element, "g") == core["ng"]:
-            group = "m1"
-        elif (element.kind == "nfet" and netlist.terminal(element, "g") == vcas
-              and netlist.terminal(element, "d") == core["rfout"]):
-            group = "m2"
-        elif element.kind == "res" and {element.nets[0], element.nets[1]} == {core["vdd"],
-                                                                              core["rfout"]}:
-            group = "load"
-        else:
-            group = "bias"
-        groups[element.path] = group
+            groups[element.path] = "coils"
+    for name, fingers in (("m1", devices.m1), ("m2", devices.m2)):
+        for finger in fingers:
+            groups[finger.element.path] = name
+    for element in devices.load:
+        groups[element.path] = "load"
     empty = [name for name in NEEDED_GROUPS + ("source",) if name not in groups.values()]
     if empty:
         raise PostError(f"{deck}: no element falls in the group(s) {', '.join(empty)}")

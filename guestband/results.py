@@ -4,7 +4,7 @@
     python3 -m guestband.results crossings   every bench at the crossings of process, supply,
                                              temperature and passives
     python3 -m guestband.results iip3-check  two-tone IIP3 of the transistors against the model
-                                             at tt and ss_cold
+                                             at the five sign-off corners
 """
 import argparse
 import csv
@@ -23,7 +23,8 @@ BENCHES = ("ac", "noise", "stability", "supply", "wake", "startup", "function", 
 TT_ONLY = ("idd_on", "function_tt", "s11_915_stretch", "s11_2440_stretch", "nf_915_stretch",
            "nf_2440_stretch")
 CORES = 6
-IIP3_CORNERS = ("tt", "ss_cold")
+IIP3_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_1v62")
+SLOPE_TOLERANCE = 0.5           # dB/dB either side of 3
 CHECK_LEVEL_DBM = -20.0
 
 
@@ -123,15 +124,54 @@ def simulate(arguments):
         raise ResultsError(f"signoff sim exited {run.returncode}")
 
 
+# MIM SPREAD
+SPREAD_BENCHES = ("ac", "noise")
+LNA_INCLUDE = ".include $ROOT/spice/guestband_lna.spice"
+LNA_INSTANCE = "xdut vdd 0 en rfin rfout guestband_lna"
+
+
+def spread_deck(text, name):
+    """A bench deck with guestband_lna swapped for guestband_lna_spread."""
+    lines = text.splitlines()
+    includes = [index for index, line in enumerate(lines) if line.strip() == LNA_INCLUDE]
+    instances = [index for index, line in enumerate(lines) if line.split() == LNA_INSTANCE.split()]
+    if len(includes) != 1 or len(instances) != 1:
+        raise ResultsError(f"{name}: needs exactly one {LNA_INCLUDE!r} and one {LNA_INSTANCE!r}, "
+                           f"has {len(includes)} and {len(instances)}")
+    lines[includes[0]] = ".include $ROOT/spice/guestband_lna_spread.spice"
+    lines[instances[0]] = (LNA_INSTANCE + "_spread spread_cc={spread_cc} spread_c1={spread_c1}")
+    return "\n".join(lines) + "\n"
+
+
+def spread_config(folder, root=ROOT):
+    """The sign-off configuration with the ac and noise benches on the spread level."""
+    text = (root / CONFIG).read_text()
+    folder.mkdir(parents=True, exist_ok=True)
+    for bench in SPREAD_BENCHES:
+        deck = f"benches/{bench}.sp"
+        line = f'deck = "{deck}"'
+        if text.count(line) != 1:
+            raise ResultsError(f"{CONFIG}: needs exactly one line {line}")
+        target = folder / f"{bench}.sp"
+        target.write_text(spread_deck((root / deck).read_text(), deck))
+        text = text.replace(line, f'deck = "{target.relative_to(root)}"')
+    config = folder / "spread.toml"
+    config.write_text('name = "guestband_lna_spread"\n' + text)
+    return config
+
+
 def spread(args):
     made_at = revision()
     out = ROOT / "build" / "results" / "spread"
-    simulate(["signoff", "sim", CONFIG, "ac", "noise", "--corner", "tt", "--samples", "0",
-              "--at", "spread_cc=" + ",".join(SPREAD), "--at", "spread_c1=" + ",".join(SPREAD),
-              "-j", str(args.cores), "--out", str(out)])
+    config = spread_config(out.parent / "spread_benches")
+    simulate(["signoff", "sim", str(config.relative_to(ROOT)), *SPREAD_BENCHES, "--corner", "tt",
+              "--samples", "0", "--at", "spread_cc=" + ",".join(SPREAD),
+              "--at", "spread_c1=" + ",".join(SPREAD), "-j", str(args.cores), "--out", str(out)])
     notes = ["Cc and C1 are each moved by -11.5%, 0 and +11.5% of their drawn value (capacitors "
-             "in parallel with the drawn MIMs, in spice/guestband_lna.spice), at tt. The core has "
-             "no Cex, so the spread has 9 combinations rather than 27."]
+             "in parallel with the drawn MIMs, in spice/guestband_lna_spread.spice, which only "
+             "this run includes), at tt. The ac and noise benches are those of the sign-off with "
+             "guestband_lna swapped for guestband_lna_spread. The core has no Cex, so the spread "
+             "has 9 combinations rather than 27."]
     record("MIM spread of the ac and noise benches", "make spread", out,
            ROOT / "doc" / "results" / "spread.md", notes, made_at)
 
@@ -204,16 +244,21 @@ def iip3_rows(runs, corners):
                 folder = runs / bench / corner
                 if folder.is_dir() and not any(folder.glob("*.json")):
                     reason = f"{bench} run failed: {_failure(folder)}"
-            rows.append(f"| {corner} | no result: {reason} | | | | |")
+            rows.append(f"| {corner} | no result: {reason} | | | | | |")
             continue
         figures = " / ".join(f"{levels[level]:.2f}" for level in sorted(levels))
-        slopes = " / ".join(
-            f"{(b - a) / (q - p):.2f}" for (p, a), (q, b)
-            in zip(zip(transistors["pin_dbm"], transistors["im3_db"]),
-                   list(zip(transistors["pin_dbm"], transistors["im3_db"]))[1:]))
-        rows.append(f"| {corner} | {figures} | {slopes} | {model_iip3:.2f} | "
-                    f"{model_iip3 - reference:+.2f} | "
-                    f"{'met' if model_iip3 >= iip3_limit() else 'missed'} |")
+        points = list(zip(transistors["pin_dbm"], transistors["im3_db"]))
+        slopes = [(b - a) / (q - p) for (p, a), (q, b) in zip(points, points[1:])]
+        far = [slope for slope in slopes if abs(slope - 3) > SLOPE_TOLERANCE]
+        remark = ""
+        if far:
+            # the intercept of a product that does not rise 3:1 depends on the level it is read at
+            remark = (f"transistors' IM3 slope {' / '.join(f'{slope:.2f}' for slope in far)} is "
+                      f"far from 3: transistors {reference:.2f} dBm at {CHECK_LEVEL_DBM:g} dBm, "
+                      f"model {model_iip3:.2f} dBm")
+        rows.append(f"| {corner} | {figures} | {' / '.join(f'{slope:.2f}' for slope in slopes)} | "
+                    f"{model_iip3:.2f} | {model_iip3 - reference:+.2f} | "
+                    f"{'met' if model_iip3 >= iip3_limit() else 'missed'} | {remark} |")
     return rows
 
 
@@ -232,11 +277,14 @@ def iip3_check(args):
             "over 200 ns after a 50 ns settle. IIP3 is the worse of the two products at each "
             "level. The model column is the model bench's own two-tone run at that corner, with "
             "the parameters it fitted there. The difference is taken against the transistors at "
-            f"{CHECK_LEVEL_DBM:g} dBm.", "",
+            f"{CHECK_LEVEL_DBM:g} dBm. The table covers the corners "
+            f"{', '.join(IIP3_CORNERS)} at this revision. Where an IM3 slope of the transistors "
+            f"lies more than {SLOPE_TOLERANCE:g} from 3, the remark gives their IIP3 beside the "
+            "model's, since an intercept read off such a product depends on the level.", "",
             f"| Corner | Transistors, IIP3 at {levels} dBm | IM3 slope between levels (dB/dB) | "
             f"Model IIP3 (dBm) | Model minus transistors (dB) | Model row, at least "
-            f"{iip3_limit():g} dBm |",
-            "|---|---|---|---|---|---|"]
+            f"{iip3_limit():g} dBm | Remark |",
+            "|---|---|---|---|---|---|---|"]
     text += iip3_rows(out / "spec", IIP3_CORNERS)
     target = ROOT / "doc" / "results" / "iip3-check.md"
     target.write_text("\n".join(text) + "\n")

@@ -14,31 +14,51 @@ module guestband_lna(rfin, rfout, vss);
     parameter real coil_a = 4.17e8 from (0:inf);   // series loss per henry, ohm/H
     parameter real coil_b = 4.74e-12 from (0:inf); // henry per parallel-loss ohm, H/ohm
 
-    // MATCH AND CORE PASSIVES
+    // MATCH CAPACITORS
     parameter real cc = 5.45e-12 from (0:inf);     // coupling capacitor, RFIN to NA
     parameter real c1 = 1.17e-12 from (0:inf);     // tank capacitor across L1
+
+    // WIRING
     parameter real c_rfin = 0.3e-12 from [0:inf);  // Cc bottom plate and pad
     parameter real g_na = 3e-4 from [0:inf);       // bias feed at NA
     parameter real c_na = 0.1e-12 from [0:inf);
     parameter real c_nb = 0.1e-12 from [0:inf);    // C1 bottom plate
     parameter real c_ng = 0.5e-12 from [0:inf);    // gate wiring and pad
+    parameter real c_ns = 0.1e-12 from [0:inf);    // source straps
+    parameter real c_mid = 0.1e-12 from [0:inf);
+    parameter real c_out = 0.2e-12 from [0:inf);
+    parameter real c_rfin_na = 0.1e-12 from [0:inf); // across Cc
+    parameter real c_nb_ng = 0.05e-12 from [0:inf);  // across C1
+    parameter real c_ng_ns = 0.02e-12 from [0:inf);
+    parameter real c_ng_mid = 0.02e-12 from [0:inf);
+    parameter real c_ns_mid = 0.05e-12 from [0:inf);
+    parameter real c_mid_rfout = 0.03e-12 from [0:inf);
 
-    // INPUT DEVICE
-    parameter real cgs = 1.5e-12 from [0:inf);
-    parameter real c_ns = 0.3e-12 from [0:inf);    // source junction and wiring
-    parameter real c_gd = 0.2e-12 from [0:inf);
+    // INPUT DEVICE M1
     parameter real gm = 60e-3 from (0:inf);
+    parameter real gmbs = 10e-3 from [0:inf);
+    parameter real gds = 4e-3 from [0:inf);
+    parameter real cgs = 0.5e-12 from [0:inf);     // intrinsic and overlap
+    parameter real cgd = 0.17e-12 from [0:inf);
+    parameter real cgb = 0.05e-12 from [0:inf);
+    parameter real csb = 0.2e-12 from [0:inf);     // source junctions on NS
+    parameter real cdb = 0.1e-12 from [0:inf);     // drain junctions on the cascode node
     parameter real g3 = 0 from (-inf:inf);         // cubic transconductance, A/V^3
-    parameter real gamma = 1 from [0:inf);         // drain noise factor
+    parameter real gamma = 1 from [0:inf);         // drain noise factor of M1 and M2
 
-    // CASCODE AND LOAD
-    parameter real g_mid = 50e-3 from (0:inf);     // cascode source conductance
-    parameter real g_ds = 2e-3 from [0:inf);       // cascode output conductance
-    parameter real c_mid = 0.5e-12 from [0:inf);
-    parameter real r_load = 300 from (0:inf);
-    parameter real c_out = 0.3e-12 from [0:inf);
+    // CASCODE DEVICE M2, gate on VCAS
+    parameter real gm2 = 60e-3 from (0:inf);
+    parameter real gmbs2 = 10e-3 from [0:inf);
+    parameter real gds2 = 4e-3 from [0:inf);
+    parameter real cgs2 = 0.25e-12 from [0:inf);
+    parameter real cgd2 = 0.09e-12 from [0:inf);
+    parameter real csb2 = 0.1e-12 from [0:inf);
+    parameter real cdb2 = 0.1e-12 from [0:inf);
 
-    real vgs, id;
+    // LOAD
+    parameter real r_load = 150 from (0:inf);
+
+    real vgs, id, id2;
 
     analog begin
         // input network
@@ -49,9 +69,13 @@ module guestband_lna(rfin, rfout, vss);
         I(nb, vss) <+ c_nb*ddt(V(nb, vss));
         I(nb, ng) <+ c1*ddt(V(nb, ng));
         I(ng, vss) <+ c_ng*ddt(V(ng, vss));
-        I(ng, ns) <+ cgs*ddt(V(ng, ns));
         I(ns, vss) <+ c_ns*ddt(V(ns, vss));
-        I(ng, mid) <+ c_gd*ddt(V(ng, mid));
+        I(rfin, na) <+ c_rfin_na*ddt(V(rfin, na));
+        I(nb, ng) <+ c_nb_ng*ddt(V(nb, ng));
+        I(ng, ns) <+ c_ng_ns*ddt(V(ng, ns));
+        I(ng, mid) <+ c_ng_mid*ddt(V(ng, mid));
+        I(ns, mid) <+ c_ns_mid*ddt(V(ns, mid));
+        I(mid, rfout) <+ c_mid_rfout*ddt(V(mid, rfout));
 
         // coils: L in series with coil_a*L, shunted by L/coil_b
         V(na, lg_x) <+ lg*ddt(I(na, lg_x));
@@ -64,14 +88,21 @@ module guestband_lna(rfin, rfout, vss);
         I(ls_x, vss) <+ V(ls_x, vss)/(coil_a*ls) + white_noise(4*`P_K*$temperature/(coil_a*ls), "ls_series");
         I(ns, vss) <+ V(ns, vss)*coil_b/ls + white_noise(4*`P_K*$temperature*coil_b/ls, "ls_parallel");
 
-        // M1: drain current with its cubic term, into the cascode source
+        // M1: drain current with its cubic term, from the cascode node into NS
         vgs = V(ng, ns);
-        id = gm*vgs + g3*vgs*vgs*vgs;
+        id = gm*vgs + g3*vgs*vgs*vgs + gmbs*V(vss, ns) + gds*V(mid, ns);
         I(mid, ns) <+ id + white_noise(4*`P_K*$temperature*gamma*gm, "drain");
+        I(ng, ns) <+ cgs*ddt(V(ng, ns));
+        I(ng, mid) <+ cgd*ddt(V(ng, mid));
+        I(ng, vss) <+ cgb*ddt(V(ng, vss));
+        I(ns, vss) <+ csb*ddt(V(ns, vss));
+        I(mid, vss) <+ cdb*ddt(V(mid, vss));
 
-        // M2: common gate, passes the current on with the pole at its source
-        I(mid, vss) <+ c_mid*ddt(V(mid, vss));
-        I(rfout, mid) <+ -g_mid*V(mid, vss) + g_ds*V(rfout, mid);
+        // M2: common gate, VCAS is AC ground
+        id2 = (gm2 + gmbs2)*V(vss, mid) + gds2*V(rfout, mid);
+        I(rfout, mid) <+ id2 + white_noise(4*`P_K*$temperature*gamma*gm2, "drain2");
+        I(mid, vss) <+ (cgs2 + csb2 + c_mid)*ddt(V(mid, vss));
+        I(rfout, vss) <+ (cgd2 + cdb2)*ddt(V(rfout, vss));
 
         // load
         I(rfout, vss) <+ V(rfout, vss)/r_load + c_out*ddt(V(rfout, vss))

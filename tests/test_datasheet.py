@@ -2,11 +2,13 @@ import hashlib
 import math
 import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
+import klayout.db
 import numpy as np
 import pytest
 
-from guestband import datasheet
+from guestband import datasheet, model
 from guestband.datasheet import DatasheetError
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
@@ -97,10 +99,22 @@ def test_run_revision_follows_the_inputs(tmp_path):
     git("add", "deck.sp")
     git("-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q", "-m", "deck")
     digest = hashlib.sha256(b"* deck\n").hexdigest()
-    _, established = datasheet.run_revision({"deck.sp": digest}, tmp_path)
-    assert established
-    sentence, established = datasheet.run_revision({"deck.sp": "0" * 64}, tmp_path)
-    assert not established and "deck.sp" in sentence
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, check=True,
+                          capture_output=True, text=True).stdout.strip()
+    _, revision = datasheet.run_revision({"deck.sp": digest}, tmp_path)
+    assert revision == head
+    sentence, revision = datasheet.run_revision({"deck.sp": "0" * 64}, tmp_path)
+    assert revision is None and "deck.sp" in sentence
+
+
+def test_run_is_named_by_command_and_revision_only(tmp_path):
+    sources = SimpleNamespace(root=tmp_path, signoff=tmp_path / "build" / "signoff",
+                              run_revision="1a2b3c4",
+                              report={"verdict": "SIGNOFF PASS", "version": "1.6c"})
+    text = datasheet.signoff_run_name(sources)
+    assert text == ("`signoff run signoff/guestband_lna.toml` (revision 1a2b3c4, verdict "
+                    "SIGNOFF PASS, signoff 1.6c)")
+    assert str(tmp_path) not in text and "build/" not in text
 
 
 # SWEEP, WAKE AND MODEL FILES
@@ -142,7 +156,53 @@ def test_garbled_two_tone_fails(tmp_path):
 def test_model_line():
     name, module, params = datasheet.read_model_line(CASE / "model" / "tt" / "model.txt")
     assert (name, module) == ("lna", "guestband_lna")
-    assert params == {"lg": 9.88e-9, "l1": 1.137e-8, "gm": 0.0631, "g3": -0.42}
+    assert list(params) == ["gm", "cgs", "r_load", "lg", "l1", "cc", "g_na", "c_out", "gamma",
+                            "g3"]
+    assert (params["gm"], params["lg"], params["g3"]) == (0.0631, 9.88e-9, -0.42)
+
+
+def test_card_names_the_source_of_each_parameter():
+    for corner, gm in (("tt", 0.0631), ("ss_cold", 0.0702)):
+        name, module, params, sources = datasheet.read_model_card(
+            CASE / "model" / corner / "model.txt")
+        assert (name, module, params["gm"]) == ("lna", "guestband_lna", gm)
+        assert list(sources) == list(params)
+        assert [sources[key] for key in ("gm", "r_load", "lg", "cc", "g_na", "gamma", "g3")] == [
+            "operating point", "operating point", "drawn", "drawn", "fitted", "fitted", "fitted"]
+    assert datasheet.CARD_SOURCES == tuple(source for source, _ in model.SOURCES)
+
+
+@pytest.mark.parametrize("change", [
+    ("* drawn: lg l1 cc\n", ""),                               # a source line missing
+    ("* drawn: lg l1 cc", "* drawn lg l1 cc"),                  # no colon
+    ("* fitted:", "* guessed:"),                                # unknown source
+    ("* drawn: lg l1 cc", "* drawn: lg l1 cc gm"),              # a parameter named twice
+    ("* drawn: lg l1 cc", "* drawn: lg l1"),                    # a parameter with no source
+    ("* drawn: lg l1 cc", "* drawn: lg l1 cc c1"),              # a source with no value
+    ("* drawn: lg l1 cc", "* drawn: lg l1 cc=5e-12"),           # not a name
+    ("* operating point: gm cgs r_load\n* drawn: lg l1 cc\n",
+     "* drawn: lg l1 cc\n* operating point: gm cgs r_load\n"),  # out of order
+    ("* fitted: g_na c_out gamma g3\n", "* fitted: g_na c_out gamma g3\n* fitted at tt\n"),
+])
+def test_missing_or_garbled_source_lines_fail(tmp_path, change):
+    text = (CASE / "model" / "tt" / "model.txt").read_text()
+    assert change[0] in text
+    path = tmp_path / "model.txt"
+    path.write_text(text.replace(*change))
+    with pytest.raises(DatasheetError):
+        datasheet.read_model_card(path)
+
+
+def test_card_table_gives_value_and_source():
+    card = datasheet.read_model_card(CASE / "model" / "tt" / "model.txt")
+    lines = "\n".join(datasheet.model_use(card + (["rfin", "rfout", "vss"],))).splitlines()
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+            for line in lines if line.startswith("| ")}
+    assert rows["Parameter"] == ["Value", "Source"]
+    assert rows["gm"] == ["0.0631", "operating point"]
+    assert rows["cc"] == ["5.45e-12", "drawn"]
+    assert rows["gamma"] == ["1.49", "fitted"]
+    assert "N1 RFIN RFOUT 0 lna" in lines
 
 
 def test_module_ports(tmp_path):
@@ -201,23 +261,42 @@ def test_dc_block_and_load_must_be_named(tmp_path):
         datasheet.deck_capacitance(tmp_path / "run.sp", "Cmixer")
 
 
-def gds_record(kind, body=b""):
-    return (len(body) + 4).to_bytes(2, "big") + bytes([kind, 0]) + body
+def write_gds(path, boxes, tops=("flat",)):
+    layout = klayout.db.Layout()
+    layout.dbu = 0.001
+    layer = layout.layer(68, 20)
+    for name in tops:
+        cell = layout.create_cell(name)
+        for box in boxes:
+            cell.shapes(layer).insert(klayout.db.DBox(*box))
+    layout.write(str(path))
 
 
 def test_gds_extent(tmp_path):
-    # 1e-3 user units and 1e-9 m a database unit, as written by Magic
-    units = bytes.fromhex("3e4189374bc6a7ef") + bytes.fromhex("3944b82fa09b5a51")
-    corners = np.array([[0, 0], [291075, 0], [291075, 96800], [0, 96800], [0, 0]], dtype=">i4")
     path = tmp_path / "flat.gds"
-    path.write_bytes(gds_record(0x03, units) + gds_record(0x08) + gds_record(0x10, corners.tobytes())
-                     + gds_record(0x11) + gds_record(0x04))
+    write_gds(path, [(0, 0, 291.075, 12.0), (40.0, -2.5, 60.0, 94.3)])
     width, height = datasheet.gds_extent_um(path)
-    assert (width, height) == pytest.approx((291.075, 96.8))
-    path.write_bytes(path.read_bytes()[:30])
+    assert (width, height) == pytest.approx((291.075, 96.8), abs=1e-6)
+
+
+def test_missing_garbled_or_empty_gds_fails(tmp_path):
+    path = tmp_path / "flat.gds"
     with pytest.raises(DatasheetError):
         datasheet.gds_extent_um(path)
-
+    write_gds(path, [(0, 0, 291.075, 96.8)])
+    data = path.read_bytes()
+    path.write_bytes(data[:30])
+    with pytest.raises(DatasheetError):
+        datasheet.gds_extent_um(path)
+    path.write_bytes(b"not a stream file" * 8)
+    with pytest.raises(DatasheetError):
+        datasheet.gds_extent_um(path)
+    write_gds(path, [])
+    with pytest.raises(DatasheetError):
+        datasheet.gds_extent_um(path)
+    write_gds(path, [(0, 0, 1, 1)], tops=("flat", "other"))
+    with pytest.raises(DatasheetError):
+        datasheet.gds_extent_um(path)
 
 
 def test_sweep_span(tmp_path):
@@ -231,16 +310,33 @@ def test_sweep_span(tmp_path):
 
 # MODEL BENCH FIGURES
 
-def test_model_table_has_one_line_a_corner_in_the_order_given():
-    runs = CASE / "model"
+def table_cells(text):
+    lines = text.splitlines()
+    return ({line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
+             for line in lines[2:]}, [line.split("|")[1].strip() for line in lines[2:]])
+
+
+def test_centre_table_sets_the_model_beside_the_transistors():
     for order in (["tt", "ss_cold"], ["ss_cold", "tt"]):
-        lines = datasheet.model_table(runs, order).splitlines()[2:]
-        cells = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
-                 for line in lines}
-        assert [line.split("|")[1].strip() for line in lines] == order
-        assert cells["tt"][0] == "3.32"
-        assert cells["ss_cold"][0] == "4.10"
-        assert cells["ss_cold"][4] == "17.65 / 0.210"
+        figures = datasheet.model_figures(CASE / "model", order)
+        cells, corners = table_cells(datasheet.model_table(figures))
+        assert corners == order
+        # gain, S11 and NF at 915 MHz and 2.44 GHz, transistors / model
+        assert cells["tt"] == ["26.86 / 27.10", "17.70 / 17.83", "-24.21 / -25.30",
+                               "-26.07 / -25.04", "2.50 / 2.51", "3.18 / 3.15"]
+        assert cells["ss_cold"][2:4] == ["-21.44 / -22.03", "-19.88 / -19.51"]
+        assert cells["ss_cold"][5] == "2.74 / 2.71"
+
+
+def test_agreement_table_gives_errors_and_iip3():
+    for order in (["tt", "ss_cold"], ["ss_cold", "tt"]):
+        cells, corners = table_cells(datasheet.agreement_table(
+            datasheet.model_figures(CASE / "model", order)))
+        assert corners == order
+        assert cells["tt"] == ["26.85 / 0.238", "17.65 / 0.166", "0.252", "1.49", "-7.77", "3.32",
+                               "3.09"]
+        assert cells["ss_cold"][1] == "17.65 / 0.210"
+        assert cells["ss_cold"][5:] == ["4.10", "3.10"]
 
 
 def test_bench_figures_must_all_be_there_and_readable():
@@ -253,6 +349,140 @@ def test_bench_figures_must_all_be_there_and_readable():
         datasheet.read_bench_figures(CASE / "model" / "ss_cold" / "command_garbled.log", [])
     with pytest.raises(DatasheetError):
         datasheet.read_bench_figures(CASE / "model" / "ff_hot" / "command.log", [])
+
+
+def test_old_bench_log_without_the_model_own_figures_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    text = (CASE / "model" / "tt" / "command.log").read_text()
+    (tmp_path / "tt" / "command.log").write_text(
+        "".join(line for line in text.splitlines(True) if not line.startswith("model_s11_2440")))
+    with pytest.raises(DatasheetError):
+        datasheet.model_figures(tmp_path, ["tt"])
+
+
+# IIP3 CHECK
+
+CHECK_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_1v62"]
+
+
+def test_iip3_check_table_is_read():
+    text = (CASE / "iip3-check.md").read_text()
+    assert datasheet.iip3_check_revision(text, "check") == "1a2b3c4"
+    lines = {line.corner: line for line in datasheet.iip3_check_lines(text, "check",
+                                                                       CHECK_CORNERS)}
+    assert list(lines) == ["tt", "ss_cold", "ss_hot", "ff_hot"]
+    assert lines["tt"].iip3 == {-30.0: 1.5, -20.0: 2.0, -10.0: 4.0}
+    assert (lines["tt"].slopes, lines["tt"].model, lines["tt"].far) == ([2.9, 2.62], 3.25, [])
+    assert lines["ss_cold"].failure == "iip3 run failed: model bench failed: ngspice exited 1"
+    hot = lines["ss_hot"]
+    assert (hot.far, hot.level, hot.iip3[hot.level], hot.model) == ([4.0, 2.1], -20.0, -5.1, -2.0)
+    assert lines["ff_hot"].far == []
+
+
+TT_LINE = "| tt | 1.50 / 2.00 / 4.00 | 2.90 / 2.62 | 3.25 | +1.25 | met |  |"
+HOT_REMARK = "transistors' IM3 slope 4.00 / 2.10 is far from 3: transistors -5.10 dBm"
+
+
+@pytest.mark.parametrize("change", [
+    (TT_LINE, TT_LINE.replace("1.50 / 2.00 / 4.00", "1.50 / 2.00")),    # a level missing
+    (TT_LINE, TT_LINE.replace("3.25", "3.2x")),                        # not a number
+    (TT_LINE, TT_LINE.replace("| met |", "| fine |")),                 # unknown verdict
+    (TT_LINE, TT_LINE[2:]),                                            # no leading bar
+    (TT_LINE, TT_LINE.replace(" met |  |", " met |")),                 # a cell short
+    (TT_LINE, TT_LINE.replace("| tt |", "| ss_warm |")),               # unknown corner
+    (TT_LINE, TT_LINE.replace("| tt |", "| ff_hot |")),                # a corner twice
+    (TT_LINE, TT_LINE.replace("2.62", "3.62")),                        # far, with no remark
+    (HOT_REMARK, HOT_REMARK.replace("-5.10", "2.00")),                 # remark off its line
+    (HOT_REMARK, HOT_REMARK.replace("is far from", "strays from")),    # remark unreadable
+    ("| Remark |", "|"),                                               # a column short
+    ("| Corner |", "| Where |"),                                       # header renamed
+    ("|---|---|---|---|---|---|---|", "|---|---|---|---|---|---|"),    # rule short
+    ("| ss_cold | no result: iip3 run failed: model bench failed: ngspice exited 1 | | |",
+     "| ss_cold | no result: iip3 run failed: model bench failed: ngspice exited 1 | 3.00 | |"),
+])
+def test_garbled_iip3_check_fails(change):
+    text = (CASE / "iip3-check.md").read_text()
+    assert change[0] in text
+    with pytest.raises(DatasheetError):
+        datasheet.iip3_check_lines(text.replace(*change), "check", CHECK_CORNERS)
+
+
+def test_iip3_check_without_its_generated_line_fails():
+    text = (CASE / "iip3-check.md").read_text().replace("at revision 1a2b3c4", "at 1a2b3c4")
+    with pytest.raises(DatasheetError):
+        datasheet.iip3_check_revision(text, "check")
+
+
+def committed_tree(tmp_path):
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=tmp_path, check=True,
+                              capture_output=True, text=True).stdout.strip()
+
+    git("init", "-q")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    git("add", "deck.sp")
+    git("-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q", "-m", "deck")
+    return git("rev-parse", "--short", "HEAD")
+
+
+def check_sources(tmp_path, run_revision, recorded=None):
+    if recorded is not None:
+        path = tmp_path / datasheet.IIP3_CHECK
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text((CASE / "iip3-check.md").read_text().replace("1a2b3c4", recorded))
+    return SimpleNamespace(root=tmp_path, revision="0f0f0f0", run_revision=run_revision)
+
+
+def test_iip3_check_of_this_revision_names_the_far_corner(tmp_path):
+    head = committed_tree(tmp_path)
+    text = "\n".join(datasheet.iip3_check_text(check_sources(tmp_path, head, head),
+                                               CHECK_CORNERS))
+    assert f"At revision {head} it covers tt, ss_cold, ss_hot and ff_hot." in text
+    assert "At ss_hot the third-order product of the transistors does not rise at 3" in text
+    assert "| ss_hot | 4.00 / 2.10 | -5.10 | -20 | -2.00 |" in text
+    assert "| tt |" not in text and "| ff_hot |" not in text
+    assert "no result at ss_cold (iip3 run failed" in text
+    assert "not run at this revision" not in text
+
+
+def test_iip3_check_with_no_far_corner_says_so(tmp_path):
+    head = committed_tree(tmp_path)
+    sources = check_sources(tmp_path, head, head)
+    path = tmp_path / datasheet.IIP3_CHECK
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if not line.startswith("| ss_hot")) + "\n")
+    text = "\n".join(datasheet.iip3_check_text(sources, CHECK_CORNERS))
+    assert "IM3 slope lies within 0.5 of 3 at tt and ff_hot." in text
+    assert "does not rise" not in text
+
+
+def test_iip3_check_absent_or_of_another_revision_is_not_run_here(tmp_path):
+    head = committed_tree(tmp_path)
+    text = "\n".join(datasheet.iip3_check_text(check_sources(tmp_path, head), CHECK_CORNERS))
+    assert "The check was not run at this revision: there is no doc/results/iip3-check.md." in text
+    for recorded, run in (("a69f702", head), (f"{head}-dirty", head), (head, "unknown")):
+        text = "\n".join(datasheet.iip3_check_text(check_sources(tmp_path, run, recorded),
+                                                   CHECK_CORNERS))
+        assert f"The check was not run at this revision: doc/results/iip3-check.md records " \
+               f"revision {recorded}, and the sign-off run is of revision {run}." in text
+        assert "ss_hot" not in text.split("outside CI")[1]
+
+
+def test_garbled_iip3_check_of_this_revision_fails(tmp_path):
+    head = committed_tree(tmp_path)
+    sources = check_sources(tmp_path, head, head)
+    path = tmp_path / datasheet.IIP3_CHECK
+    path.write_text(path.read_text().replace("| -2.00 | +3.10 |", "| -2.00 |"))
+    with pytest.raises(DatasheetError):
+        datasheet.iip3_check_text(sources, CHECK_CORNERS)
+
+
+def test_fit_text_names_what_the_fit_leaves_out():
+    text = "\n".join(datasheet.fit_text())
+    assert "within 10% of a band centre (823.5 to 1006.5 MHz and 2196 to 2684 MHz)" in text
+    assert "so they use 25 of the 35 points and never see the centres" in text
+    assert "an .ac from 0.61 to 3.2 GHz (35 points)" in text
+    assert "at -25 and -15 dBm against -44 dBm" in text
 
 
 def test_open_items_list_every_part_left_in_pending_but_not_the_rows():

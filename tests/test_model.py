@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from guestband import measure, model
+from guestband import datasheet, measure, model, netlist
 from guestband.measure import MeasureError
 from guestband.model import ModelError
 from guestband.spicedata import SpiceDataError
@@ -14,9 +14,14 @@ from guestband.spicedata import SpiceDataError
 CASES = Path(__file__).parent / "cases" / "model"
 F1, F2 = 2.435e9, 2.445e9
 COILS = {"lg": 9.883e-9, "l1": 11.373e-9, "ls": 0.523e-9, "coil_a": 4.173e8, "coil_b": 4.744e-12}
-KNOWN = dict(COILS, cc=5.6e-12, c1=1.2e-12, c_rfin=30e-15, g_na=2e-4, c_na=0.1e-12,
-             c_nb=20e-15, c_ng=0.35e-12, cgs=0.6e-12, c_ns=0.4e-12, c_gd=0.2e-12, gm=58e-3,
-             g_mid=30e-3, g_ds=2e-3, c_mid=0.5e-12, r_load=200.0, c_out=0.2e-12, g3=-0.5, gamma=1.5)
+OP = dict(gm=65e-3, gmbs=11e-3, gds=4.5e-3, cgs=0.52e-12, cgd=0.17e-12, cgb=0.15e-12,
+          csb=0.33e-12, cdb=0.26e-12, gm2=57e-3, gmbs2=6.9e-3, gds2=3e-3, cgs2=0.27e-12,
+          cgd2=85e-15, csb2=0.13e-12, cdb2=0.1e-12, r_load=150.0)
+WIRING = dict(c_rfin=40e-15, g_na=2.4e-4, c_na=90e-15, c_nb=10e-15, c_ng=30e-15, c_ns=8e-15,
+              c_mid=6e-15, c_out=80e-15, c_rfin_na=30e-15, c_nb_ng=55e-15, c_ng_ns=22e-15,
+              c_ng_mid=17e-15, c_ns_mid=70e-15, c_mid_rfout=36e-15)
+FIXED = dict(COILS, cc=5.45e-12, c1=1.17e-12, **OP)
+KNOWN = dict(FIXED, **WIRING, g3=-0.5, gamma=1.5)
 
 
 def cubic_record(a1, a3, amplitude, low=F1, high=F2, extra=None):
@@ -104,35 +109,123 @@ def test_available_power_of_a_known_source():
 # NETWORK AND FIT
 
 def grid():
-    return np.concatenate([np.linspace(*model.GRID[:2], model.GRID[2]), [model.F_LOW, model.F_HIGH]])
+    return np.linspace(*model.GRID)
 
 
-def test_fit_gives_back_a_known_model():
+def test_the_fit_leaves_out_ten_percent_about_each_centre():
+    freq = np.array([0.82e9, 0.83e9, 0.915e9, 1.0e9, 1.01e9, 2.19e9, 2.2e9, 2.68e9, 2.69e9])
+    assert list(model.held_out(freq)) == [False, True, True, True, False, False, True, True, False]
+    freq = grid()
+    assert model.held_out(freq)[model.centre_index(freq, model.F_LOW)]
+    assert model.held_out(freq)[model.centre_index(freq, model.F_HIGH)]
+
+
+def test_fit_gives_back_a_known_model_at_the_centres_it_never_saw():
     freq = grid()
     volts = model.small_signal(KNOWN, freq)
-    noise_freq = [model.F_LOW, model.F_HIGH]
-    onoise = model.output_noise(KNOWN, noise_freq, 300.0)
-    start = {"cc": 5.45e-12, "c1": 1.17e-12}
-    fitted = model.fit_linear(freq, volts, COILS, (noise_freq, onoise), 300.0, start)
-    again = model.small_signal(fitted, freq)
-    gain_error = 20 * np.log10(np.abs(again["rfout"]) / np.abs(volts["rfout"]))
+    onoise = model.output_noise(KNOWN, freq, 300.0)
+    fitted = model.fit_linear(freq, volts, FIXED, (freq, onoise), 300.0)
+    centres = [model.F_LOW, model.F_HIGH]
+    again = model.small_signal(fitted, centres)
+    truth = model.small_signal(KNOWN, centres)
+    gain_error = 20 * np.log10(np.abs(again["rfout"]) / np.abs(truth["rfout"]))
     assert np.max(np.abs(gain_error)) < 0.02
-    assert np.max(np.abs(again["rfin"] - volts["rfin"])) < 0.005
-    assert model.output_noise(fitted, noise_freq, 300.0) == pytest.approx(onoise, rel=0.02)
+    assert np.max(np.abs(again["rfin"] - truth["rfin"])) < 0.005
+    assert fitted["gamma"] == pytest.approx(KNOWN["gamma"], rel=0.02)
+    for name in model.OP_NAMES + model.DRAWN_NAMES:
+        assert fitted[name] == KNOWN[name]
+
+
+def test_noise_and_voltages_at_the_centres_do_not_reach_the_fit():
+    freq = grid()
+    volts = model.small_signal(KNOWN, freq)
+    onoise = model.output_noise(KNOWN, freq, 300.0)
+    reference = model.fit_linear(freq, volts, FIXED, (freq, onoise), 300.0)
+    inside = model.held_out(freq)
+    bent = {name: np.where(inside, 3.0 * value, value) for name, value in volts.items()}
+    fitted = model.fit_linear(freq, bent, FIXED, (freq, np.where(inside, 10 * onoise, onoise)), 300.0)
+    for name in model.WIRING_NAMES + ("gamma",):
+        assert fitted[name] == pytest.approx(reference[name], rel=1e-6, abs=1e-18)
 
 
 def test_fit_rejects_garbled_measurements():
     freq = grid()
     volts = model.small_signal(KNOWN, freq)
-    noise = ([model.F_LOW, model.F_HIGH], model.output_noise(KNOWN, [model.F_LOW, model.F_HIGH], 300.0))
+    noise = (freq, model.output_noise(KNOWN, freq, 300.0))
     broken = dict(volts, ng=volts["ng"].copy())
     broken["ng"][3] = np.nan
     with pytest.raises(ModelError):
-        model.fit_linear(freq, broken, COILS, noise, 300.0)
+        model.fit_linear(freq, broken, FIXED, noise, 300.0)
     with pytest.raises(ModelError):
-        model.fit_linear(freq, {k: v for k, v in volts.items() if k != "ns"}, COILS, noise, 300.0)
+        model.fit_linear(freq, {k: v for k, v in volts.items() if k != "ns"}, FIXED, noise, 300.0)
     with pytest.raises(ModelError):
-        model.fit_linear(freq, volts, COILS, (noise[0], -noise[1]), 300.0)
+        model.fit_linear(freq, volts, FIXED, (noise[0], -noise[1]), 300.0)
+    with pytest.raises(ModelError):
+        model.fit_linear(freq, volts, {k: v for k, v in FIXED.items() if k != "gm2"}, noise, 300.0)
+
+
+# OPERATING POINT
+
+OP_CASE = Path(__file__).parent / "cases" / "noise" / "swapped" / "run.sp"
+
+
+def test_op_of_reversed_fingers_is_summed_by_net():
+    devices = netlist.amplifier(OP_CASE)
+    params = model.device_params(model.read_op(CASES / "op" / "op_devices.txt"), devices)
+    # intrinsic values follow the conducting source, overlap and junctions the written names
+    assert params["gm"] == pytest.approx(2 * 30e-3)
+    assert params["gmbs"] == pytest.approx(2 * 5e-3)
+    assert params["gds"] == pytest.approx(2 * 2e-3)
+    assert params["cgs"] == pytest.approx(2 * 2.5e-15 + 1.0e-15 + 1.9e-15)
+    assert params["cgd"] == pytest.approx(2 * 0.01e-15 + 1.5e-15 + 1.2e-15)
+    assert params["cgb"] == pytest.approx(2 * 0.8e-15)
+    assert params["csb"] == pytest.approx(3.0e-15 + 3.1e-15)
+    assert params["cdb"] == pytest.approx(2.0e-15 + 2.1e-15)
+    assert params["gm2"] == pytest.approx(2 * 28e-3)
+    assert params["cgs2"] == pytest.approx(2 * 2.4e-15 + 1.0e-15 + 1.9e-15)
+    assert params["cgd2"] == pytest.approx(2 * 0.02e-15 + 1.5e-15 + 1.2e-15)
+    assert params["csb2"] == pytest.approx(1.6e-15 + 1.7e-15)
+    assert params["cdb2"] == pytest.approx(1.1e-15 + 1.2e-15)
+    assert params["r_load"] == pytest.approx(0.6 / (2 * 2e-3))
+
+
+def test_finger_conducting_the_wrong_way_fails(tmp_path):
+    devices = netlist.amplifier(OP_CASE)
+    text = (CASES / "op" / "op_devices.txt").read_text()
+    path = tmp_path / "op_devices.txt"
+    path.write_text(text.replace("x1.msky130_fd_pr__nfet_01v8[vds] = -", "x1.msky130_fd_pr__nfet_01v8[vds] = "))
+    with pytest.raises(ModelError, match="x1"):
+        model.device_params(model.read_op(path), devices)
+
+
+def test_missing_or_garbled_op_fails(tmp_path):
+    devices = netlist.amplifier(OP_CASE)
+    text = (CASES / "op" / "op_devices.txt").read_text()
+    path = tmp_path / "op_devices.txt"
+    path.write_text("\n".join(line for line in text.splitlines() if "x3." not in line or "[cgso]" not in line))
+    with pytest.raises(ModelError, match="no op value"):
+        model.device_params(model.read_op(path), devices)
+    path.write_text(text.replace("[gm] = 3.000000e-02", "[gm] = x"))
+    with pytest.raises(ModelError):
+        model.read_op(path)
+    with pytest.raises(ModelError):
+        model.read_op(tmp_path / "none.txt")
+
+
+# CARD
+
+def test_card_names_the_source_of_every_parameter(tmp_path):
+    text = model.card(KNOWN)
+    sources = {}
+    for line in text.splitlines()[:-1]:
+        source, _, names = line.lstrip("* ").partition(": ")
+        sources.update({name: source for name in names.split()})
+    assert sources["gm"] == "operating point" and sources["cc"] == "drawn"
+    assert sources["c_ng"] == "fitted" and sources["gamma"] == "fitted"
+    path = tmp_path / "model.txt"
+    path.write_text(text)
+    _, _, params = datasheet.read_model_line(path)
+    assert set(params) == set(sources) == set(KNOWN)
 
 
 def test_fit_of_the_cubic_gives_back_a_known_g3():
@@ -163,7 +256,7 @@ def test_cubic_fit_needs_two_rising_levels():
 def test_describing_function_follows_the_cubic_without_feedback():
     # with no source coil the gate sees the gate network alone, so the fundamental of
     # gm*v + g3*v^3 grows by 3/4 g3 |v|^2 exactly
-    params = dict(KNOWN, ls=1e-15, c_gd=0.0)
+    params = dict(KNOWN, ls=1e-15, cgd=0.0, c_ng_mid=0.0)
     small_out, small_vgs = model.fundamental(dict(params, g3=0.0), model.F_HIGH, 0.05)
     out, vgs = model.fundamental(params, model.F_HIGH, 0.05)
     expected = 1 + 0.75 * params["g3"] * abs(vgs) ** 2 / params["gm"]
@@ -236,3 +329,19 @@ wrdata ac.txt v(rfin) v(rfout)
     volts = model.small_signal(KNOWN, np.real(data["frequency"]))
     assert np.abs(data["v(rfout)"]) == pytest.approx(np.abs(volts["rfout"]), rel=1e-4)
     assert data["v(rfin)"] == pytest.approx(volts["rfin"], abs=1e-5)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0, True), (0.7, False), (1.3, False)])
+def test_agreement_figure_catches_a_card_with_gm_off(tmp_path, scale, passes):
+    # the known network stands in for the transistors, the compiled card for the model
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing, run make model")
+    truth = model.small_signal(KNOWN, [model.F_LOW, model.F_HIGH])
+    reference = {model.F_LOW: abs(truth["rfout"][0]), model.F_HIGH: abs(truth["rfout"][1])}
+    card = dict(KNOWN, gm=KNOWN["gm"] * scale)
+    model.run_ngspice(tmp_path, "model.sp", model.model_deck(card, 27.0))
+    figures = model.agreement(reference, model.tone_gains(tmp_path, model.SMALL_OPEN / 2))
+    worst = max(figures["gain_err_915_db"], figures["gain_err_2440_db"])
+    assert (worst <= 1.0) == passes
+    if passes:
+        assert worst < 0.05

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from guestband import post
+from guestband import netlist, post
 from guestband.spicedata import SpiceDataError
 
 TEMP_C = 27.0
@@ -97,14 +97,7 @@ def test_extracted_core_groups_by_terminal_nets(tmp_path):
     terms = {"m1a": 0.3, "m1b": 0.5, "m2": 0.15, "load": 0.2, "bias": 0.04, "dummy": 0.01,
              "coils": 0.6}
     deck(tmp_path, "extracted")
-    names = ["onoise_spectrum", "onoise_rs"] + list(parts.values())
-    rows = []
-    for freq in FREQS:
-        psd = [share(terms[key]) for key in parts]
-        values = [math.sqrt(sum(psd) + SOURCE), math.sqrt(SOURCE)] + [math.sqrt(p) for p in psd]
-        rows.append(" ".join(f"{value:.12e}" for value in [freq] + values))
-    (tmp_path / "noise_terms.txt").write_text(" frequency " + " ".join(names) + "\n"
-                                              + "\n".join(rows) + "\n")
+    write_flat_terms(tmp_path, parts, terms)
     figures = post.noise_budget(tmp_path, TEMP_C)
     assert figures["fterm_m1_2440"] == pytest.approx(0.8, rel=1e-6)
     assert figures["fterm_m2_2440"] == pytest.approx(0.15, rel=1e-6)
@@ -113,12 +106,62 @@ def test_extracted_core_groups_by_terminal_nets(tmp_path):
     assert figures["fterm_coils_915"] == pytest.approx(0.6, rel=1e-6)
 
 
+def write_flat_terms(folder, parts, terms):
+    names = ["onoise_spectrum", "onoise_rs"] + list(parts.values())
+    rows = []
+    for freq in FREQS:
+        psd = [share(terms[key]) for key in parts]
+        values = [math.sqrt(sum(psd) + SOURCE), math.sqrt(SOURCE)] + [math.sqrt(p) for p in psd]
+        rows.append(" ".join(f"{value:.12e}" for value in [freq] + values))
+    (folder / "noise_terms.txt").write_text(" frequency " + " ".join(names) + "\n"
+                                            + "\n".join(rows) + "\n")
+
+
+def flat_mos(number):
+    return f"onoise.m.xdut.xcore.x{number}.msky130_fd_pr__nfet_01v8"
+
+
+def test_reversed_fingers_stay_with_their_device():
+    devices = netlist.amplifier(CASES / "swapped" / "run.sp")
+    assert devices.nets["mid"] == "xdut.xcore.xcascode_mid"
+    assert {(f.element.path, f.reversed) for f in devices.m1} == {("xdut.xcore.x0", False),
+                                                                  ("xdut.xcore.x1", True)}
+    assert {(f.element.path, f.reversed) for f in devices.m2} == {("xdut.xcore.x2", False),
+                                                                  ("xdut.xcore.x3", True)}
+    assert [element.path for element in devices.load] == ["xdut.xcore.x4"]
+
+
+def test_budget_counts_reversed_fingers_and_leaves_the_decoys_in_the_bias(tmp_path):
+    # X5 has its gate on NG and X6 its gate on VCAS, but neither has its channel on the cascode node
+    parts = {"m1a": flat_mos(0), "m1b": flat_mos(1), "m2a": flat_mos(2), "m2b": flat_mos(3),
+             "load": "onoise_r.xdut.xcore.x4.x0.rbody", "gate": flat_mos(5), "cascode": flat_mos(6),
+             "coils": "onoise_r.xdut.xls.rseries"}
+    terms = {"m1a": 0.25, "m1b": 0.2, "m2a": 0.07, "m2b": 0.05, "load": 0.1, "gate": 0.003,
+             "cascode": 0.009, "coils": 0.4}
+    deck(tmp_path, "swapped")
+    write_flat_terms(tmp_path, parts, terms)
+    figures = post.noise_budget(tmp_path, TEMP_C)
+    assert figures["fterm_m1_915"] == pytest.approx(0.45, rel=1e-6)
+    assert figures["fterm_m2_915"] == pytest.approx(0.12, rel=1e-6)
+    assert figures["fterm_bias_2440"] == pytest.approx(0.012, rel=1e-6)
+    assert figures["fterm_load_2440"] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_two_cascode_nodes_fail(tmp_path):
+    deck(tmp_path, "swapped")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(cells.read_text().replace("X3 xcascode_MID", "X3 xcascode_OTHER").replace(
+        "X1 NS NG xcascode_MID", "X1 NS NG xcascode_OTHER"))
+    with pytest.raises(post.PostError, match="cascode node"):
+        post.budget_groups(tmp_path / "run.sp")
+
+
 def test_empty_group_fails(tmp_path):
     # a core whose cascode gate net lost its name leaves M2 with no device
     deck(tmp_path, "extracted")
     cells = tmp_path / "cells.spice"
     cells.write_text(cells.read_text().replace("VCAS", "xmirror_VCAS"))
-    with pytest.raises(post.PostError, match="m2"):
+    with pytest.raises(post.PostError, match="M2"):
         post.budget_groups(tmp_path / "run.sp")
 
 

@@ -72,57 +72,145 @@ def test_missing_folder_fails(tmp_path, capsys, monkeypatch):
 
 EDGE = 0.2e-6
 TAU_CURRENT = 100e-9
-TAU_GAIN = 200e-9
-SOURCE_OPEN = 0.02
-GAIN = 10 ** (15 / 20)
+TAU_GAIN = 100e-9
+SOURCE_OPEN = 0.004
 RL_DROP = 0.63
+CURRENT_STEP = 0.1e-9
+TONE_STEP = 1 / F_HIGH / 16
+GAIN_SPAN = (0.18e-6, 0.82e-6)
+REFERENCE_SPAN = (5.15e-6, 5.22e-6)
+FC_WIDTH = 0.45e-6
+WAKE_FILES = ("wake_current.txt", "wake_gain.txt", "wake_reference.txt")
 
 
-def wake_case(folder, stop=EDGE + 5.06e-6, current_scale=1.0, bump=True):
-    t = np.arange(0.0, stop, 1 / F_HIGH / 8)
-    after = np.clip(t - EDGE, 0.0, None)
-    current = current_scale * (1 - np.exp(-after / TAU_CURRENT))
-    if bump:
-        current = current * np.where((t > EDGE + 700e-9) & (t < EDGE + 720e-9), 1.05, 1.0)
-    gain = GAIN * (1 - np.exp(-after / TAU_GAIN))
-    tone = np.sin(2 * np.pi * F_HIGH * t)
+def wake_current(t, scale, bump_at):
+    current = scale * (1 - np.exp(-np.clip(t - EDGE, 0.0, None) / TAU_CURRENT))
+    if bump_at is not None:
+        current = current * np.where((t > EDGE + bump_at - 20e-9) & (t < EDGE + bump_at), 1.05, 1.0)
+    return current
+
+
+def wake_case(folder, current_stop=EDGE + 5.2e-6, gain_span=GAIN_SPAN,
+              reference_span=REFERENCE_SPAN, current_scale=1.0, bump_at=440e-9,
+              reference_gain_db=15.0, fc_width=FC_WIDTH):
+    """The three runs of the wake bench: current without a tone, gain, and the 5 us reference."""
+    t = np.arange(0.0, current_stop, CURRENT_STEP)
     vdd = np.full_like(t, 1.8)
-    write_wrdata(folder / "wake.txt", {
-        "time": t,
-        "vdd": vdd,
-        "rfout": vdd - RL_DROP * current - gain * SOURCE_OPEN / 2 * tone,
-        "src": SOURCE_OPEN * tone,
-    })
+    fc = np.where((t > EDGE + 5e-9) & (t < EDGE + fc_width), 1.8, 0.0)
+    write_wrdata(folder / "wake_current.txt", {
+        "time": t, "vdd": vdd, "rfout": vdd - RL_DROP * wake_current(t, current_scale, bump_at),
+        "fc": fc})
+    for name, (start, stop), gain_db in (("wake_gain.txt", gain_span, 15.0),
+                                         ("wake_reference.txt", reference_span, reference_gain_db)):
+        t = np.arange(start, stop, TONE_STEP)
+        gain = 10 ** (gain_db / 20) * (1 - np.exp(-np.clip(t - EDGE, 0.0, None) / TAU_GAIN))
+        # each run starts its tone at its own time zero
+        tone = np.sin(2 * np.pi * F_HIGH * (t - start))
+        write_wrdata(folder / name, {"time": t, "rfout": 1.2 - gain * SOURCE_OPEN / 2 * tone,
+                                     "src": SOURCE_OPEN * tone})
+
+
+def gain_settle(reference_gain_db):
+    """Time after the edge at which the gain enters 1 dB around the reference."""
+    low = 10 ** ((reference_gain_db - 1.0 - 15.0) / 20)
+    return -TAU_GAIN * math.log(1 - low)
 
 
 def test_wake_settle_times_are_the_last_exits(tmp_path, capsys):
     wake_case(tmp_path)
     code, result = run(capsys, "wake", tmp_path, "--edge", EDGE)
     assert code == 0
-    # the 5% bump ends 720 ns after the edge, long after the first entry at tau ln 50
-    assert result["id_settle_us"] == pytest.approx(0.720, abs=0.001)
-    # gain within 1 dB once 1 - exp(-t/tau) > 10^(-1/20), one 24-period block of slack
-    expected = -TAU_GAIN * math.log(1 - 10 ** (-1 / 20))
-    assert result["gain_settle_us"] == pytest.approx(expected * 1e6, abs=0.0099)
+    # the 5% bump ends 440 ns after the edge, after the first entry at tau ln 50 (391 ns)
+    assert result["id_settle_us"] == pytest.approx(0.440, abs=0.001)
+    # one 24-period block of slack
+    assert result["gain_settle_us"] == pytest.approx(gain_settle(15.0) * 1e6, abs=0.0099)
+
+
+def test_wake_gain_band_lies_around_the_reference_run(tmp_path, capsys):
+    wake_case(tmp_path, reference_gain_db=15.5)
+    code, result = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 0
+    assert result["gain_settle_us"] == pytest.approx(gain_settle(15.5) * 1e6, abs=0.0099)
+    assert gain_settle(15.5) - gain_settle(15.0) > 0.05e-6
+
+    curves = post.wake_curves(tmp_path, EDGE)
+    assert np.all(np.diff(curves["gain_time"]) > 0)
+    assert np.interp(curves["reference"], curves["gain_time"], curves["gain_db"]) == \
+        pytest.approx(15.5, abs=0.01)
+    assert curves["gain_db"][0] < 15.0 - 20.0
+    assert curves["current"][-1] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_wake_current_without_the_bump_settles_at_tau_ln_50(tmp_path, capsys):
-    wake_case(tmp_path, bump=False)
+    wake_case(tmp_path, bump_at=None)
     code, result = run(capsys, "wake", tmp_path, "--edge", EDGE)
     assert code == 0
     assert result["id_settle_us"] == pytest.approx(TAU_CURRENT * math.log(50) * 1e6, abs=0.001)
 
 
+@pytest.mark.parametrize("bump_at, reference_gain_db, what", [
+    (0.58e-6, 15.0, "drain current"), (None, 17.0, "gain")])
+def test_wake_fails_when_nothing_shows_the_gain_settled(tmp_path, capsys, bump_at,
+                                                        reference_gain_db, what):
+    wake_case(tmp_path, bump_at=bump_at, reference_gain_db=reference_gain_db)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and f"the {what} settles" in error and "too short" in error
+
+
+def test_wake_gain_run_must_outlast_the_fast_charge_pulse(tmp_path, capsys):
+    wake_case(tmp_path, fc_width=0.6e-6)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and "after FC falls at" in error
+    assert float(error.split("FC falls at ")[1].split()[0]) == pytest.approx(0.8, abs=0.001)
+    wake_case(tmp_path, fc_width=6e-6)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and "FC is still high" in error
+
+
 def test_wake_fails_short_of_five_microseconds(tmp_path, capsys):
-    wake_case(tmp_path, stop=EDGE + 4.9e-6)
+    wake_case(tmp_path, current_stop=EDGE + 4.9e-6)
     code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
     assert code == 1 and "short of" in error
 
 
 def test_wake_fails_for_a_dead_bias(tmp_path, capsys):
-    wake_case(tmp_path, current_scale=0.0, bump=False)
+    wake_case(tmp_path, current_scale=0.0, bump_at=None)
     code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
     assert code == 1 and "bias is dead" in error
+
+
+@pytest.mark.parametrize("name", WAKE_FILES)
+def test_wake_fails_without_any_of_its_files(tmp_path, capsys, name):
+    wake_case(tmp_path)
+    (tmp_path / name).unlink()
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and name in error and "no such file" in error
+
+
+@pytest.mark.parametrize("name, damage, message", [
+    ("wake_current.txt", lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:],
+     "could not convert"),
+    ("wake_gain.txt", lambda lines: lines[:500] + [lines[500].rsplit(" ", 1)[0]] + lines[501:],
+     "fields"),
+    ("wake_reference.txt", lambda lines: [lines[0].replace("src", "vin")] + lines[1:], "no vector src"),
+])
+def test_wake_fails_on_a_garbled_file(tmp_path, capsys, name, damage, message):
+    wake_case(tmp_path)
+    path = tmp_path / name
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and name in error and message in error
+
+
+@pytest.mark.parametrize("spans, message", [
+    ({"reference_span": (5.45e-6, 5.52e-6)}, "outside wake_current.txt"),
+    ({"reference_span": (5.19e-6, 5.26e-6)}, "miss the reference"),
+    ({"gain_span": (0.21e-6, 0.82e-6)}, "wake_gain.txt starts"),
+])
+def test_wake_fails_on_a_gap_between_the_runs(tmp_path, capsys, spans, message):
+    wake_case(tmp_path, **spans)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and message in error
 
 
 # FUNCTION
@@ -226,4 +314,4 @@ def test_command_line_exit_codes(tmp_path):
     assert good.returncode == 0 and good.stdout.startswith("nf_915_db = ")
     bad = subprocess.run([sys.executable, "-m", "guestband.post", "wake", str(tmp_path),
                           "--edge", "1e-6"], cwd=ROOT, capture_output=True, text=True)
-    assert bad.returncode == 1 and "wake.txt" in bad.stderr
+    assert bad.returncode == 1 and "wake_current.txt" in bad.stderr

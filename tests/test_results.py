@@ -57,6 +57,7 @@ def test_iip3_rows_compare_the_model_with_the_transistors_at_minus_20_dbm():
     assert cells[3] == "3.25"
     assert cells[4] == "+1.25"
     assert cells[5] == "met"
+    assert cells[6] == ""
 
 
 def test_iip3_rows_record_a_failed_run():
@@ -73,3 +74,15 @@ def test_iip3_limit_is_the_locked_one(tmp_path):
     (tmp_path / "limits.toml").write_text("[[spec\n")
     with pytest.raises(results.ResultsError):
         results.iip3_limit(tmp_path / "limits.toml")
+
+
+def test_iip3_rows_remark_a_slope_far_from_three():
+    rows = results.iip3_rows(CASE.parent / "iip3", ["ss_hot"])
+    cells = [cell.strip() for cell in rows[0].split("|")[1:-1]]
+    assert cells[2] == "4.00 / 2.10"
+    assert cells[6] == ("transistors' IM3 slope 4.00 / 2.10 is far from 3: transistors -5.10 dBm "
+                        "at -20 dBm, model -2.00 dBm")
+
+
+def test_iip3_check_covers_the_five_corners():
+    assert results.IIP3_CORNERS == ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_1v62")
