@@ -66,5 +66,5 @@ build/work/wakesplit/BENCH_ss_cold`), one run at a time, and both stay as they a
 | rewake | tran 1n 7.3u, no tone, one run for each EN low time | 23 s (1 ns), 26 s (5 ns), 44 s (50 ns) | drain current settles in 0, 0 and 0.25205 us |
 | function | tran 20p 1.25u, both tones | 7 min 4 s | lesser gain 17.505 dB |
 
-The function bench is the longest single run left. It cannot be split the same way, since its
-window 1.0 to 1.2 us after the edge reads both tones from sleep.
+The function bench was then the longest single run left, and the start-up fault reruns it at
+every corner. It was split the same way afterwards (bench-function-split).
