@@ -1108,8 +1108,9 @@ def fit_text():
             "- operating point: gm, gmbs, gds and the capacitances of M1 and M2, summed over "
             "the fingers from the .op of the extracted core, and r_load, the drop across RL "
             "over the current of M2.",
-            "- drawn: the three coils with their loss constants, and Cc and C1, at the values "
-            "of spice/match_values.spice.",
+            "- drawn: the three coils with their loss constants at the values of "
+            "spice/match_values.spice, and Cc and C1 as drawn, at the MIM capacitance that the "
+            ".op of the extracted core gives at the corner.",
             "- fitted: the wiring capacitances and g_na, the drain noise factor gamma and the "
             "cubic term g3.", "",
             "The wiring and g_na are fitted to an .ac from "

@@ -27,6 +27,7 @@ NGSPICE_TIMEOUT = 600           # s
 # ac and noise grid, with both centres on it (915 MHz is point 4, 2.44 GHz point 24)
 GRID = (0.61e9, 3.2025e9, 35)
 HOLD_OUT = 0.1                  # the fit leaves out this fraction either side of each centre
+MIM_SPREAD_BOUND = 0.25         # Cc and C1 at a corner against their typical values
 
 # transient of both bands at once, as the function bench feeds them
 SMALL_OPEN = 4e-3               # V open circuit a tone, -44 dBm available
@@ -228,13 +229,21 @@ def finger_vector(element, quantity):
     return f"@m.{element.path}.m{element.model}[{quantity}]"
 
 
+def mim_vector(element):
+    """The capacitance of a MIM at the corner: the kit's subcircuit holds it as its element c1."""
+    return f"@c.{element.path}.c1[capacitance]"
+
+
 def op_prints(devices, file="op_devices.txt"):
-    """Control lines that write every finger's op quantities and the load's nodes to file."""
+    """Control lines that write every finger's op quantities, the load's nodes and the MIMs of
+    Cc and C1 to file."""
     lines = [f"print v({devices.nets['vdd']}) v({devices.nets['rfout']}) > {file}"]
     for finger in devices.m1 + devices.m2:
         vectors = " ".join(finger_vector(finger.element, quantity)
                            for quantity in FINGER_QUANTITIES)
         lines.append(f"print {vectors} >> {file}")
+    vectors = " ".join(mim_vector(element) for element in devices.cc + devices.c1)
+    lines.append(f"print {vectors} >> {file}")
     return "\n".join(lines)
 
 
@@ -335,6 +344,29 @@ def device_params(values, devices):
             raise ModelError(f"{name} from the op is {params[name]:.4g}")
     if not (params["gm"] > 0 and params["gm2"] > 0):
         raise ModelError("M1 or M2 has no transconductance at the op")
+    return params
+
+
+def drawn_capacitance(values, devices, nominal):
+    """Cc and C1 as drawn, at the corner's MIM capacitance, summed over their MIMs.
+
+    nominal holds the values at typical from the sizing routine. A corner moves a MIM by about
+    12%, so a sum more than 25% from it means that the wrong elements were found.
+    """
+    params = {}
+    for name, elements in (("cc", devices.cc), ("c1", devices.c1)):
+        if not elements:
+            raise ModelError(f"no MIM of {name} in the netlist")
+        total = 0.0
+        for element in elements:
+            vector = mim_vector(element)
+            if vector not in values:
+                raise ModelError(f"no op value {vector}")
+            total += values[vector]
+        if not abs(total / nominal[name] - 1) <= MIM_SPREAD_BOUND:
+            raise ModelError(f"{name} at the corner is {total:.4g} F, against {nominal[name]:.4g} F "
+                             "drawn at typical")
+        params[name] = total
     return params
 
 
@@ -880,8 +912,9 @@ def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     except sizing.SizingError as error:
         raise ModelError(str(error)) from None
     fixed = {name: drawn[name] for name in COIL_NAMES}
-    fixed.update(cc=drawn["cc_drawn"], c1=drawn["c1_drawn"])
-    fixed.update(device_params(read_op(transistors / "op_devices.txt"), devices))
+    op = read_op(transistors / "op_devices.txt")
+    fixed.update(drawn_capacitance(op, devices, {"cc": drawn["cc_drawn"], "c1": drawn["c1_drawn"]}))
+    fixed.update(device_params(op, devices))
     params = fit_linear(measured["frequency"], measured, fixed, noise, temp_k)
     incident = [SMALL_OPEN / 2] + [open_amplitude(dbm) / 2 for dbm in LARGE_DBM]
     params["g3"] = fit_cubic(params, F_HIGH, incident, [tran_gains[F_HIGH]] + large)

@@ -178,10 +178,12 @@ class Finger:
 
 @dataclass(frozen=True)
 class Amplifier:
-    nets: dict           # {vdd, vss, ng, ns, mid, vcas, rfout: flat net}
+    nets: dict           # {vdd, vss, rfin, na, nb, ng, ns, mid, vcas, rfout: flat net}
     m1: tuple            # Finger, drain on mid when not reversed
     m2: tuple            # Finger, drain on RFOUT when not reversed
     load: tuple          # Element, res between VDD and RFOUT
+    cc: tuple            # Element, MIM between RFIN and NA, none in a deck without them
+    c1: tuple            # Element, MIM between NB and NG
     elements: tuple
 
 
@@ -199,10 +201,10 @@ def amplifier(path, core="xdut.xcore"):
     """
     elements = tuple(flatten(path))
     ports = instance_nets(path, core)
-    for name in ("vdd", "vss", "ng", "ns", "rfout"):
+    for name in ("vdd", "vss", "rfin", "na", "nb", "ng", "ns", "rfout"):
         if name not in ports:
             raise NetlistError(f"{path}: {core} has no port {name}")
-    nets = {name: ports[name] for name in ("vdd", "vss", "ng", "ns", "rfout")}
+    nets = {name: ports[name] for name in ("vdd", "vss", "rfin", "na", "nb", "ng", "ns", "rfout")}
     nets["vcas"] = f"{core}.vcas"
 
     def others(gate, end):
@@ -240,7 +242,12 @@ def amplifier(path, core="xdut.xcore"):
     m2 = fingers(nets["vcas"], nets["rfout"], nets["mid"])
     load = tuple(element for element in elements if element.kind == "res"
                  and {element.nets[0], element.nets[1]} == {nets["vdd"], nets["rfout"]})
+
+    def mims(a, b):
+        return tuple(element for element in elements if element.kind == "cap"
+                     and "cap_mim" in element.model and set(element.nets) == {nets[a], nets[b]})
+
     for name, found in (("M1", m1), ("M2", m2), ("RL", load)):
         if not found:
             raise NetlistError(f"{path}: no device is {name}")
-    return Amplifier(nets, m1, m2, load, elements)
+    return Amplifier(nets, m1, m2, load, mims("rfin", "na"), mims("nb", "ng"), elements)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 import shutil
@@ -187,6 +188,32 @@ def test_op_of_reversed_fingers_is_summed_by_net():
     assert params["csb2"] == pytest.approx(1.6e-15 + 1.7e-15)
     assert params["cdb2"] == pytest.approx(1.1e-15 + 1.2e-15)
     assert params["r_load"] == pytest.approx(0.6 / (2 * 2e-3))
+
+
+def test_cc_and_c1_are_their_mims_at_the_corner():
+    devices = netlist.amplifier(OP_CASE)
+    assert {element.path for element in devices.cc} == {"xdut.xcore.x9", "xdut.xcore.x10"}
+    assert [element.path for element in devices.c1] == ["xdut.xcore.x11"]
+    values = model.read_op(CASES / "op" / "op_devices.txt")
+    params = model.drawn_capacitance(values, devices, {"cc": 3.0e-12, "c1": 1.2e-12})
+    assert params["cc"] == pytest.approx(3.3e-12)
+    assert params["c1"] == pytest.approx(1.05e-12)
+
+
+def test_cc_or_c1_missing_or_far_from_typical_fails():
+    devices = netlist.amplifier(OP_CASE)
+    values = model.read_op(CASES / "op" / "op_devices.txt")
+    with pytest.raises(ModelError, match="c1 at the corner"):
+        model.drawn_capacitance(values, devices, {"cc": 3.3e-12, "c1": 2.1e-12})
+    with pytest.raises(ModelError, match="cc at the corner"):
+        model.drawn_capacitance(values, devices, {"cc": 6.6e-12, "c1": 1.05e-12})
+    values.pop("@c.xdut.xcore.x10.c1[capacitance]")
+    with pytest.raises(ModelError, match="x10"):
+        model.drawn_capacitance(values, devices, {"cc": 3.3e-12, "c1": 1.05e-12})
+    values = model.read_op(CASES / "op" / "op_devices.txt")
+    with pytest.raises(ModelError, match="no MIM of c1"):
+        model.drawn_capacitance(values, dataclasses.replace(devices, c1=()),
+                                {"cc": 3.3e-12, "c1": 1.05e-12})
 
 
 def test_finger_conducting_the_wrong_way_fails(tmp_path):

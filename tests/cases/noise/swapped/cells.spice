@@ -9,5 +9,9 @@ X5 NB NG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X6 VDD VCAS RFOUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X7 VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5
 X8 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+X9 NA RFIN sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X10 RFIN NA sky130_fd_pr__cap_mim_m3_1 l=30 w=30
+X11 NG NB sky130_fd_pr__cap_mim_m3_1 l=24 w=24
+X12 VCAS VSS sky130_fd_pr__cap_mim_m3_1 l=32 w=32
 C0 NG VSS 31.2f
 .ends

@@ -14,8 +14,8 @@ fit. The noise at a centre scales with the gain there, so it passes the centre g
 ## Fix
 
 - gm, gmbs, gds, the gate capacitances and the junctions of M1 and M2 are summed over the fingers
-  from the op of the extracted core, and r_load is the drop across RL over M2's current. The coils,
-  Cc and C1 are taken as drawn.
+  from the op of the extracted core, and r_load is the drop across RL over M2's current. The coils
+  are taken as drawn, and Cc and C1 as drawn at the corner's MIM capacitance (model-mim-corner).
 - ngspice reports gm, gds, gmbs and the intrinsic cgs, cgd, cgb of a BSIM4 finger for the terminal
   that conducts as the source, so a reversed finger gives the same values as a forward one (checked
   on one sky130 nfet_01v8 finger written both ways). The overlap (cgso, cgdo) and junction (capbs,
@@ -28,7 +28,3 @@ fit. The noise at a centre scales with the gain there, so it passes the centre g
   counted with the same gamma.
 - model.txt names the source of each parameter in three comment lines above the .model line
   (operating point, drawn, fitted).
-
-Cc and C1 enter at their nominal drawn values, so at the cap corners the couplings across them take
-up the process spread of the MIMs (c_rfin_na 0.74 pF and c_nb_ng 0.20 pF at ss_hot against 0.03 and
-0.06 pF at tt, model bench).
