@@ -234,8 +234,9 @@ Third review: the signed-off design
 
 The signed-off design was run in a clean-clone CI run, checked at five held-out points on the
 extracted core and read by one designer. Findings 20 to 22 concern the band switch of the third
-band, which is not drawn yet, so they are not listed here. Numbers follow the review. A run
-marked "to be run" has not been made on the fixed design yet, so its state is not known.
+band, which is not drawn yet, so they are not listed here. Numbers follow the review. The
+states below are those of the clean-clone CI run of .ci/run at revision 03eceab (915 s, empty HOME)
+and of ``make iip3-check`` at the same revision, all on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +254,9 @@ marked "to be run" has not been made on the fixed design yet, so its state is no
      - The wake bench is split into a tone-free run for the drain current and short tone runs for the
        gain and its 5 us reference, so no run keeps the 20 ps step over the whole 5.4 us.
      - The timed CI run in a clean clone, with no run over 10 minutes at its slowest corner and CI
-       within 25 minutes. To be run.
+       within 25 minutes. Passes: 15.3 minutes in all, the spec check 560 s, the faults 225 s, and
+       the longest single run the wake bench at ss_cold, 225 s. The function bench was split the same
+       way (doc/notes/bench-function-split.md), since it became the longest run.
    * - 16
      - high
      - The model's agreement rows could not fail. The linear fit was given the .ac at exactly both
@@ -262,15 +265,32 @@ marked "to be run" has not been made on the fixed design yet, so its state is no
      - The model's device parameters come from the operating point of the extracted amplifier, and the
        fit leaves out 10% either side of each centre.
      - The model bench at five corners in ``signoff run``, and a model test in which a card with gm 30%
-       off fails the agreement figure. To be run.
+       off fails the agreement figure. Both pass: the agreement errors are 0.03 to 0.33 dB at 915 MHz
+       and 0.12 to 0.24 dB at 2.44 GHz, and the test's card with gm 0.7 or 1.3 times misses by more
+       than 1 dB.
    * - 17
      - medium
      - The fitted parameters were degenerate (cgs 94.8 fF against 525 fF at M1's operating point at
        tt, gm 57.7 against 65.4 mS, gamma 2.37), so the cubic acted on a vgs that is not M1's. At
        ss_hot the transistors gave -5.1 dBm at -20 dBm a tone against the model's -2.0 dBm.
      - As 16. gm, gds, Cgs, Cgd and the junctions of M1 and M2 come from the operating point, the
-       coils and MIMs from their solved and drawn values, and only the wiring and gamma are fitted.
-     - The model bench, and ``make iip3-check`` at five corners (doc/results/iip3-check.md). To be run.
+       coils from their solved values, Cc and C1 as drawn at the corner's MIM capacitance, and only
+       the wiring and gamma are fitted. At tt the card holds cgs 525 fF, cgd 173 fF and gm 65.5 mS.
+     - The model bench, and ``make iip3-check`` at five corners (doc/results/iip3-check.md). The
+       model bench passes. The IIP3 check was run: the model reads 0.3 to 3.0 dB above the
+       transistors at -20 dBm a tone, and at ss_hot the transistors give -5.06 dBm with IM3 slopes of
+       4.04 and 2.07 against the model's -2.06 dBm. The refit left the cubic's error where it was, and
+       the datasheet gives both figures.
+   * - 17a
+     - medium
+     - Found in the CI run at 50ee06c, after the fix of 16 and 17. With Cc and C1 at their typical
+       values, the fitted couplings across them sat at zero at the low cap corners, and the model
+       missed the notch between the bands by 3.15 dB at ff_hot and its own S11 at 915 MHz by 7.6 dB
+       (-25.6 against -18.0 dB).
+     - Cc and C1 are read from the op at the corner (about 12% low at ff_hot), their MIMs found by
+       their nets in the extracted netlist (doc/notes/model-mim-corner.md).
+     - The model bench in the CI run at 03eceab. Passes: the worst gain misfit over the grid is at
+       most 0.38 dB at every corner, and the model's S11 is within 1.1 dB of the transistors'.
    * - 18
      - high
      - No planted circuit fault moves a model figure. No slip in the core fails the model rows, since
@@ -282,8 +302,9 @@ marked "to be run" has not been made on the fixed design yet, so its state is no
        the core still passes DRC and LVS, and the ac bench on the extracted core at tt gives 7.97 dB
        of gain and -14.6 dB of S11 at 2.44 GHz at a supply current of 1.01 mA, against 17.70 dB and
        4.44 mA healthy (``signoff sim`` ac at tt on the patched tree).
-     - ``signoff run`` faults, with ``rb_narrow`` failing a model row. The model rows and the fault's
-       entry in the configuration are not in place yet. To be run.
+     - ``signoff run`` faults, with ``rb_narrow`` failing the row model_own_gain_2440. Passes: the
+       fault is caught, and the refitted model gives 7.77 dB at 2.44 GHz at tt against the
+       transistors' 7.97 dB (model bench on a patched copy of the tree).
    * - 19
      - low
      - The datasheet named a machine path as its source, and two ideal 0 F capacitors for the MIM
@@ -294,7 +315,7 @@ marked "to be run" has not been made on the fixed design yet, so its state is no
      - ``tests/test_datasheet.py`` and ``tests/test_spread.py`` pass. The ac and noise benches give the
        same figures at tt as before, and one spread point at tt gives the figures of
        doc/results/spread.md (S11 at 2.44 GHz -17.74 dB with C1 11.5% high, extracted core).
-       ``make datasheet`` after the next ``signoff run``: to be run.
+       ``make datasheet`` from the CI run at 03eceab names that command and revision.
    * - 23
      - high
      - Devices found by the position of their drain net miss half of them. Magic wrote 35 of M2's 70
@@ -303,11 +324,13 @@ marked "to be run" has not been made on the fixed design yet, so its state is no
        would take the cascode node's conductance from half of M2.
      - Devices are found by their gate net and the unordered pair of drain and source nets, with a
        test on swapped fingers. gamma is fitted after the network, away from the centres too.
-     - ``tests/test_noise_budget.py`` and the model bench. To be run.
+     - ``tests/test_noise_budget.py`` and the model bench. Both pass. The noise bench at tt now puts
+       M2 at 0.12 and the bias at 0.01 of F - 1 at 2.44 GHz.
    * - 24
      - high
      - Gating the wake bench's tone does not shorten it, because the 20 ps TMAX holds for the whole
        run (290,033 points at ss_cold, about 9.7 minutes even with long steps outside the windows).
      - As 15. The tone-free run takes long steps throughout, and the tone runs are short and start
        from its state.
-     - The split wake bench timed at ss_cold, then the timed CI run. To be run.
+     - The split wake bench timed at ss_cold, then the timed CI run. Passes: 4 min 56 s at ss_cold
+       alone with the settle times of the single run (0.209 and 0.148 us), 225 s in the CI run.

@@ -85,15 +85,16 @@ What the drawn core does not yet carry into the figures:
 ## Results
 
 The table is spec/table.md of `signoff run signoff/guestband_lna.toml` in the CI run of .ci/run in a
-clean clone at revision 27461e5 (27.9 minutes in all, with an empty HOME). Every transistor figure
+clean clone at revision 03eceab (15.3 minutes in all, with an empty HOME). Every transistor figure
 comes from the extracted core (capacitance only, as `signoff extract` writes it) with the three coils
 of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot
 (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). The IIP3 row comes from the model, fitted at each
 corner to the extracted amplifier, and the two agreement rows set the model against the extracted
-amplifier. Worst is the worst corner, and the mismatch rows are 30 fixed-seed samples at tt. Both
-configurations end in SIGNOFF PASS, and the planted faults no_startup (spec:function) and
-ns_via_missing (lvs of the core) are caught. The planted fault that must move a model figure is not
-built (see Open items), which the verdict does not cover.
+amplifier at the band centres, which the fit never sees. The six rows headed "Model alone" are the
+project's own: they hold the model's own gain, S11 and noise figure to the specification's limits.
+Worst is the worst corner, and the mismatch rows are 30 fixed-seed samples at tt. Both
+configurations end in SIGNOFF PASS, and the planted faults no_startup (spec:function), rb_narrow
+(spec:model_own_gain_2440) and ns_via_missing (lvs of the core) are caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -106,23 +107,29 @@ built (see Open items), which the verdict does not cover.
 | Least Rollett K, 0.1 to 10 GHz | at least 1 | 1.9327 |  | ff_hot_1v62 | 1.9327 | 3.0024 | met |
 | Greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.7356 |  | ss_hot | 0.64908 | 0.7356 | met |
 | Enabled supply current | at most 5.5 | 4.4366 | mA | tt | 4.4366 | 4.4366 | met |
-| Disabled supply current | at most 1 | 0.012842 | uA | ff_hot | 0.00048272 | 0.012842 | met |
-| Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.20861 | us | ss_cold | 0.09918 | 0.20861 | met |
+| Disabled supply current | at most 1 | 0.012622 | uA | ff_hot | 0.00048274 | 0.012622 | met |
+| Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.20861 | us | ss_cold | 0.09877 | 0.20861 | met |
 | Wake-up, 2.44 GHz gain within 1 dB of its 5 us value | at most 1 | 0.31475 | us | tt | 0.059016 | 0.31475 | met |
 | Drain current after a slow supply ramp with EN high, over the on-state op | at least 0.98, at most 1.02 | 1 |  | ss_hot | 1 | 1 | met |
-| Whole amplifier, lesser band gain, both tones, 1 us after enable, typical | at least 10 | 17.6 | dB | tt | 17.6 | 17.6 | met |
-| Whole amplifier, lesser band gain, both tones, 1 us after enable | at least 10 | 15.793 | dB | ff_hot_1v62 | 15.793 | 17.6 | met |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable, typical | at least 10 | 17.599 | dB | tt | 17.599 | 17.599 | met |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable | at least 10 | 15.793 | dB | ff_hot_1v62 | 15.793 | 17.599 | met |
 | Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 26.423 | dB | tt, 3sigma of 30 samples | 26.423 | 27.211 | met |
 | Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 17.259 | dB | tt, 3sigma of 30 samples | 17.259 | 18.043 | met |
 | Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8093 | mA | tt, 3sigma of 30 samples | 3.9985 | 4.8093 | met |
-| IIP3 at 2.44 GHz, model two-tone run | at least -15 | -1.9881 | dBm | ss_hot | -1.9881 | 4.1834 | met |
-| Model against transistors, gain error at 915 MHz | at most 1 | 0.013221 | dB | ss_hot | 0.0057594 | 0.013221 | met |
-| Model against transistors, gain error at 2.44 GHz | at most 1 | 0.036061 | dB | ss_cold | 0.022973 | 0.036061 | met |
+| IIP3 at 2.44 GHz, model two-tone run | at least -15 | -2.0557 | dBm | ss_hot | -2.0557 | 4.5221 | met |
+| Model against transistors, gain error at 915 MHz | at most 1 | 0.3273 | dB | ff_hot | 0.17107 | 0.3273 | met |
+| Model against transistors, gain error at 2.44 GHz | at most 1 | 0.23561 | dB | ff_hot | 0.12095 | 0.23561 | met |
 | S11 at 915 MHz, stretch | at most -10 | -24.213 | dB | tt | -24.213 | -24.213 | met (stretch) |
 | S11 at 2.44 GHz, stretch | at most -10 | -26.069 | dB | tt | -26.069 | -26.069 | met (stretch) |
 | Noise figure at 915 MHz, stretch | at most 4 | 2.4989 | dB | tt | 2.4989 | 2.4989 | met (stretch) |
 | Noise figure at 2.44 GHz, stretch | at most 4 | 3.1799 | dB | tt | 3.1799 | 3.1799 | met (stretch) |
 | Re-wake, drain current within 2% of its 5 us value after EN low for 1, 5 and 50 ns | at most 1 | 0.25205 | us | ss_cold low_ns=50 | 0 | 0.25205 | met |
+| Model alone, gain at 915 MHz, mixer load over incident wave | at least 10 | 25.228 | dB | ff_hot_1v62 | 25.228 | 27.262 | met |
+| Model alone, gain at 2.44 GHz, mixer load over incident wave | at least 10 | 16.028 | dB | ff_hot_1v62 | 16.028 | 17.828 | met |
+| Model alone, S11 at 915 MHz | at most -7 | -17.954 | dB | ss_cold | -25.297 | -17.954 | met |
+| Model alone, S11 at 2.44 GHz | at most -7 | -16.546 | dB | ss_cold | -25.038 | -16.546 | met |
+| Model alone, noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 3.2173 | dB | ss_hot | 2.3136 | 3.2173 | met |
+| Model alone, noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 3.7935 | dB | ss_hot | 2.7413 | 3.7935 | met |
 
 The noise bench also prints the share of each group of elements in F - 1 at 2.44 GHz (from the element
 terms of the same .noise run, referred to a 290 K source). The groups follow the nets on each device's
@@ -130,11 +137,11 @@ terminals, since the extracted devices are renumbered:
 
 | Corner | Coils | M1 | M2 | RL | Bias, switches and dummies | NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.42 | 0.44 | 0.06 | 0.09 | 0.07 | 3.18 |
-| ss_cold | 0.31 | 0.37 | 0.06 | 0.08 | 0.07 | 2.74 |
-| ss_hot | 0.47 | 0.60 | 0.10 | 0.11 | 0.12 | 3.81 |
-| ff_hot | 0.54 | 0.54 | 0.06 | 0.13 | 0.07 | 3.69 |
-| ff_hot_1v62 | 0.54 | 0.59 | 0.07 | 0.14 | 0.09 | 3.87 |
+| tt | 0.42 | 0.44 | 0.12 | 0.09 | 0.01 | 3.18 |
+| ss_cold | 0.31 | 0.37 | 0.12 | 0.08 | 0.01 | 2.74 |
+| ss_hot | 0.47 | 0.60 | 0.21 | 0.11 | 0.01 | 3.81 |
+| ff_hot | 0.54 | 0.54 | 0.12 | 0.13 | 0.02 | 3.69 |
+| ff_hot_1v62 | 0.54 | 0.59 | 0.15 | 0.14 | 0.02 | 3.87 |
 
 The coils and M1 still carry most of F - 1. The match change that won the margin on the schematic
 (C1 above the free solve, no Cex) is described in doc/notes, with the sweep that chose it
@@ -208,7 +215,7 @@ the amplifier in a user's schematic. Four runs are too long for CI and record th
 `make spread` (the ac and noise benches with Cc and C1 moved by 11.5%, doc/results/spread.md),
 `make crossings` (every bench at 18 crossings of process, supply, temperature and passives,
 doc/results/crossings.md) and `make iip3-check` (two-tone runs of the extracted amplifier against the
-model at tt and ss_cold, doc/results/iip3-check.md). CI (.ci/run) makes the same build/venv, builds
+model at the five corners, doc/results/iip3-check.md). CI (.ci/run) makes the same build/venv, builds
 the netlists, the layout and the model, checks that the committed match values are what the routine
 gives for the extracted core, runs `make test` and `signoff run` on every configuration in signoff/,
 and prints signoff/pending.
@@ -216,55 +223,72 @@ and prints signoff/pending.
 ## Model
 
 model/guestband_lna.va is the amplifier with its coils as a two-port (RFIN, RFOUT and VSS). It holds
-the LLC network with the coils' loss, the shunt capacitances of the core's pins, Cgs and Cgd of M1,
-the drain current gm·vgs + g3·vgs³ into the cascode source, M2 as a conductance with its source
-capacitance and output conductance, and RL with the output capacitance. The drain current and every
-resistor carry white noise at the simulation temperature, the drain's scaled by a fitted gamma. The
-model carries the signal about the bias point only, so RFOUT sits at 0 V in it. `make model` compiles
-it into build/model/guestband_lna.osdi, which a deck loads with `pre_osdi` in its control block.
+the LLC network with the coils' loss, the shunt and coupling capacitances of the core's wiring, M1
+with gm, gmbs, gds, its gate, junction and overlap capacitances and the cubic g3·vgs³, M2 with its
+own gm, gmbs, gds and capacitances (VCAS at AC ground), and RL with the output capacitance. The drain
+currents and every resistor carry white noise at the simulation temperature, the drains' scaled by a
+fitted gamma. The model carries the signal about the bias point only, so RFOUT sits at 0 V in it.
+`make model` compiles it into build/model/guestband_lna.osdi, which a deck loads with `pre_osdi` in
+its control block.
 
 The model bench (guestband/model.py, a command bench) does at each corner:
 
-- one ngspice run of the extracted amplifier through the sign-off's header and netlist: .noise at
-  both centres, .ac from 0.6 to 3.2 GHz with the voltages at RFIN, NA, NB, NG, NS and RFOUT, a
-  40 ns transient with both tones at -44 dBm, and 30 ns transients at 2.44 GHz alone at -25 and
-  -15 dBm;
-- a least-squares fit of the linear network and gamma to the node voltages and the output noise, and
-  of g3 to the 2.44 GHz gain at the three levels (a describing function of the cubic);
+- one ngspice run of the extracted amplifier through the sign-off's header and netlist: an op that
+  prints every finger of M1 and M2, .noise and .ac on one grid of 35 points from 0.61 to 3.2 GHz
+  with the voltages at RFIN, NA, NB, NG, NS and RFOUT, a 40 ns transient with both tones at -44 dBm,
+  and 30 ns transients at 2.44 GHz alone at -25 and -15 dBm;
+- the card: M1 and M2 summed over their fingers from the op (each finger found by its gate net and
+  the unordered pair of its drain and source nets, reversed fingers minded), the coils from
+  spice/match_values.spice, and Cc and C1 as drawn, at the MIM capacitance that the op gives at the
+  corner (a cap corner moves them by about 12%); then a least-squares fit of the wiring
+  capacitances and the NA conductance to the node voltages, and of gamma to the output noise, both on
+  the grid points that lie more than 10% from either centre (25 of 35), and g3 from the 2.44 GHz gain
+  at three levels (a describing function of the cubic);
 - one run of the compiled model: the same .noise, .ac and two-tone transient, then two tones at 2.435
   and 2.445 GHz for 200 ns at 30 and 20 dB under the IIP3 that the cubic alone predicts.
 
-It prints iip3_2440_dbm at the lower level, after checking that the products rise 3:1 and the tones
-1:1 between the levels, and gain_err_915_db and gain_err_2440_db, the gain at each centre of the
-transistors' two-tone transient against the same transient of the model. The fit never sees those
-transients. It exits non-zero when a run, a file or the fit fails. It takes about a minute a corner.
+model.txt in the run folder is the card, with three comment lines naming each parameter's source
+(operating point, drawn, fitted). The bench prints iip3_2440_dbm at the lower level, after checking
+that the products rise 3:1 and the tones 1:1, and gain_err_915_db and gain_err_2440_db, the gain at
+each centre of the transistors' two-tone transient against the same transient of the model. Neither
+the centres nor their neighbours within 10% reach the fit, so these rows can fail: a card with gm 30%
+off misses them by more than 1 dB (tests/test_model.py). The bench also prints the model's own gain,
+S11 and NF at both centres, which the project's rows model_own_* hold to the specification's limits.
+It exits non-zero when a run, a file or the fit fails. It takes about two minutes a corner.
 
-At each corner the CI run above printed (gain figures from the two-tone transients, NF from .noise):
+At each corner the CI run above printed (gains from .ac, errors from the two-tone transients, NF from .noise):
 
-| Corner | IIP3 (dBm) | IM3 slope | Gain error 915 MHz / 2.44 GHz (dB) | Worst gain misfit, 0.6 to 3.2 GHz (dB) | NF 915 MHz, transistors / model (dB) | NF 2.44 GHz, transistors / model (dB) |
-|---|---|---|---|---|---|---|
-| tt | +3.32 | 3.09 | 0.013 / 0.032 | 0.069 | 2.50 / 2.76 | 3.18 / 3.04 |
-| ss_cold | +4.18 | 3.10 | 0.009 / 0.036 | 0.096 | 2.30 / 2.55 | 2.74 / 2.62 |
-| ss_hot | -1.99 | 3.10 | 0.013 / 0.035 | 0.100 | 3.19 / 3.54 | 3.81 / 3.63 |
-| ff_hot | +1.38 | 3.07 | 0.009 / 0.023 | 0.046 | 2.65 / 2.82 | 3.69 / 3.62 |
-| ff_hot_1v62 | +1.22 | 3.07 | 0.006 / 0.024 | 0.042 | 2.69 / 2.81 | 3.87 / 3.83 |
+| Corner | Gain 915 MHz / 2.44 GHz, transistors .ac / model (dB) | S11 915 MHz / 2.44 GHz, transistors / model (dB) | NF 915 MHz / 2.44 GHz, transistors / model (dB) | Gain error 915 MHz / 2.44 GHz (dB) | Worst gain misfit over the grid (dB) | gamma | IIP3 (dBm) | IM3 slope |
+|---|---|---|---|---|---|---|---|---|
+| tt | 26.86 / 27.10, 17.70 / 17.83 | -24.2 / -25.3, -26.1 / -25.0 | 2.50 / 2.51, 3.18 / 3.15 | 0.238 / 0.166 | 0.252 | 1.49 | +3.74 | 3.09 |
+| ss_cold | 26.80 / 26.98, 17.64 / 17.73 | -17.8 / -18.0, -16.5 / -16.5 | 2.30 / 2.31, 2.74 / 2.74 | 0.178 / 0.128 | 0.191 | 1.51 | +4.52 | 3.10 |
+| ss_hot | 27.09 / 27.26, 17.72 / 17.80 | -18.1 / -18.4, -17.4 / -17.5 | 3.19 / 3.22, 3.81 / 3.79 | 0.171 / 0.121 | 0.181 | 1.64 | -2.06 | 3.09 |
+| ff_hot | 25.85 / 26.17, 16.75 / 16.96 | -18.0 / -18.7, -17.3 / -16.8 | 2.65 / 2.62, 3.69 / 3.59 | 0.327 / 0.236 | 0.380 | 1.37 | +1.53 | 3.06 |
+| ff_hot_1v62 | 24.95 / 25.23, 15.84 / 16.03 | -19.0 / -19.8, -17.8 / -17.4 | 2.69 / 2.67, 3.87 / 3.76 | 0.285 / 0.207 | 0.352 | 1.42 | +1.26 | 3.06 |
+
+The card at tt from the same run (model.txt of the model bench), by the source of each parameter. coil_a and coil_b are the loss constants of spice/coil.spice, and g3 is in A/V3:
+
+| Source | Parameters at tt |
+|---|---|
+| operating point | gm 65.48 mS, gmbs 11.16 mS, gds 4.51 mS, cgs 525.4 fF, cgd 172.6 fF, cgb 145.6 fF, csb 335.4 fF, cdb 258.6 fF, gm2 57.14 mS, gmbs2 6.88 mS, gds2 3.05 mS, cgs2 265.8 fF, cgd2 84.9 fF, csb2 129.2 fF, cdb2 103.8 fF, r_load 149.9 ohm |
+| drawn | lg 9.883 nH, l1 11.373 nH, ls 0.523 nH, coil_a 4.173e+08, coil_b 4.744e-12, cc 5.454 pF, c1 1.166 pF |
+| fitted | c_rfin 40.9 fF, g_na 0.238 mS, c_na 94.1 fF, c_nb 8.5 fF, c_ng 0.0 fF, c_ns 0.0 fF, c_mid 0.9 fF, c_out 83.4 fF, c_rfin_na 27.5 fF, c_nb_ng 55.2 fF, c_ng_ns 0.0 fF, c_ng_mid 80.1 fF, c_ns_mid 68.6 fF, c_mid_rfout 0.0 fF, gamma 1.494, g3 -0.5088 |
 
 The amplifier is far more linear than the plan's estimate of -12 dBm: at -25 dBm the gate-source swing
 of M1 is about 21 mV, and the source coil's feedback lowers the products further. ss_hot is the worst
-corner, with RFOUT at 0.94 V (as at ff_hot_1v62) and RL at its high corner. The model's noise
-figure is within 0.35 dB of the transistors', since one gamma serves both centres. `make iip3-check`
-(doc/results/iip3-check.md, revision a69f702) ran two tones through the extracted amplifier at tt and
-ss_cold: IIP3 +2.1 and +2.5 dBm at -20 dBm a tone, with the model 1.2 and 1.7 dB above them, so the
-model reads somewhat high but the row's margin is 13 dB at the worst corner.
+corner, with RFOUT at 0.94 V (as at ff_hot_1v62) and RL at its high corner. `make iip3-check`
+(doc/results/iip3-check.md, revision 03eceab) ran two tones through the extracted amplifier at the
+five corners. The model reads 0.3 to 3.0 dB above the transistors at -20 dBm a tone. At tt, ss_cold
+and ss_hot the transistors' IM3 slope is far from 3 (3.56, 3.73, and 4.04 then 2.07 at ss_hot), so
+an intercept read off their products depends on the level. At ss_hot the transistors give -5.06 dBm
+at -20 dBm a tone against the model's -2.06 dBm, which still leaves 10 dB to the -15 dBm limit.
 
 ## Open items
 
-Each item not yet met or built stands in signoff/pending with its reason, and CI prints that list.
-One item stands there now:
+signoff/pending is empty, and CI prints it so. Every row and planted fault of the specification is
+built, and every row is met at the five corners. What the figures above do not carry:
 
-- fault-model, the planted circuit fault that must move a figure of the model. The healthy model's
-  IIP3 is 13 to 19 dB above the limit (-2.0 dBm at ss_hot to +4.2 dBm at ss_cold), and no slip tried
-  in the core fails a model row. The strongest that can be drawn (RL with two of its four strips)
-  gives -6.3 dBm, only a replica MR1 twelve times too wide gets under -15 dBm (at ss_cold, with
-  almost no gain left), and the refitted model follows every candidate within 0.2 dB on gain. The
-  candidates, their figures and the method are in doc/notes/fault-iip3-candidates.md.
+- doc/results/crossings.md is remade by `make crossings` at the revision it names. The layout caveats
+  (gate resistance, antenna ratio, the PMOS mirror's centroids) are in the Layout section.
+- The model's IIP3 reads high by up to 3.0 dB against the transistors (ss_hot). The datasheet
+  gives the transistors' figure beside the model's where their IM3 slope is far from 3.
