@@ -288,7 +288,10 @@ at -20 dBm a tone against the model's -2.06 dBm, which still leaves 10 dB to the
 signoff/pending is empty, and CI prints it so. Every row and planted fault of the specification is
 built, and every row is met at the five corners. What the figures above do not carry:
 
-- doc/results/crossings.md is remade by `make crossings` at the revision it names. The layout caveats
-  (gate resistance, antenna ratio, the PMOS mirror's centroids) are in the Layout section.
+- `make crossings` (doc/results/crossings.md, revision 03eceab) meets every row at the 18 crossings
+  but the enabled supply current, which the specification bounds at typical only: 6.20 mA with fast
+  devices, 1.98 V, 85 C and the passives low.
+- The layout caveats (gate resistance, antenna ratio, the PMOS mirror's centroids) are in the
+  Layout section.
 - The model's IIP3 reads high by up to 3.0 dB against the transistors (ss_hot). The datasheet
   gives the transistors' figure beside the model's where their IM3 slope is far from 3.
