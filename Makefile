@@ -1,5 +1,5 @@
 XSCHEMRC := xschem/xschemrc
-CELLS := lna_cascode lna_load match_caps bias_gm bias_mirror lna_power
+CELLS := lna_cascode lna_load match_caps band_switch bias_gm bias_mirror lna_power
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VENV := build/venv
@@ -29,12 +29,18 @@ build/layout/%.gds: layout/%.tcl layout/leaf.tcl layout/bias_draw.tcl | build/la
 	cd build/layout && CELL=$* $(MAGIC) ../../layout/leaf.tcl > $*.log 2>&1
 	@test -s $@ || { echo "no layout for $*, see build/layout/$*.log"; exit 1; }
 
-# the core, every leaf a subcell of guestband_core
-layout: build/layout/guestband_core.gds
+# the core, every leaf a subcell of guestband_core, and its abstract
+layout: build/layout/guestband_core.gds build/layout/guestband_core.lef
 
 build/layout/guestband_core.gds: layout/guestband_core.tcl layout/bias_draw.tcl $(CELLS:%=layout/%.tcl) | build/layout
 	cd build/layout && $(MAGIC) ../../layout/guestband_core.tcl > guestband_core.log 2>&1
 	@test -s $@ || { echo "no layout for guestband_core, see build/layout/guestband_core.log"; exit 1; }
+
+# The abstract is written from the GDS as read back, the form that the sign-off judges.
+build/layout/guestband_core.lef: build/layout/guestband_core.gds
+	cd build/layout && printf 'gds read guestband_core.gds\nload guestband_core\nlef write guestband_core.lef -hide\nquit -noprompt\n' \
+		| $(MAGIC) > guestband_core_lef.log 2>&1
+	@test -s $@ || { echo "no LEF for guestband_core, see build/layout/guestband_core_lef.log"; exit 1; }
 
 # the picture of the core in the README
 layout-plot: build/layout/guestband_core.gds

@@ -9,7 +9,8 @@ Ren enin en 1k
 
 * CORE AND DC PATH
 * Zero-volt sources stand in for Lg, L1 and Ls, which carry the gate bias and the drain current.
-xcore vdd 0 en rfin rfout na nb ng ns guestband_core
+xcore vdd 0 en band rfin rfout na nb ng ns guestband_core
+Rband band 0 1k
 Vlg na nb 0
 Vl1 nb ng 0
 Vls ns 0 0

@@ -4,7 +4,7 @@
 
 * RUN SETTINGS
 * The control block moves these between the two transients through alterparam and reset.
-.param tone=0 en_op=1 awake=0
+.param tone=0 en_op=1 awake=0 band=0
 
 * SUPPLY AND ENABLE
 * EN rises at 20 ns with a 1 ns edge through 1 kohm, or is high from the start of the tone run.
@@ -12,12 +12,16 @@ Vdd vdd 0 {vdd}
 Ven enin 0 dc {en_op*vdd} pwl(0 {awake*vdd} 20n {awake*vdd} 21n {vdd})
 Ren enin en 1k
 
+* BAND, static: low receives 915 MHz and 2.44 GHz, high 1575.42 MHz
+Vband bandin 0 {band*vdd}
+Rband bandin band 1k
+
 * PORT AND LOAD
 * Each tone is 4 mV open circuit, 2 mV incident (-44 dBm).
 Vs915 mid 0 dc 0 sin(0 {tone} 0.915e9)
 Vs2440 src mid dc 0 sin(0 {tone} 2.44e9)
 Rs src rfin 50
-xdut vdd 0 en rfin rfout guestband_lna
+xdut vdd 0 en band rfin rfout guestband_lna
 Cmixer rfout 0 100f
 
 * INITIAL STATE
@@ -34,7 +38,7 @@ set core_nets = ( eni enib fc fcb irep itm ivc vcas xbias_dead xbias_inject xbia
 + xpower_awake xpower_en_clean xpower_en_clean_b xpower_en_filtered xpower_en_inverted
 + xpower_fc_first xpower_fc_second xpower_fcb_first xpower_fcb_second xpower_nand_middle
 + xpower_sense_down xpower_sense_up xpower_sleep xpower_timing_low xpower_trigger_down
-+ xpower_trigger_up )
++ xpower_trigger_up xswitch_bandb xswitch_sa xswitch_sb xswitch_swg )
 set pin_nets = ( na nb ng ns )
 
 * ON-STATE REFERENCE

@@ -1,18 +1,23 @@
-* guestband_lna noise: output noise and source share at both band centres
+* guestband_lna noise: output noise and source share at both band centres, their neighbours and GNSS L1
 .include $ROOT/spice/guestband_lna.spice
 .include $ROOT/benches/bias_nodeset.inc
 * KLU breaks .noise, so this bench keeps the sparse solver.
 .options sparse
+.param band=0
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 {vdd}
 Ven enin 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 Ren enin en 1k
 
+* BAND, static: low receives 915 MHz and 2.44 GHz, high 1575.42 MHz
+Vband bandin 0 {band*vdd}
+Rband bandin band 1k
+
 * PORT AND LOAD
 Vs src 0 dc 0 ac 1
 Rs src rfin 50
-xdut vdd 0 en rfin rfout guestband_lna
+xdut vdd 0 en band rfin rfout guestband_lna
 Cmixer rfout 0 100f
 
 .control
@@ -45,5 +50,27 @@ wrdata noise_out.txt onoise_psd
 ac lin 3 0.915e9 2.44e9
 let transfer = mag(v(rfout)/v(src))
 wrdata noise_gain.txt transfer
+
+* NEIGHBOURING BANDS AND GNSS L1
+* Single-point runs leave the centres' points as they were. A single-point noise run has no
+* integrated plot, so its spectrum stays the current plot.
+noise v(rfout) Vs lin 1 0.868e9 0.868e9
+let onoise_psd = onoise_spectrum^2
+wrdata noise_out_868.txt onoise_psd
+ac lin 1 0.868e9 0.868e9
+let transfer = mag(v(rfout)/v(src))
+wrdata noise_gain_868.txt transfer
+noise v(rfout) Vs lin 1 1.57542e9 1.57542e9
+let onoise_psd = onoise_spectrum^2
+wrdata noise_out_1575.txt onoise_psd
+ac lin 1 1.57542e9 1.57542e9
+let transfer = mag(v(rfout)/v(src))
+wrdata noise_gain_1575.txt transfer
+noise v(rfout) Vs lin 1 2.38e9 2.38e9
+let onoise_psd = onoise_spectrum^2
+wrdata noise_out_2380.txt onoise_psd
+ac lin 1 2.38e9 2.38e9
+let transfer = mag(v(rfout)/v(src))
+wrdata noise_gain_2380.txt transfer
 .endc
 .end

@@ -1,7 +1,7 @@
 * guestband_lna rewake: EN low for low_ns while enabled, then the drain current settles again
 .include $ROOT/spice/guestband_lna.spice
 .include $ROOT/benches/bias_nodeset.inc
-.param low_ns=50
+.param low_ns=50 band=0
 
 * SUPPLY AND ENABLE
 * EN starts high and drops at 2 us for low_ns, with 0.2 ns edges through 1 kohm.
@@ -9,9 +9,13 @@ Vdd vdd 0 {vdd}
 Ven enin 0 dc {vdd} pwl(0 {vdd} 2u {vdd} '2u+0.2n' 0 '2u+0.2n+low_ns*1n' 0 '2u+0.4n+low_ns*1n' {vdd})
 Ren enin en 1k
 
+* BAND, static: low receives 915 MHz and 2.44 GHz, high 1575.42 MHz
+Vband bandin 0 {band*vdd}
+Rband bandin band 1k
+
 * PORT AND LOAD
 Rs rfin 0 50
-xdut vdd 0 en rfin rfout guestband_lna
+xdut vdd 0 en band rfin rfout guestband_lna
 Cmixer rfout 0 100f
 
 .control

@@ -1,16 +1,21 @@
 * guestband_lna stability: two-port S-parameters from 0.1 to 10 GHz
 .include $ROOT/spice/guestband_lna.spice
 .include $ROOT/benches/bias_nodeset.inc
+.param band=0
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 {vdd}
 Ven enin 0 dc {vdd} pwl(0 0 100n 0 101n {vdd})
 Ren enin en 1k
 
+* BAND, static: low receives 915 MHz and 2.44 GHz, high 1575.42 MHz
+Vband bandin 0 {band*vdd}
+Rband bandin band 1k
+
 * PORTS
 * Port 2 sits behind a fixture DC block, so its 50 ohm does not pull RFOUT down. The 100 fF mixer load stays on.
 Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-xdut vdd 0 en rfin rfout guestband_lna
+xdut vdd 0 en band rfin rfout guestband_lna
 Cmixer rfout 0 100f
 Cblock rfout p2 1n
 Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50

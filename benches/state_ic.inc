@@ -10,6 +10,7 @@
 .param ic_xpower_en_inverted=0 ic_xpower_fc_first=0 ic_xpower_fc_second=0 ic_xpower_fcb_first=0
 .param ic_xpower_fcb_second=0 ic_xpower_nand_middle=0 ic_xpower_sense_down=0 ic_xpower_sense_up=0
 .param ic_xpower_sleep=0 ic_xpower_timing_low=0 ic_xpower_trigger_down=0 ic_xpower_trigger_up=0
+.param ic_xswitch_bandb=0 ic_xswitch_sa=0 ic_xswitch_sb=0 ic_xswitch_swg=0
 .param ic_na=0 ic_nb=0 ic_ng=0 ic_ns=0 ic_rfout=0
 
 .ic v(xdut.xcore.eni)={ic_eni} v(xdut.xcore.enib)={ic_enib} v(xdut.xcore.fc)={ic_fc}
@@ -33,4 +34,6 @@
 + v(xdut.xcore.xpower_timing_low)={ic_xpower_timing_low}
 + v(xdut.xcore.xpower_trigger_down)={ic_xpower_trigger_down}
 + v(xdut.xcore.xpower_trigger_up)={ic_xpower_trigger_up}
++ v(xdut.xcore.xswitch_bandb)={ic_xswitch_bandb} v(xdut.xcore.xswitch_sa)={ic_xswitch_sa}
++ v(xdut.xcore.xswitch_sb)={ic_xswitch_sb} v(xdut.xcore.xswitch_swg)={ic_xswitch_swg}
 + v(xdut.na)={ic_na} v(xdut.nb)={ic_nb} v(xdut.ng)={ic_ng} v(xdut.ns)={ic_ns} v(rfout)={ic_rfout}

@@ -3,15 +3,20 @@
 .include $ROOT/benches/bias_nodeset.inc
 * KLU breaks .noise, so this bench keeps the sparse solver.
 .options sparse
+.param band=0
 
 * SUPPLY AND ENABLE
 Vdd vdd 0 {vdd}
 Ren vdd en 1k
 
+* BAND, static: low receives 915 MHz and 2.44 GHz, high 1575.42 MHz
+Vband bandin 0 {band*vdd}
+Rband bandin band 1k
+
 * PORT AND LOAD
 Vs src 0 dc 0 ac 2
 Rs src rfin 50
-xdut vdd 0 en rfin rfout guestband_lna
+xdut vdd 0 en band rfin rfout guestband_lna
 Cmixer rfout 0 100f
 
 .control

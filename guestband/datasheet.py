@@ -41,13 +41,15 @@ SHOWN_WAKE_US = 1.5             # after the edge, in the wake plot
 
 # The generator's own outputs do not make the tree dirty, so a rerun on a clean checkout
 # still names a clean revision.
-OWN_OUTPUTS = ("doc/datasheet.md", "doc/plots/corners.png", "doc/plots/wake_tt.png",
-               "doc/plots/two_tone.png")
+OWN_OUTPUTS = ("doc/datasheet.md", "doc/plots/corners.png", "doc/plots/corners_gnss.png",
+               "doc/plots/wake_tt.png", "doc/plots/two_tone.png")
 
 AMPLIFIER_PINS = (
     ("VDD", "supply", "1.62 to 1.98 V"),
     ("VSS", "ground", "substrate and return"),
     ("EN", "input", "1.8 V CMOS, high enables, deglitched inside (about 5 ns)"),
+    ("BAND", "input", "1.8 V CMOS, static, must be driven: low receives 915 MHz and 2.44 GHz "
+     "at once, high receives 1575.42 MHz alone"),
     ("RFIN", "input", "50 ohm port, AC-coupled inside by Cc"),
     ("RFOUT", "output", "to the mixer gate (100 fF), DC near VDD less 0.61 V at tt"),
 )
@@ -59,6 +61,9 @@ COIL_PINS = (
 )
 COILS = (("Lg", "lg", "NA", "NB"), ("L1", "l1", "NB", "NG"), ("Ls", "ls", "NS", "VSS"))
 PORT_NETS = {"rfin": "RFIN", "rfout": "RFOUT", "vss": "0"}     # nets of the instance example
+F_GNSS = 1575.42e6
+# signoff sim names a run folder with --at band=1 CORNER_band_1.0
+GNSS_AT = ("band=1", "_band_1.0")
 
 
 class DatasheetError(Exception):
@@ -413,11 +418,20 @@ def bench_edge(config, bench):
     raise DatasheetError(f"bench {bench} has no --edge in its post command")
 
 
-def run_sim(bench, corners, root=ROOT):
-    """signoff sim of one bench at the corners, one after another; returns its run folder."""
+def run_sim(bench, corners, root=ROOT, at=None):
+    """signoff sim of one bench at the corners, one after another; returns its run folder.
+
+    With at, a (parameter setting, folder suffix) pair, the corner folders carry the suffix.
+    """
+    suffix = ""
     out = Path("build") / "signoff" / f"guestband_lna.sim.{bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "1", "--out", str(out)]
+               "--samples", "0", "-j", "1"]
+    if at:
+        setting, suffix = at
+        command += ["--at", setting]
+        out = out.with_name(out.name + "." + setting.replace("=", "_"))
+    command += ["--out", str(out)]
     print(" ".join(command), flush=True)
     try:
         run = subprocess.run(command, cwd=root, timeout=SIM_TIMEOUT)
@@ -429,8 +443,8 @@ def run_sim(bench, corners, root=ROOT):
         raise DatasheetError(f"signoff sim {bench} exited {run.returncode}")
     folder = Path(root) / out / "spec" / bench
     for corner in corners:
-        if not (folder / corner).is_dir():
-            raise DatasheetError(f"{folder / corner}: the run left no folder")
+        if not (folder / (corner + suffix)).is_dir():
+            raise DatasheetError(f"{folder / (corner + suffix)}: the run left no folder")
     return folder
 
 
@@ -551,7 +565,7 @@ def save(figure, output):
         image.convert("RGB").quantize(colors=64).save(output, optimize=True)
 
 
-def plot_corners(curves, output, note, limits, title):
+def plot_corners(curves, output, note, limits, title, centres=(post.F_LOW, post.F_HIGH)):
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 7.0), dpi=DPI)
     panels = (("gain_db", "Gain (dB)", limits["gain"]), ("s11_db", "S11 (dB)", limits["s11"]),
               ("nf_db", "NF (dB)", limits["nf"]))
@@ -559,7 +573,7 @@ def plot_corners(curves, output, note, limits, title):
         for corner, curve in curves.items():
             axis.plot(curve["freq"] / 1e9, curve[key], linewidth=1.0, label=corner)
         axis.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8)
-        for band in (post.F_LOW, post.F_HIGH):
+        for band in centres:
             axis.axvline(band / 1e9, color="grey", linestyle=":", linewidth=0.8)
         axis.set_ylabel(label)
         axis.grid(True, alpha=0.3)
@@ -573,10 +587,10 @@ def plot_corners(curves, output, note, limits, title):
     save(figure, output)
 
 
-def corner_curves(folder, corners):
+def corner_curves(folder, corners, suffix=""):
     """Sweep curves of every corner of one sweep run."""
     try:
-        return {corner: plots.sweep_curves(Path(folder) / corner, setting["temp"])
+        return {corner: plots.sweep_curves(Path(folder) / (corner + suffix), setting["temp"])
                 for corner, setting in corners.items()}
     except (OSError, ValueError, SpiceDataError, MeasureError) as error:
         raise DatasheetError(f"sweep run: {error}") from None
@@ -794,7 +808,8 @@ def signoff_run_name(sources):
             f"{sources.report['verdict']}, signoff {sources.report['version']})")
 
 
-def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, sweep=None):
+def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, sweep=None,
+                    sweep_gnss=None):
     sources = read_sources(root, signoff)
     config, values = sources.config, sources.values
     corners = corners_of(config)
@@ -844,6 +859,12 @@ def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, 
               "nf": limit_of(config, "nf_2440", "max")}
     plot_corners(curves, plots_dir / "corners.png", sweep_note, limits,
                  f"guestband_lna, {netlist}, every corner")
+    gnss_folder = (Path(sweep_gnss) if sweep_gnss
+                   else run_sim("sweep", list(corners), root, at=GNSS_AT))
+    gnss_curves = corner_curves(gnss_folder, corners, GNSS_AT[1])
+    gnss_note = (sweep_note[0], sweep_note[1] + ", BAND high")
+    plot_corners(gnss_curves, plots_dir / "corners_gnss.png", gnss_note, limits,
+                 f"guestband_lna with BAND high, {netlist}, every corner", centres=(F_GNSS,))
 
     # wake-up at tt, from the sign-off run
     edge = bench_edge(config, "wake")
@@ -1154,6 +1175,9 @@ def model_text(sources, plots_dir, pending, run, corners=MODEL_CORNERS):
                            "corner's command log. Transistor figures from the extracted core, the "
                            "rest from the model.")
     lines += fit_text()
+    lines += ["The model has no BAND state. It is fitted with BAND low, so the switch is in it "
+              "only as the capacitance that it hangs on NB and NG when off. Every figure with "
+              "BAND high comes from the transistors alone.", ""]
     lines += ["At the centres, the .ac and .noise of the transistors and of the model give these "
               "figures, the transistors' first. The model's own figures are also rows of the "
               "performance table, held to the same limits as the transistors.", "",
@@ -1299,8 +1323,11 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
         table(("Pin", "Direction", "Description"), AMPLIFIER_PINS), "",
         "The drawn core adds the coil pins (spice/guestband_core.spice):", "",
         table(("Pin", "Direction", "Description"), COIL_PINS), "",
+        "BAND has no pull resistor, since 1.8 V across 1 Mohm would already draw 1.8 uA, above "
+        "the disabled current. It must be driven to a rail in both states and never left open. "
+        "Neither state draws static current with EN low.", "",
         "The xschem symbol xschem/guestband_lna.sym places the amplifier in a schematic. It "
-        "netlists as `xNAME VDD VSS EN RFIN RFOUT guestband_lna`, so the deck must define the "
+        "netlists as `xNAME VDD VSS EN BAND RFIN RFOUT guestband_lna`, so the deck must define the "
         "subcircuit guestband_lna (spice/guestband_lna.spice with the leaf netlists that "
         "`make netlists` writes to build/spice).", "",
         "## Operating conditions", "",
@@ -1310,6 +1337,7 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
             ("Source at RFIN", "50 ohm"),
             ("Load at RFOUT", "100 fF (mixer gate)"),
             ("EN", "CMOS level of VDD"),
+            ("BAND", "CMOS level of VDD, driven, static while EN is high"),
         ]), "",
         "The coils are outside the macro. Every figure of this datasheet assumes lumped coils of "
         "these values, each with the loss of spice/coil.spice (a series and a parallel "
@@ -1341,6 +1369,13 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
         "lines mark the band centres.", "",
         generated(sources, f"Curves of `signoff sim {CONFIG} sweep` at every corner, run by "
                   f"{COMMAND} at revision {sweep_revision}. {shown}."), "",
+        "### Curves with BAND high", "",
+        "![Gain, S11 and noise figure with BAND high at the five corners](plots/corners_gnss.png)",
+        "",
+        "With BAND high the switch shorts the L1-C1 tank, so the input is a single-band match "
+        "centred near the GNSS L1 band (the dotted line marks 1575.42 MHz).", "",
+        generated(sources, f"Curves of `signoff sim {CONFIG} sweep --at {GNSS_AT[0]}` at every "
+                  f"corner, run by {COMMAND} at revision {sweep_revision}. {shown}."), "",
         "### Supply current", "",
         table(("Corner", "Enabled current (mA)", "Enabled power (mW)", "Disabled current (uA)"),
               [(corner, number(current), number(power), number(off))

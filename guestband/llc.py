@@ -15,6 +15,8 @@ from scipy.optimize import least_squares
 
 Z0 = 50.0
 BANDS = (915e6, 2.44e9)
+GNSS = 1575.42e6
+GNSS_SPAN = (1559e6, GNSS, 1606e6)
 COIL_Q = 10.0
 R_FEED = 5e3
 MIM_SPREAD = 0.115
@@ -25,6 +27,8 @@ MIM_GRID = 0.01                 # um
 MAX_MIM_COPIES = 100
 GAMMA_LIMIT = 0.01
 ACCEPT_S11_DB = -10.0
+CONCURRENT_S11_DB = -15.0       # BAND low, at both centres as drawn
+GNSS_S11_DB = -10.0             # BAND high, over GNSS_SPAN and the MIM spread
 
 
 class MatchError(Exception):
@@ -468,6 +472,22 @@ class Core:
     def gate_capacitance(self, freq):
         return self.at(freq)[3, 3].imag / (2 * math.pi * freq)
 
+    def bridge_impedance(self, freq):
+        """Impedance that the core puts across NB and NG besides C1 (the switch with BAND high)."""
+        bridge = -self.at(freq)[2, 3] - 2j * math.pi * freq * self.c1
+        return complex(1.0 / bridge) if abs(bridge) > 0 else complex(math.inf)
+
+    def with_caps(self, cc, c1):
+        """The same core with Cc and C1 redrawn at cc and c1."""
+        if not (cc > 0 and c1 > 0):
+            raise ValueError(f"Cc and C1 must be positive, got {cc} and {c1}")
+        y = self.y.copy()
+        for index, f in enumerate(self.freq):
+            s = 2j * math.pi * f
+            _stamp(y[index], 0, 1, s * (cc - self.cc))
+            _stamp(y[index], 2, 3, s * (c1 - self.c1))
+        return Core(self.freq, y, cc=cc, c1=c1)
+
 
 def _stamp(y, i, j, admittance):
     """Add a two-terminal admittance between ports i and j (j=None is ground)."""
@@ -539,3 +559,93 @@ def core_spread_s11(core, match, coil=None, bands=BANDS, spread=MIM_SPREAD):
                 worst[i] = max(worst[i], core_s11_db(core, f, match.lg, match.l1, match.ls, coil,
                                                      cc_step, c1_step))
     return tuple(worst)
+
+
+# BOTH BAND STATES
+
+@dataclass(frozen=True)
+class TwoStateSolution:
+    match: Match
+    cc: float                   # F, the Cc of the solve
+    c1: float                   # F, the C1 of the solve
+    concurrent_db: tuple        # S11 at each of BANDS with BAND low
+    gnss_db: float              # S11 at GNSS with BAND high
+    caps_at_limit: tuple        # names of the capacitors that ended on CAP_RANGE
+    starts: int
+    near: int
+
+
+CAP_RANGE = (0.5, 2.0)          # Cc and C1 of the free solve, as factors on the drawn values
+BOUND_MARGIN = 1e-6             # in log units, a fit this close to a bound ended on it
+
+
+def solve_two_state(concurrent, gnss, coil=None, free_caps=False, bands=BANDS, gnss_freq=GNSS):
+    """Lg, L1 and Ls by least squares on Gamma in both BAND states of the drawn core.
+
+    concurrent is the core with BAND low, gnss the core with BAND high. With free_caps, Cc and
+    C1 move too (within CAP_RANGE of the drawn values) and the solution names the values it
+    wants. A fit with a coil on the bounds of the search is dropped. Among the other starts that
+    end within 0.1 dB of the best, the least total inductance wins. The residual S11 is
+    reported, not judged.
+    """
+    coil = coil or coil_constants()
+    if not (math.isclose(concurrent.cc, gnss.cc, rel_tol=1e-9)
+            and math.isclose(concurrent.c1, gnss.c1, rel_tol=1e-9)):
+        raise ValueError("the two BAND states carry different drawn Cc or C1")
+
+    # Each Gamma is divided by its state's acceptance limit (-15 dB with BAND low, -10 dB with
+    # BAND high), so the fit weighs margins to the limits rather than raw reflections, and the
+    # concurrent state counts 1.8 times as much as the GNSS state, which accepts a larger Gamma.
+    points = [(concurrent, f, 10 ** (-CONCURRENT_S11_DB / 20)) for f in bands]
+    points.append((gnss, gnss_freq, 10 ** (-GNSS_S11_DB / 20)))
+
+    def unpack(u):
+        lg, l1, ls = np.exp(u[:3]) * L_SCALE
+        cc_step, c1_step = (math.exp(u[3]) - 1.0, math.exp(u[4]) - 1.0) if free_caps else (0, 0)
+        return lg, l1, ls, cc_step, c1_step
+
+    def gammas(u):
+        lg, l1, ls, cc_step, c1_step = unpack(u)
+        return [reflection(core_input_impedance(core, f, lg, l1, ls, coil, cc_step, c1_step))
+                for core, f, _ in points]
+
+    def residual(u):
+        out = []
+        for g, (_, _, weight) in zip(gammas(u), points):
+            out += [g.real * weight, g.imag * weight]
+        return np.array(out)
+
+    low = [LOG_LOW] * 3 + ([math.log(CAP_RANGE[0])] * 2 if free_caps else [])
+    high = [LOG_HIGH] * 3 + ([math.log(CAP_RANGE[1])] * 2 if free_caps else [])
+    results = []
+    starts = 0
+    for lg in (3.0, 10.0, 30.0):
+        for l1 in (3.0, 10.0, 30.0):
+            for ls in (0.2, 0.6, 2.0):
+                starts += 1
+                u0 = np.log([lg, l1, ls] + ([1.0, 1.0] if free_caps else []))
+                with np.errstate(all="ignore"):
+                    fit = least_squares(residual, u0, bounds=(low, high), method="trf",
+                                        max_nfev=MAX_EVALUATIONS, xtol=1e-12, ftol=1e-12,
+                                        gtol=1e-12)
+                on_bound = (np.any(fit.x[:3] <= LOG_LOW + BOUND_MARGIN)
+                            or np.any(fit.x[:3] >= LOG_HIGH - BOUND_MARGIN))
+                if np.all(np.isfinite(fit.fun)) and not on_bound:
+                    results.append((fit.x, float(np.sum(fit.fun ** 2))))
+    if not results:
+        raise MatchError(f"none of {starts} starts of the two-state solve ended on finite "
+                         "coils inside the search")
+
+    best = min(cost for _, cost in results)
+    near = [u for u, cost in results if cost <= best * 10 ** (0.2 / 20) + 1e-24]
+    u = min(near, key=lambda x: sum(unpack(x)[:3]))
+    lg, l1, ls, cc_step, c1_step = unpack(u)
+    found = gammas(u)
+    at_limit = tuple(name for name, value in zip(("Cc", "C1"), u[3:])
+                     if min(abs(value - math.log(side)) for side in CAP_RANGE) < BOUND_MARGIN)
+    return TwoStateSolution(
+        match=Match(lg=lg, l1=l1, c1=concurrent.c1 * (1 + c1_step), ls=ls),
+        cc=concurrent.cc * (1 + cc_step), c1=concurrent.c1 * (1 + c1_step),
+        concurrent_db=_to_db([abs(g) for g in found[:len(bands)]]),
+        gnss_db=_to_db([abs(found[-1])])[0],
+        caps_at_limit=at_limit, starts=starts, near=len(near))

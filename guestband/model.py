@@ -603,9 +603,10 @@ def _amplifier(title, header, netlist, root, sources, base=None):
 
 Vdd vdd 0 {{vdd}}
 Ren vdd en 1k
+Rband band 0 1k
 {sources}
 Rs src rfin 50
-xdut vdd 0 en rfin rfout guestband_lna
+xdut vdd 0 en band rfin rfout guestband_lna
 Cmixer rfout 0 100f
 
 .control

@@ -12,8 +12,10 @@ from .spicedata import SpiceDataError, read_wrdata
 
 F_LOW = 915e6
 F_HIGH = 2.44e9
+F_GNSS = 1575.42e6
 REFERENCE_DELAY = 5e-6          # after the edge
-WAKE_PERIODS_PER_BLOCK = 24
+WAKE_TONES = {0: (F_HIGH, 24), 1: (F_GNSS, 16)}     # BAND: tone, periods a gain block
+TONE_TOLERANCE = 0.01
 RESTART_SETTLE = 20e-9          # skipped at the start of the reference run
 GAIN_TAIL = 50e-9               # of the gain run after FC falls and after the last exit
 CURRENT_BAND = 0.02
@@ -24,6 +26,9 @@ ZERO_CELSIUS = 273.15
 BOLTZMANN = 1.380649e-23
 RS = 50.0
 MIN_RL_DROP = 0.01              # V at the reference point
+BAND_READ_DELAY = 1e-6          # after a BAND edge
+BAND_SETTLED = (3e-6, 3.5e-6)   # window after a BAND edge
+BAND_EDGE_TOLERANCE = 5e-9
 BUDGET_TOLERANCE = 0.01         # share of the total the element terms may miss
 
 
@@ -47,9 +52,8 @@ def stability_figures(folder):
     return {"k_min": k_min, "delta_max": delta_max}
 
 
-def _check_span(time, edge, name):
+def _check_span(time, edge, name, block):
     reference = edge + REFERENCE_DELAY
-    block = WAKE_PERIODS_PER_BLOCK / F_HIGH
     if time[0] > edge:
         raise PostError(f"{name} data starts at {time[0]:.6g} s, after the edge at {edge:.6g} s")
     if time[-1] < reference + block:
@@ -58,13 +62,14 @@ def _check_span(time, edge, name):
     return reference
 
 
-def _current_curve(time, drop, edge, reference):
-    """Drain current read across RL, as period means relative to its value at the reference.
+def _current_curve(time, drop, edge, reference, tone=F_HIGH):
+    """Drain current read across RL, as means over periods of the tone, relative to its value
+    at the reference.
 
     A dead bias leaves only leakage across RL, and a relative band around that would
     report a settled current, so it fails here.
     """
-    times, current = measure.period_average(time, drop, 1.0 / F_HIGH, edge, time[-1])
+    times, current = measure.period_average(time, drop, 1.0 / tone, edge, time[-1])
     at_reference = float(np.interp(reference, times, current))
     if not at_reference >= MIN_RL_DROP:
         raise PostError(f"drop across RL is {at_reference * 1e3:.3g} mV at "
@@ -72,20 +77,33 @@ def _current_curve(time, drop, edge, reference):
     return times, current / at_reference
 
 
-def _current_settle(times, current, edge, reference):
+def _current_settle(times, current, edge, reference, tone=F_HIGH):
     return measure.settle_time(times, current, edge, reference, CURRENT_BAND, "relative",
-                               width=1.0 / F_HIGH)
+                               width=1.0 / tone)
 
 
-def _gain_blocks(data, start, name):
-    """2.44 GHz gain of one tone run in blocks of whole periods from start to its end."""
+def _check_tone(time, source, tone, name):
+    """Fail unless the source's rising zero crossings come at the tone read."""
+    rising = np.flatnonzero((source[:-1] < 0) & (source[1:] >= 0))
+    if rising.size < 3:
+        raise PostError(f"{name}: the source has {rising.size} rising zero crossings, too few "
+                        f"for a tone")
+    share = -source[rising] / (source[rising + 1] - source[rising])
+    crossings = time[rising] + share * (time[rising + 1] - time[rising])
+    found = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    if abs(found / tone - 1) > TONE_TOLERANCE:
+        raise PostError(f"{name}: the source tone is at {found:.6g} Hz, not at the "
+                        f"{tone:.6g} Hz read")
+
+
+def _gain_blocks(data, start, name, tone, periods):
+    """Gain at the tone of one tone run in blocks of whole periods from start to its end."""
     time = data["time"]
     if time[0] > start:
         raise PostError(f"{name} starts at {time[0]:.6g} s, after {start:.6g} s")
-    times, out = measure.block_amplitude(time, data["rfout"], F_HIGH, start, time[-1],
-                                         WAKE_PERIODS_PER_BLOCK)
-    _, source = measure.block_amplitude(time, data["src"], F_HIGH, start, time[-1],
-                                        WAKE_PERIODS_PER_BLOCK)
+    _check_tone(time, data["src"], tone, name)
+    times, out = measure.block_amplitude(time, data["rfout"], tone, start, time[-1], periods)
+    _, source = measure.block_amplitude(time, data["src"], tone, start, time[-1], periods)
     return times, measure.gain_db(out, source)
 
 
@@ -102,30 +120,38 @@ def _last_fall(time, fc, vdd):
     return float(time[index] + share * (time[index + 1] - time[index]))
 
 
-def wake_curves(folder, edge):
-    """Drain current (relative to the 5 us reference) and 2.44 GHz gain after the edge.
+def _wake_tone(band):
+    if band not in WAKE_TONES:
+        raise PostError(f"BAND is {band}, not one of {sorted(WAKE_TONES)}")
+    return WAKE_TONES[band]
+
+
+def wake_curves(folder, edge, band=0):
+    """Drain current (relative to the 5 us reference) and gain at the band's tone after the edge.
 
     The current comes from the run without a tone. The gain comes from the tone run after the
     edge and from the short tone run around the reference, which starts from the state of the
     run without a tone and is read on the same block grid after RESTART_SETTLE.
     """
+    tone, periods = _wake_tone(band)
+    block = periods / tone
     folder = Path(folder)
     current = read_wrdata(folder / "wake_current.txt", ["time", "vdd", "rfout", "fc"])
     early = read_wrdata(folder / "wake_gain.txt", ["time", "rfout", "src"])
     late = read_wrdata(folder / "wake_reference.txt", ["time", "rfout", "src"])
 
     time = current["time"]
-    reference = _check_span(time, edge, "wake_current.txt")
-    times, relative = _current_curve(time, current["vdd"] - current["rfout"], edge, reference)
+    reference = _check_span(time, edge, "wake_current.txt", block)
+    times, relative = _current_curve(time, current["vdd"] - current["rfout"], edge, reference,
+                                     tone)
 
     start = late["time"][0]
     if not time[0] <= start <= time[-1]:
         raise PostError(f"wake_reference.txt starts at {start:.6g} s, outside wake_current.txt "
                         f"[{time[0]:.6g}, {time[-1]:.6g}] s, whose state it starts from")
-    block = WAKE_PERIODS_PER_BLOCK / F_HIGH
     first = edge + block * math.ceil((start + RESTART_SETTLE - edge) / block - 1e-9)
-    early_times, early_db = _gain_blocks(early, edge, "wake_gain.txt")
-    late_times, late_db = _gain_blocks(late, first, "wake_reference.txt")
+    early_times, early_db = _gain_blocks(early, edge, "wake_gain.txt", tone, periods)
+    late_times, late_db = _gain_blocks(late, first, "wake_reference.txt", tone, periods)
     if not late_times[0] <= reference <= late_times[-1]:
         raise PostError(f"wake_reference.txt holds blocks from {late_times[0]:.6g} to "
                         f"{late_times[-1]:.6g} s, which miss the reference at {reference:.6g} s")
@@ -134,26 +160,26 @@ def wake_curves(folder, edge):
     return {"reference": reference, "current_time": times, "current": relative,
             "gain_time": np.concatenate((early_times, late_times)),
             "gain_db": np.concatenate((early_db, late_db)),
-            "gain_end": early_times[-1] + block / 2,
+            "gain_end": early_times[-1] + block / 2, "block": block, "tone": tone,
             "fc_fall": _last_fall(time, current["fc"], current["vdd"])}
 
 
-def wake_figures(folder, edge):
+def wake_figures(folder, edge, band=0):
     """Settle times, which must come GAIN_TAIL or more before the end of the gain run.
 
     Between the gain run and the reference run the gain is not simulated. So the gain run must
     outlast the fast-charge pulse, after which no switch moves, and both the gain and the drain
     current must have settled while it lasts.
     """
-    curves = wake_curves(folder, edge)
+    curves = wake_curves(folder, edge, band)
     if curves["fc_fall"] is not None and curves["gain_end"] < curves["fc_fall"] + GAIN_TAIL:
         raise PostError(f"the gain run ends {curves['gain_end'] * 1e6:.4g} us, less than "
                         f"{GAIN_TAIL * 1e9:g} ns after FC falls at {curves['fc_fall'] * 1e6:.4g} us")
     id_settle = _current_settle(curves["current_time"], curves["current"], edge,
-                                curves["reference"])
+                                curves["reference"], curves["tone"])
     gain_settle = measure.settle_time(curves["gain_time"], curves["gain_db"], edge,
                                       curves["reference"], GAIN_BAND_DB, "db",
-                                      width=WAKE_PERIODS_PER_BLOCK / F_HIGH)
+                                      width=curves["block"])
     latest = curves["gain_end"] - edge - GAIN_TAIL
     for name, settle in (("drain current", id_settle), ("gain", gain_settle)):
         if settle > latest:
@@ -166,7 +192,8 @@ def wake_figures(folder, edge):
 def rewake_figures(folder, edge):
     data = read_wrdata(Path(folder) / "rewake.txt", ["time", "vdd", "rfout"])
     time = data["time"]
-    reference = _check_span(time, edge, "rewake")
+    tone, periods = WAKE_TONES[0]
+    reference = _check_span(time, edge, "rewake", periods / tone)
     times, current = _current_curve(time, data["vdd"] - data["rfout"], edge, reference)
     return {"id_settle_us": _current_settle(times, current, edge, reference) * 1e6}
 
@@ -184,6 +211,61 @@ def function_figures(folder, edge):
     return figures
 
 
+def _band_crossings(time, band, vdd):
+    """Times at which BAND crosses half the supply, rising and falling."""
+    high = band > vdd / 2
+    crossings = {"rise": [], "fall": []}
+    for index in np.flatnonzero(high[:-1] != high[1:]):
+        level = vdd[index] / 2
+        share = (level - band[index]) / (band[index + 1] - band[index])
+        direction = "rise" if high[index + 1] else "fall"
+        crossings[direction].append(time[index] + share * (time[index + 1] - time[index]))
+    return crossings
+
+
+def band_figures(folder, rise, fall):
+    """Largest error of the drain current (percent) and of the gate bias (mV) after each BAND edge.
+
+    Each error is read against the mean over the settled window of its state, from BAND_READ_DELAY
+    after the edge until that window opens. The drain current is read across RL as means over
+    2.44 GHz periods, as in the wake bench, and so is the gate bias.
+    """
+    path = Path(folder) / "band.txt"
+    data = read_wrdata(path, ["time", "vdd", "rfout", "ng", "band"])
+    time = data["time"]
+    crossings = _band_crossings(time, data["band"], data["vdd"])
+    for direction, edge in (("rise", rise), ("fall", fall)):
+        found = crossings[direction]
+        if len(found) != 1 or abs(found[0] - edge) > BAND_EDGE_TOLERANCE:
+            listed = ", ".join(f"{value:.6g}" for value in found) or "none"
+            raise PostError(f"{path.name}: BAND should {direction} once at {edge:.6g} s, "
+                            f"found {listed}")
+    first, second = sorted((rise, fall))
+    if first + BAND_SETTLED[1] > second:
+        raise PostError(f"BAND edges at {first:.6g} and {second:.6g} s leave no settled window "
+                        f"before the second")
+    period = 1.0 / F_HIGH
+    drop = data["vdd"] - data["rfout"]
+    figures = {}
+    for direction, edge in (("rise", rise), ("fall", fall)):
+        start, stop = edge + BAND_SETTLED[0], edge + BAND_SETTLED[1]
+        _, settled_drop = measure.period_average(time, drop, stop - start, start, stop)
+        _, settled_gate = measure.period_average(time, data["ng"], stop - start, start, stop)
+        if not settled_drop[0] >= MIN_RL_DROP:
+            raise PostError(f"drop across RL is {settled_drop[0] * 1e3:.3g} mV in the settled "
+                            f"window after the BAND {direction}, so the bias is dead")
+        _, current = measure.period_average(time, drop, period, edge + BAND_READ_DELAY, start)
+        _, gate = measure.period_average(time, data["ng"], period, edge + BAND_READ_DELAY, start)
+        figures[f"band_id_{direction}_pct"] = 100 * float(
+            np.max(np.abs(current / settled_drop[0] - 1)))
+        figures[f"band_vg_{direction}_mv"] = 1e3 * float(np.max(np.abs(gate - settled_gate[0])))
+    figures["band_id_error_pct"] = measure.worst([figures["band_id_rise_pct"],
+                                                  figures["band_id_fall_pct"]], "max")
+    figures["band_vg_error_mv"] = measure.worst([figures["band_vg_rise_mv"],
+                                                 figures["band_vg_fall_mv"]], "max")
+    return figures
+
+
 def _at(freq, values, centre, what):
     index = np.flatnonzero(np.isclose(freq, centre, rtol=1e-6, atol=0.0))
     if index.size != 1:
@@ -191,23 +273,34 @@ def _at(freq, values, centre, what):
     return values[index[0]]
 
 
-def noise_figures(folder, temp_c):
-    """NF at both centres from the output noise PSD and the source-to-output gain.
+# figure, frequency, and the suffix of its pair of files
+NOISE_POINTS = (("nf_915_db", F_LOW, ""), ("nf_2440_db", F_HIGH, ""),
+                ("nf_868_db", 868e6, "_868"), ("nf_1575_db", F_GNSS, "_1575"),
+                ("nf_2380_db", 2.38e9, "_2380"))
 
-    noise_out.txt holds onoise_psd in V^2/Hz and noise_gain.txt holds transfer,
+
+def noise_figures(folder, temp_c):
+    """NF at each point from the output noise PSD and the source-to-output gain.
+
+    noise_out*.txt holds onoise_psd in V^2/Hz and noise_gain*.txt holds transfer,
     |v(rfout)/v(src)| with src the open-circuit source voltage behind RS.
     """
     if temp_c is None or not np.isfinite(temp_c):
         raise PostError("no temperature given and SIGNOFF_TEMP is unset")
     folder = Path(folder)
-    noise = read_wrdata(folder / "noise_out.txt", ["frequency", "onoise_psd"])
-    gain = read_wrdata(folder / "noise_gain.txt", ["frequency", "transfer"])
     temp_k = temp_c + ZERO_CELSIUS
+    files = {}
     figures = {}
-    for name, centre in (("nf_915_db", F_LOW), ("nf_2440_db", F_HIGH)):
-        n_out = _at(np.real(noise["frequency"]), noise["onoise_psd"], centre, "noise_out.txt")
+    for name, centre, suffix in NOISE_POINTS:
+        if suffix not in files:
+            files[suffix] = (
+                read_wrdata(folder / f"noise_out{suffix}.txt", ["frequency", "onoise_psd"]),
+                read_wrdata(folder / f"noise_gain{suffix}.txt", ["frequency", "transfer"]))
+        noise, gain = files[suffix]
+        n_out = _at(np.real(noise["frequency"]), noise["onoise_psd"], centre,
+                    f"noise_out{suffix}.txt")
         transfer = _at(np.real(gain["frequency"]), np.abs(gain["transfer"]), centre,
-                       "noise_gain.txt")
+                       f"noise_gain{suffix}.txt")
         n_source = 4 * BOLTZMANN * temp_k * RS * transfer ** 2
         figures[name] = measure.noise_figure_db(n_out, n_source, temp_k)
     return figures
@@ -323,6 +416,14 @@ def _parser():
         command = commands.add_parser(name)
         folder_argument(command)
         command.add_argument("--edge", type=float, required=True, help="enable edge in s")
+        if name == "wake":
+            command.add_argument("--band", type=float, default=os.environ.get("SIGNOFF_BAND", 0),
+                                 help="BAND state, $SIGNOFF_BAND or 0 when left out")
+
+    command = commands.add_parser("band")
+    folder_argument(command)
+    command.add_argument("--rise", type=float, required=True, help="BAND rising edge in s")
+    command.add_argument("--fall", type=float, required=True, help="BAND falling edge in s")
 
     command = commands.add_parser("noise")
     folder_argument(command)
@@ -342,11 +443,13 @@ def main(argv=None):
         if arguments.command == "stability":
             figures = stability_figures(arguments.folder)
         elif arguments.command == "wake":
-            figures = wake_figures(arguments.folder, arguments.edge)
+            figures = wake_figures(arguments.folder, arguments.edge, arguments.band)
         elif arguments.command == "rewake":
             figures = rewake_figures(arguments.folder, arguments.edge)
         elif arguments.command == "function":
             figures = function_figures(arguments.folder, arguments.edge)
+        elif arguments.command == "band":
+            figures = band_figures(arguments.folder, arguments.rise, arguments.fall)
         else:
             figures = noise_figures(arguments.folder, arguments.temp_c)
             if arguments.budget:

@@ -127,7 +127,7 @@ def simulate(arguments):
 # MIM SPREAD
 SPREAD_BENCHES = ("ac", "noise")
 LNA_INCLUDE = ".include $ROOT/spice/guestband_lna.spice"
-LNA_INSTANCE = "xdut vdd 0 en rfin rfout guestband_lna"
+LNA_INSTANCE = "xdut vdd 0 en band rfin rfout guestband_lna"
 
 
 def spread_deck(text, name):

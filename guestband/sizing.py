@@ -1,4 +1,6 @@
 import argparse
+from dataclasses import dataclass
+import math
 import os
 from pathlib import Path
 import re
@@ -19,7 +21,7 @@ DRAIN_CURRENT = 4.2e-3
 CURRENT_TOLERANCE = 0.01
 GATE_SWEEP = (0.2, 1.2, 0.002)  # V
 NGSPICE_TIMEOUT = 300           # s
-FIXED_C1_LIMIT_DB = -15.0   # the drawn C1 sits above the free solve, which lowers the 2.44 GHz noise
+FIXED_C1_LIMIT_DB = llc.CONCURRENT_S11_DB  # C1 sits above the free solve for the 2.44 GHz noise
 WIRE_LOADS = ("cw_rfin", "cw_na", "cw_nb", "cw_ng", "cw_ns")
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -249,23 +251,30 @@ FEED_INDUCTANCE = 1.0           # H, the DC paths of the coils and the source, o
 CORE_CURRENT = (2.0e-3, 8.0e-3)  # A, a supply current outside this is a bias that did not start
 
 
-def core_deck(core, library, bands=llc.BANDS, c_load=C_LOAD):
-    """ngspice deck for the five-port Z of the core at its own bias point, one column a run."""
+STATES = (("low", 0.0), ("high", VDD))     # BAND level of each state
+
+
+def core_deck(core, library, bands=llc.BANDS, gnss=llc.GNSS_SPAN, c_load=C_LOAD):
+    """ngspice deck for the five-port Z of the core in both BAND states, one column a run."""
     lib_line = f".lib {library} tt" if library else ""
     sources = "".join(f"iport{k} 0 {port} dc 0 ac 0\n" for k, port in enumerate(llc.CORE_PORTS))
-    ac_runs = ""
-    for k in range(len(llc.CORE_PORTS)):
-        for other in range(len(llc.CORE_PORTS)):
-            ac_runs += f"alter @iport{other}[acmag] = {1 if other == k else 0}\n"
-        for index, freq in enumerate(bands):
-            ac_runs += (f"ac lin 1 {freq:g} {freq:g}\nwrdata z{k}_{index}.txt "
-                        + " ".join(f"v({port})" for port in llc.CORE_PORTS) + "\n")
-    return f"""* guestband_core five-port impedance at its bias point
+    control = ""
+    for (state, level), freqs in zip(STATES, (bands, gnss)):
+        control += f"alter vband dc = {level:g}\nop\nlet idd = -i(vdd)\nlet vgate = v(ng)\n"
+        control += f"wrdata bias_{state}.txt idd vgate\n"
+        for k in range(len(llc.CORE_PORTS)):
+            for other in range(len(llc.CORE_PORTS)):
+                control += f"alter @iport{other}[acmag] = {1 if other == k else 0}\n"
+            for index, freq in enumerate(freqs):
+                control += (f"ac lin 1 {freq:.10g} {freq:.10g}\nwrdata z{k}_{state}_{index}.txt "
+                            + " ".join(f"v({port})" for port in llc.CORE_PORTS) + "\n")
+    return f"""* guestband_core five-port impedance at its bias point, BAND low then high
 {lib_line}
 .include {core}
 vdd vdd 0 {VDD:g}
 ven en 0 {VDD:g}
-xcore vdd 0 en rfin rfout na nb ng ns guestband_core
+vband band 0 dc 0
+xcore vdd 0 en band rfin rfout na nb ng ns guestband_core
 cload rfout 0 {c_load:g}
 lfeed0 rfin 0 {FEED_INDUCTANCE:g}
 lfeed1 na nb {FEED_INDUCTANCE:g}
@@ -275,11 +284,7 @@ lfeed3 ns 0 {FEED_INDUCTANCE:g}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let idd = -i(vdd)
-let vgate = v(ng)
-wrdata bias.txt idd vgate
-{ac_runs}.endc
+{control}.endc
 .end
 """
 
@@ -293,36 +298,98 @@ def _feed_admittance(freq):
     return y
 
 
-def run_core(core, library, cc, c1, bands=llc.BANDS):
-    """Return (llc.Core, gate bias in V, supply current in A) from one ngspice run."""
+@dataclass(frozen=True)
+class CoreRun:
+    concurrent: llc.Core        # BAND low, at the two centres
+    gnss: llc.Core              # BAND high, over the GNSS span
+    vgate: tuple                # V at NG, BAND low and high
+    current: tuple              # A from the supply, BAND low and high
+
+
+def run_core(core, library, cc, c1, bands=llc.BANDS, gnss=llc.GNSS_SPAN):
+    """Return a CoreRun from one ngspice run of the core in both BAND states."""
     _require_subckt(core, "guestband_core")
+    names = ["frequency"] + [f"v({port})" for port in llc.CORE_PORTS]
+    state_freqs = dict(zip((state for state, _ in STATES), (bands, gnss)))
     with tempfile.TemporaryDirectory(prefix="guestband_sizing_") as folder:
         folder = Path(folder)
-        log = _ngspice(folder, "core.cir", core_deck(Path(core).resolve(), library, bands))
-        names = ["frequency"] + [f"v({port})" for port in llc.CORE_PORTS]
+        log = _ngspice(folder, "core.cir", core_deck(Path(core).resolve(), library, bands, gnss))
         try:
-            bias = read_wrdata(folder / "bias.txt", ["idd", "vgate"])
-            columns = {(k, index): read_wrdata(folder / f"z{k}_{index}.txt", names)
-                       for k in range(len(llc.CORE_PORTS)) for index in range(len(bands))}
+            bias = {state: read_wrdata(folder / f"bias_{state}.txt", ["idd", "vgate"])
+                    for state in state_freqs}
+            columns = {(state, k, index): read_wrdata(folder / f"z{k}_{state}_{index}.txt", names)
+                       for state, freqs in state_freqs.items()
+                       for k in range(len(llc.CORE_PORTS)) for index in range(len(freqs))}
         except SpiceDataError as error:
             raise SizingError(f"{error}\n{log[-2000:]}") from None
 
-    current = float(bias["idd"][0])
-    vgate = float(bias["vgate"][0])
-    if not CORE_CURRENT[0] < current < CORE_CURRENT[1]:
-        raise SizingError(f"the core draws {current * 1e3:.4g} mA at its operating point, outside "
-                          f"{CORE_CURRENT[0] * 1e3:g} to {CORE_CURRENT[1] * 1e3:g} mA")
-    y = np.empty((len(bands), 5, 5), dtype=complex)
-    for index, freq in enumerate(bands):
-        z = np.empty((5, 5), dtype=complex)
-        for k in range(5):
-            data = columns[k, index]
-            if data["frequency"].size != 1 or not np.isclose(data["frequency"][0].real, freq,
-                                                             rtol=1e-9):
-                raise SizingError(f"ac run at {freq:g} Hz wrote {data['frequency']}")
-            z[:, k] = [data[f"v({port})"][0] for port in llc.CORE_PORTS]
-        y[index] = np.linalg.inv(z) - _feed_admittance(freq)
-    return llc.Core(np.array(bands, dtype=float), y, cc=cc, c1=c1), vgate, current
+    cores = {}
+    for state, freqs in state_freqs.items():
+        current = float(bias[state]["idd"][0])
+        if not CORE_CURRENT[0] < current < CORE_CURRENT[1]:
+            raise SizingError(f"with BAND {state} the core draws {current * 1e3:.4g} mA at its "
+                              f"operating point, outside {CORE_CURRENT[0] * 1e3:g} to "
+                              f"{CORE_CURRENT[1] * 1e3:g} mA")
+        y = np.empty((len(freqs), 5, 5), dtype=complex)
+        for index, freq in enumerate(freqs):
+            z = np.empty((5, 5), dtype=complex)
+            for k in range(5):
+                data = columns[state, k, index]
+                if data["frequency"].size != 1 or not np.isclose(data["frequency"][0].real, freq,
+                                                                 rtol=1e-9):
+                    raise SizingError(f"ac run at {freq:g} Hz with BAND {state} wrote "
+                                      f"{data['frequency']}")
+                z[:, k] = [data[f"v({port})"][0] for port in llc.CORE_PORTS]
+            y[index] = np.linalg.inv(z) - _feed_admittance(freq)
+        cores[state] = llc.Core(np.array(freqs, dtype=float), y, cc=cc, c1=c1)
+    return CoreRun(cores["low"], cores["high"],
+                   tuple(float(bias[state]["vgate"][0]) for state in state_freqs),
+                   tuple(float(bias[state]["idd"][0]) for state in state_freqs))
+
+
+# ACCEPTANCE
+
+@dataclass(frozen=True)
+class StateFigures:
+    concurrent: tuple           # dB at each of BANDS, as solved
+    concurrent_spread: tuple    # worst dB at each of BANDS over the MIM spread
+    gnss: tuple                 # dB at each of GNSS_SPAN, as solved
+    gnss_spread: tuple          # worst dB at each of GNSS_SPAN over the MIM spread
+
+
+def state_figures(concurrent, gnss, match, coil=None):
+    """S11 of both BAND states, nominal and at worst over the MIM spread."""
+    return StateFigures(
+        tuple(llc.core_s11_db(concurrent, f, match.lg, match.l1, match.ls, coil)
+              for f in llc.BANDS),
+        llc.core_spread_s11(concurrent, match, coil, llc.BANDS),
+        tuple(llc.core_s11_db(gnss, f, match.lg, match.l1, match.ls, coil)
+              for f in llc.GNSS_SPAN),
+        llc.core_spread_s11(gnss, match, coil, llc.GNSS_SPAN))
+
+
+def judge_states(figures):
+    """Raise SizingError naming every state, frequency and figure over its limit."""
+    checks = [
+        ("BAND low", "", llc.BANDS, figures.concurrent, llc.CONCURRENT_S11_DB),
+        ("BAND low", " over the MIM spread", llc.BANDS, figures.concurrent_spread,
+         llc.ACCEPT_S11_DB),
+        ("BAND high", "", llc.GNSS_SPAN, figures.gnss, llc.GNSS_S11_DB),
+        ("BAND high", " over the MIM spread", llc.GNSS_SPAN, figures.gnss_spread,
+         llc.GNSS_S11_DB),
+    ]
+    failures = []
+    for state, where, freqs, values, limit in checks:
+        if len(values) != len(freqs):
+            raise SizingError(f"{state}: {len(values)} S11 figures for {len(freqs)} frequencies")
+        for f, value in zip(freqs, values):
+            if not math.isfinite(value):
+                raise SizingError(f"{state}: S11 at {f / 1e6:g} MHz is not a number")
+            if value > limit:
+                failures.append(f"{state}{where}: s11 {value:.2f} dB at {f / 1e6:g} MHz, "
+                                f"above {limit:g} dB")
+    if failures:
+        raise SizingError("the match fails its acceptance: " + "; ".join(failures))
 
 
 # REPORT
@@ -357,53 +424,105 @@ def match_values_text(solution, network, c1_size, cc_size, spread_db, vgate, cur
     return "\n".join(lines) + "\n"
 
 
-def core_values_text(solution, core, core_path, spread_db, vgate, current):
+def _ohms(z):
+    return f"{z.real:.2f}{z.imag:+.2f}j ohm"
+
+
+def _wanted_text(joint):
+    text = (f"cc {joint.cc * 1e12:.4f} pF ({_mim_text(llc.mim_square(joint.cc))}), "
+            f"c1 {joint.c1 * 1e12:.4f} pF ({_mim_text(llc.mim_square(joint.c1))})")
+    if joint.caps_at_limit:
+        low, high = llc.CAP_RANGE
+        text += (f", {' and '.join(joint.caps_at_limit)} at the end of the search "
+                 f"({low:g} to {high:g} times as drawn)")
+    return text
+
+
+def _db_list(freqs, values):
+    return ", ".join(f"{value:.2f} dB at {f / 1e6:g} MHz" for f, value in zip(freqs, values))
+
+
+def core_values_text(solution, joint, run, core_path, figures, joint_figures):
     match = solution.match
+    core = run.concurrent
     f1, f2 = llc.BANDS
     a, b = llc.coil_constants()
     lines = [
         "* Generated by guestband/sizing.py, do not edit.",
-        f"* Solved for the core in {core_path}; rerun make match after a change to the core.",
+        f"* Solved for the core in {core_path} in both BAND states; rerun make match after a "
+        "change to the core.",
         f".param lg={match.lg:.6e} l1={match.l1:.6e} ls={match.ls:.6e}",
         f".param coil_a={a:.6e} coil_b={b:.6e}",
         f".param cc_drawn={core.cc:.6e} c1_drawn={core.c1:.6e}",
         f"* c1 {core.c1:.4e} F and cc {core.cc:.4e} F as drawn, inside the core",
-        f"* bias NG {vgate:.4f} V, supply current {current * 1e3:.3f} mA",
+        f"* bias NG {run.vgate[0]:.4f} V, supply current {run.current[0] * 1e3:.3f} mA with BAND "
+        f"low; NG {run.vgate[1]:.4f} V, {run.current[1] * 1e3:.3f} mA with BAND high",
         f"* core capacitance at NG {core.gate_capacitance(f1):.4e} F at 915 MHz, "
-        f"{core.gate_capacitance(f2):.4e} F at 2.44 GHz",
-        f"* predicted s11 {solution.s11_db[0]:.2f} dB at 915 MHz, "
-        f"{solution.s11_db[1]:.2f} dB at 2.44 GHz",
-        f"* worst s11 with Cc and C1 at +-11.5% {spread_db[0]:.2f} dB at 915 MHz, "
-        f"{spread_db[1]:.2f} dB at 2.44 GHz",
+        f"{core.gate_capacitance(f2):.4e} F at 2.44 GHz with BAND low",
+        f"* switch path from NB to NG {_ohms(run.gnss.bridge_impedance(llc.GNSS))} at "
+        "1575.42 MHz with BAND high",
+        f"* BAND low: predicted s11 {_db_list(llc.BANDS, figures.concurrent)}",
+        f"* BAND low: worst s11 with Cc and C1 at +-11.5% "
+        f"{_db_list(llc.BANDS, figures.concurrent_spread)}",
+        f"* BAND high: predicted s11 {_db_list(llc.GNSS_SPAN, figures.gnss)}",
+        f"* BAND high: worst s11 with Cc and C1 at +-11.5% "
+        f"{_db_list(llc.GNSS_SPAN, figures.gnss_spread)}",
+        f"* wanted by the solve with Cc and C1 free: {_wanted_text(joint)}",
+        f"* with them: lg {joint.match.lg:.4e} l1 {joint.match.l1:.4e} ls {joint.match.ls:.4e}, "
+        f"worst s11 over the MIM spread {max(joint_figures.concurrent_spread):.2f} dB with BAND "
+        f"low, {max(joint_figures.gnss_spread):.2f} dB with BAND high",
     ]
     return "\n".join(lines) + "\n"
+
+
+def _print_figures(name, match, figures):
+    print(f"{name}: lg = {match.lg * 1e9:.4f} nH, l1 = {match.l1 * 1e9:.4f} nH, "
+          f"ls = {match.ls * 1e9:.4f} nH")
+    print(f"  BAND low: s11 {_db_list(llc.BANDS, figures.concurrent)}; worst over the MIM "
+          f"spread {_db_list(llc.BANDS, figures.concurrent_spread)}")
+    print(f"  BAND high: s11 {_db_list(llc.GNSS_SPAN, figures.gnss)}; worst over the MIM "
+          f"spread {_db_list(llc.GNSS_SPAN, figures.gnss_spread)}")
 
 
 def size_core(arguments):
     library = kit_library()
     caps = match_caps(arguments.netlists / "match_caps.spice")
-    core, vgate, current = run_core(arguments.core, library, cc=caps["XCC"][0],
-                                    c1=caps["XC1"][0])
-    print(f"core bias: NG = {vgate:.4f} V, supply current {current * 1e3:.3f} mA")
+    run = run_core(arguments.core, library, cc=caps["XCC"][0], c1=caps["XC1"][0])
+    for (state, _), vgate, current in zip(STATES, run.vgate, run.current):
+        print(f"core bias with BAND {state}: NG = {vgate:.4f} V, supply current "
+              f"{current * 1e3:.3f} mA")
     for f in llc.BANDS:
-        print(f"core capacitance at NG at {f / 1e6:g} MHz: {core.gate_capacitance(f) * 1e12:.4f} pF")
-    solution = llc.solve_core(core)
-    match = solution.match
-    print(f"drawn core: lg = {match.lg * 1e9:.4f} nH, l1 = {match.l1 * 1e9:.4f} nH, "
-          f"ls = {match.ls * 1e9:.4f} nH, s11 {solution.s11_db[0]:.2f} dB at 915 MHz, "
-          f"{solution.s11_db[1]:.2f} dB at 2.44 GHz")
-    if max(solution.s11_db) > FIXED_C1_LIMIT_DB:
-        raise SizingError(f"the drawn core leaves s11 above {FIXED_C1_LIMIT_DB:g} dB at the "
-                          "best Lg, L1 and Ls; resize C1 or Cc in xschem/match_caps.sch")
-    spread = llc.core_spread_s11(core, match)
-    print(f"MIM spread: worst s11 {spread[0]:.2f} dB at 915 MHz, {spread[1]:.2f} dB at 2.44 GHz")
-    if not llc.spread_accepted(spread):
-        raise SizingError(f"the match fails {llc.ACCEPT_S11_DB:g} dB over the MIM spread")
+        print(f"core capacitance at NG at {f / 1e6:g} MHz: "
+              f"{run.concurrent.gate_capacitance(f) * 1e12:.4f} pF")
+    print(f"switch path from NB to NG at 1575.42 MHz with BAND high: "
+          f"{_ohms(run.gnss.bridge_impedance(llc.GNSS))}")
+
+    # BAND low alone, for comparison
+    alone = llc.solve_core(run.concurrent).match
+    _print_figures("BAND low alone", alone, state_figures(run.concurrent, run.gnss, alone))
+
+    # both states, Cc and C1 as drawn
+    solution = llc.solve_two_state(run.concurrent, run.gnss)
+    figures = state_figures(run.concurrent, run.gnss, solution.match)
+    _print_figures("both states, drawn Cc and C1", solution.match, figures)
+
+    # both states, Cc and C1 free
+    joint = llc.solve_two_state(run.concurrent, run.gnss, free_caps=True)
+    joint_figures = state_figures(run.concurrent.with_caps(joint.cc, joint.c1),
+                                  run.gnss.with_caps(joint.cc, joint.c1), joint.match)
+    wanted = _wanted_text(joint)
+    _print_figures(f"both states, {wanted}", joint.match, joint_figures)
+
+    try:
+        judge_states(figures)
+    except SizingError as error:
+        raise SizingError(f"{error}; the solve with Cc and C1 free wants {wanted} in "
+                          "xschem/match_caps.sch") from None
     try:
         shown = arguments.core.resolve().relative_to(ROOT)
     except ValueError:
         shown = arguments.core
-    return core_values_text(solution, core, shown, spread, vgate, current)
+    return core_values_text(solution, joint, run, shown, figures, joint_figures)
 
 
 def _parser():

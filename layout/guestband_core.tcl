@@ -1,7 +1,7 @@
 # Draws the core: every leaf a subcell of guestband_core, wired by hand on met3 to met5.
 # Writes guestband_core.gds in the working folder.
 set here [file dirname [file normalize [info script]]]
-set core_leaves {lna_power bias_gm bias_mirror lna_cascode lna_load match_caps}
+set core_leaves {lna_power bias_gm bias_mirror lna_cascode lna_load match_caps band_switch}
 foreach leaf $core_leaves {
     source [file join $here $leaf.tcl]
 }
@@ -79,6 +79,7 @@ delete
 # FLOORPLAN
 # One row on a shared VSS strap at y = 0, from the enable logic to the load, with routing gaps
 # between the cells. match_caps sits above, upside down, so its NA and NG pads face the row.
+# band_switch spans the width above match_caps, its NB and NG terminals on the pads below.
 # M1 at the left edge of lna_cascode faces the replica MR1/MR2 at the right edge of bias_mirror
 # across the 12 um gap, with the same 5 um fingers and orientation.
 set power_x 0.0
@@ -96,6 +97,7 @@ core_place bias_mirror xmirror $mirror_x 0
 core_place lna_cascode xcascode $cascode_x 0
 core_place lna_load xload $load_x 0
 core_place match_caps xcaps $caps_x $caps_top v
+core_place band_switch xswitch 0 $caps_top
 
 # VSS
 # The leaf straps at y = 0 to 2 (and 3) are joined across the gaps.
@@ -121,6 +123,19 @@ core_hwire metal4 35 45 $mirror_pad
 core_via3 45 35
 core_via3 $mirror_pad 35
 core_label FC metal3 44.4 20 45.6 21
+
+# FC on to band_switch, above the row on metal2. On metal4 beside the bottom edge of
+# match_caps it ran along the NA strap and coupled 6 fF into NA, enough to kick the gate bias
+# by 3 mV when FC falls.
+set fc_y 60.0
+set switch_fc_x $band_switch_pin(FC)
+core_vwire metal3 45 35 $fc_y
+core_paint via2 44.6 [expr {$fc_y - 0.4}] 45.4 [expr {$fc_y + 0.4}]
+core_hwire metal2 $fc_y 45 $switch_fc_x
+core_paint metal3 [expr {$switch_fc_x - 0.6}] [expr {$fc_y - 0.6}] [expr {$switch_fc_x + 0.6}] [expr {$fc_y + 0.6}]
+core_paint via2 [expr {$switch_fc_x - 0.4}] [expr {$fc_y - 0.4}] [expr {$switch_fc_x + 0.4}] [expr {$fc_y + 0.4}]
+core_via3 $switch_fc_x $fc_y
+core_vwire metal4 $switch_fc_x $fc_y [expr {$caps_top + 0.6}]
 
 core_vwire metal3 48 8 30.5
 core_hwire metal4 30.5 48 $mirror_pad
@@ -224,39 +239,60 @@ core_stack [expr {$gm_x + 26.0}] 55.6 [expr {$gm_x + 29.5}] 58.4 metal3
 core_stack [expr {$mirror_x + 4.0}] 45.1 [expr {$mirror_x + 7.5}] 47.9 metal3
 core_paint metal5 [expr {$mirror_x + 4.0}] 45.1 [expr {$mirror_x + 7.5}] $bus_y2
 core_stack [expr {$load_x + 20.5}] 15.1 [expr {$load_x + 24.0}] 17.8
-core_paint metal5 [expr {$load_x + 20.5}] 15.1 [expr {$load_x + 24.0}] $bus_y2
+core_paint metal5 [expr {$load_x + 20.5}] 15.1 [expr {$load_x + 24.0}] 95.0
+
+# VDD up to band_switch, dropping to metal4 for its pin on the bottom edge
+set switch_vdd_x $band_switch_pin(VDD)
+core_paint metal4 [expr {$load_x + 20.5}] 92.6 [expr {$load_x + 24.0}] 95.0
+core_paint via4 [expr {$load_x + 20.9}] 93.0 [expr {$load_x + 23.6}] 94.6
+core_paint metal4 [expr {$switch_vdd_x - 0.6}] 92.6 [expr {$switch_vdd_x + 0.6}] [expr {$caps_top + 1.2}]
+
+# VSS up to band_switch from the load strap
+set switch_vss_x $band_switch_pin(VSS)
+set vss_x1 [expr {$switch_vss_x - 1.0}]
+set vss_x2 [expr {$switch_vss_x + 1.0}]
+core_paint metal3 $vss_x1 1.9 $vss_x2 3.0
+core_paint via2 [expr {$vss_x1 + 0.2}] 2.1 [expr {$vss_x2 - 0.2}] 2.9
+core_paint metal4 $vss_x1 1.9 $vss_x2 [expr {$caps_top + 1.2}]
+core_paint via3 [expr {$vss_x1 + 0.2}] 2.1 [expr {$vss_x2 - 0.2}] 2.8
 
 # CORE PINS
-# Signal pins on the outline; NA and NG come up through met5 over match_caps.
-core_label VDD metal5 36.5 $bus_y1 40.0 $bus_y2 1
-core_label VSS metal2 0 0 2.0 2.0 2
+# RFIN and NA leave on the left edge below band_switch, NB and NG on the right edge.
+# Each supply is labelled along its whole strap.
+core_label VDD metal5 36.5 $bus_y1 [expr {$load_x + 24.0}] $bus_y2 1
+# The VSS strap is painted whole in the top cell, so that its label is not trimmed to a gap.
+core_paint metal2 0 0 $core_right 2.0
+core_label VSS metal2 0 0 $core_right 2.0 2
 core_label EN metal3 0 10.5 2.0 12.5 3
+set band_y [expr {$caps_top + $band_switch_pin(BAND)}]
+core_label BAND metal3 [expr {$core_right - 3.0}] [expr {$band_y - 0.4}] $core_right [expr {$band_y + 0.4}] 4
 
-set rfin_x [expr {$caps_x + 1.5}]
-core_paint metal3 $caps_x [expr {$caps_top - 22.7}] [expr {$caps_x + 3.0}] $caps_top
-core_label RFIN metal3 $caps_x [expr {$caps_top - 3.0}] [expr {$caps_x + 3.0}] $caps_top 4
+core_paint metal3 0 75.0 [expr {$caps_x + 0.1}] 78.0
+core_label RFIN metal3 0 75.0 3.0 78.0 5
 
 core_paint metal3 [expr {$cascode_x + 25.9}] 26.0 $core_right 29.0
-core_label RFOUT metal3 [expr {$core_right - 3.0}] 26.0 $core_right 29.0 5
+core_label RFOUT metal3 [expr {$core_right - 3.0}] 26.0 $core_right 29.0 6
 
 foreach {net x} [list NA [expr {$caps_x + 20.0}] NG [expr {$caps_x + 112.08}]] {
     set x1 [expr {$x - 2.0}]
     set x2 [expr {$x + 2.0}]
     core_stack $x1 [expr {$caps_bottom + 0.1}] $x2 [expr {$caps_bottom + 2.9}] metal4
-    core_paint metal5 $x1 $caps_bottom $x2 $caps_top
     if {$net eq "NA"} {
-        core_label NA metal5 $x1 [expr {$caps_top - 3.0}] $x2 $caps_top 6
+        core_paint metal5 $x1 $caps_bottom $x2 90.0
     } else {
-        set ng_x1 $x1
-        set ng_x2 $x2
+        core_paint metal5 $x1 $caps_bottom $x2 $caps_top
     }
 }
+core_paint metal5 0 88.0 [expr {$caps_x + 22.0}] 90.0
+core_label NA metal5 0 88.0 3.0 90.0 7
 
 set nb_x [expr {$caps_x + 125.94}]
 core_paint metal3 $nb_x [expr {$caps_top - 22.7}] [expr {$nb_x + 3.0}] $caps_top
-core_label NB metal3 $nb_x [expr {$caps_top - 3.0}] [expr {$nb_x + 3.0}] $caps_top 7
-core_label NG metal5 $ng_x1 [expr {$caps_top - 3.0}] $ng_x2 $caps_top 8
-core_label NS metal3 [expr {$cascode_x + 7.305}] 0 [expr {$cascode_x + 13.305}] 3.0 9
+core_paint metal3 [expr {$nb_x + 2.9}] 84.0 $core_right 87.0
+core_label NB metal3 [expr {$core_right - 3.0}] 84.0 $core_right 87.0 8
+set ng_y [expr {$caps_top + $band_switch_pin(NG)}]
+core_label NG metal5 [expr {$core_right - 3.0}] [expr {$ng_y - 0.8}] $core_right [expr {$ng_y + 0.8}] 9
+core_label NS metal3 [expr {$cascode_x + 7.305}] 0 [expr {$cascode_x + 13.305}] 3.0 10
 
 select top cell
 gds write guestband_core.gds

@@ -289,9 +289,9 @@ proc draw_lna_power {} {
     # top plates brought out on met4 to a met3 landing beside the plate.
     set c1x 3.3
     set landing [expr {$c1x + 11.0 + 1.86 + 0.45}]
-    set c2x [expr {$landing + 2.0}]
+    set c2x [expr {$landing + 2.3}]
     set platey 1.8
-    foreach {name size x} [list C1 11 $c1x C2 14.9 $c2x] {
+    foreach {name size x} [list C1 11 $c1x C2 18.3 $c2x] {
         box values ${x}um ${platey}um ${x}um ${platey}um
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $size l $size
         select clear

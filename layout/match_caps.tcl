@@ -29,7 +29,7 @@ proc draw_match_caps {} {
     edit
 
     set unit 30.0
-    set small 24.0
+    set small 22.0
     set tab 3.0
     set pitch [expr {$unit + 1.86}]
     set inset 0.395
@@ -41,8 +41,9 @@ proc draw_match_caps {} {
     }
 
     # C1 UNIT
-    # The 1.5 um gap keeps each plate 1.34 um from the other capm.
-    set c1x [expr {$tab + 3 * $pitch + 1.5}]
+    # The 1.5 um gap keeps each plate 1.34 um from the other capm. C1 grows leftward from a
+    # fixed right edge, so the NB pad stays where the core and band_switch meet it.
+    set c1x [expr {$tab + 3 * $pitch + 1.5 + 24.0 - $small}]
     set c1y [expr {($unit - $small) / 2.0}]
     match_caps_mim C1 $small $c1x $c1y
     set c1right [expr {$c1x + $small + 1.86}]

@@ -3,8 +3,8 @@
 .include coil.spice
 .include guestband_core.spice
 
-.subckt guestband_lna VDD VSS EN RFIN RFOUT
-xcore VDD VSS EN RFIN RFOUT NA NB NG NS guestband_core
+.subckt guestband_lna VDD VSS EN BAND RFIN RFOUT
+xcore VDD VSS EN BAND RFIN RFOUT NA NB NG NS guestband_core
 
 * COILS, outside the drawn core
 xlg NA NB coil l={lg}

@@ -5,8 +5,8 @@
 
 * The spread capacitors sit on the core's pins NA, NB and NG, which guestband_lna keeps inside,
 * so this level repeats its core and coils. A test holds the two bodies equal.
-.subckt guestband_lna_spread VDD VSS EN RFIN RFOUT spread_cc=0 spread_c1=0
-xcore VDD VSS EN RFIN RFOUT NA NB NG NS guestband_core
+.subckt guestband_lna_spread VDD VSS EN BAND RFIN RFOUT spread_cc=0 spread_c1=0
+xcore VDD VSS EN BAND RFIN RFOUT NA NB NG NS guestband_core
 
 * COILS, outside the drawn core
 xlg NA NB coil l={lg}

@@ -207,6 +207,12 @@ def test_budget_flag_prints_terms(tmp_path, capsys):
         f" {f:.10e} {1e-16:.10e}\n" for f in FREQS))
     (tmp_path / "noise_gain.txt").write_text(" frequency transfer\n" + "".join(
         f" {f:.10e} {5.0:.10e}\n" for f in FREQS))
+    for name, freq, suffix in post.NOISE_POINTS:
+        if suffix:
+            (tmp_path / f"noise_out{suffix}.txt").write_text(
+                f" frequency onoise_psd\n {freq:.10e} {1e-16:.10e}\n")
+            (tmp_path / f"noise_gain{suffix}.txt").write_text(
+                f" frequency transfer\n {freq:.10e} {5.0:.10e}\n")
     code = post.main(["noise", str(tmp_path), "--temp-c", "27", "--budget"])
     assert code == 0
     assert "fterm_m1_2440 = 0.9" in capsys.readouterr().out

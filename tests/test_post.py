@@ -13,7 +13,7 @@ from guestband.spicedata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
-F_LOW, F_HIGH = 915e6, 2.44e9
+F_LOW, F_HIGH, F_GNSS = 915e6, 2.44e9, 1575.42e6
 
 
 def write_wrdata(path, columns):
@@ -92,7 +92,7 @@ def wake_current(t, scale, bump_at):
 
 def wake_case(folder, current_stop=EDGE + 5.2e-6, gain_span=GAIN_SPAN,
               reference_span=REFERENCE_SPAN, current_scale=1.0, bump_at=440e-9,
-              reference_gain_db=15.0, fc_width=FC_WIDTH):
+              reference_gain_db=15.0, fc_width=FC_WIDTH, tone=F_HIGH):
     """The three runs of the wake bench: current without a tone, gain, and the 5 us reference."""
     t = np.arange(0.0, current_stop, CURRENT_STEP)
     vdd = np.full_like(t, 1.8)
@@ -105,9 +105,9 @@ def wake_case(folder, current_stop=EDGE + 5.2e-6, gain_span=GAIN_SPAN,
         t = np.arange(start, stop, TONE_STEP)
         gain = 10 ** (gain_db / 20) * (1 - np.exp(-np.clip(t - EDGE, 0.0, None) / TAU_GAIN))
         # each run starts its tone at its own time zero
-        tone = np.sin(2 * np.pi * F_HIGH * (t - start))
-        write_wrdata(folder / name, {"time": t, "rfout": 1.2 - gain * SOURCE_OPEN / 2 * tone,
-                                     "src": SOURCE_OPEN * tone})
+        wave = np.sin(2 * np.pi * tone * (t - start))
+        write_wrdata(folder / name, {"time": t, "rfout": 1.2 - gain * SOURCE_OPEN / 2 * wave,
+                                     "src": SOURCE_OPEN * wave})
 
 
 def gain_settle(reference_gain_db):
@@ -146,6 +146,45 @@ def test_wake_current_without_the_bump_settles_at_tau_ln_50(tmp_path, capsys):
     code, result = run(capsys, "wake", tmp_path, "--edge", EDGE)
     assert code == 0
     assert result["id_settle_us"] == pytest.approx(TAU_CURRENT * math.log(50) * 1e6, abs=0.001)
+
+
+def test_wake_with_band_high_reads_the_gnss_tone(tmp_path, capsys):
+    wake_case(tmp_path, tone=F_GNSS, reference_gain_db=15.5)
+    code, result = run(capsys, "wake", tmp_path, "--edge", EDGE, "--band", 1)
+    assert code == 0
+    # one 16-period block of slack at 1575.42 MHz
+    assert result["gain_settle_us"] == pytest.approx(gain_settle(15.5) * 1e6, abs=0.0102)
+    assert result["id_settle_us"] == pytest.approx(0.440, abs=0.001)
+    curves = post.wake_curves(tmp_path, EDGE, 1)
+    assert curves["block"] == pytest.approx(16 / F_GNSS)
+    assert np.interp(curves["reference"], curves["gain_time"], curves["gain_db"]) == \
+        pytest.approx(15.5, abs=0.01)
+
+
+def test_wake_takes_the_band_from_the_environment(tmp_path, capsys, monkeypatch):
+    wake_case(tmp_path, tone=F_GNSS)
+    monkeypatch.setenv("SIGNOFF_BAND", "1.0")
+    code, result = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 0
+    assert result["gain_settle_us"] == pytest.approx(gain_settle(15.0) * 1e6, abs=0.0102)
+    monkeypatch.setenv("SIGNOFF_BAND", "0")
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE)
+    assert code == 1 and "source tone is at" in error
+
+
+@pytest.mark.parametrize("tone, band, found, read", [
+    (F_GNSS, 0, 1.57542e9, 2.44e9), (F_HIGH, 1, 2.44e9, 1.57542e9)])
+def test_wake_fails_when_the_tone_is_not_the_band_read(tmp_path, capsys, tone, band, found, read):
+    wake_case(tmp_path, tone=tone)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE, "--band", band)
+    assert code == 1 and "wake_gain.txt" in error
+    assert f"source tone is at {found:.6g} Hz, not at the {read:.6g} Hz read" in error
+
+
+def test_wake_fails_for_a_band_it_does_not_know(tmp_path, capsys):
+    wake_case(tmp_path)
+    code, error = run(capsys, "wake", tmp_path, "--edge", EDGE, "--band", 0.5)
+    assert code == 1 and "BAND is 0.5" in error
 
 
 @pytest.mark.parametrize("bump_at, reference_gain_db, what", [
@@ -281,8 +320,58 @@ def test_noise_figure_of_a_matched_resistor_at_27_c(capsys):
     code, result = run(capsys, "noise", CASES / "noise", "--temp-c", 27)
     assert code == 0
     expected = 10 * math.log10(1 + 300.15 / 290)
-    assert result["nf_915_db"] == pytest.approx(expected, abs=1e-4)
-    assert result["nf_2440_db"] == pytest.approx(expected, abs=1e-4)
+    for name in ("nf_915_db", "nf_2440_db", "nf_868_db", "nf_1575_db", "nf_2380_db"):
+        assert result[name] == pytest.approx(expected, abs=1e-4)
+
+
+NOISE_CASE = {"": {915e6: (5.0, 2.0), 1677.5e6: (4.0, 9.0), 2.44e9: (3.0, 4.0)},
+              "_868": {868e6: (6.0, 1.0)}, "_1575": {F_GNSS: (7.0, 1.5)},
+              "_2380": {2.38e9: (2.5, 5.0)}}
+
+
+def noise_case(folder, temp_c=27.0):
+    """Each point with its own transfer and NF (dB), so a point read from another file shows."""
+    temp_k = temp_c + 273.15
+    for suffix, points in NOISE_CASE.items():
+        freq = np.array(list(points))
+        transfer = np.array([value[0] for value in points.values()])
+        factor = 10 ** (np.array([value[1] for value in points.values()]) / 10)
+        source = 4 * post.BOLTZMANN * temp_k * post.RS * transfer ** 2
+        psd = source * (1 + (factor - 1) * 290 / temp_k)
+        write_wrdata(folder / f"noise_out{suffix}.txt", {"frequency": freq, "onoise_psd": psd})
+        write_wrdata(folder / f"noise_gain{suffix}.txt", {"frequency": freq, "transfer": transfer})
+
+
+def test_noise_figure_at_every_point_from_its_own_files(tmp_path, capsys):
+    noise_case(tmp_path)
+    code, result = run(capsys, "noise", tmp_path, "--temp-c", 27)
+    assert code == 0
+    expected = {"nf_915_db": 2.0, "nf_2440_db": 4.0, "nf_868_db": 1.0, "nf_1575_db": 1.5,
+                "nf_2380_db": 5.0}
+    assert {name: result[name] for name in expected} == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("suffix", ["_868", "_1575", "_2380"])
+def test_noise_fails_without_a_point_file(tmp_path, capsys, suffix):
+    noise_case(tmp_path)
+    (tmp_path / f"noise_gain{suffix}.txt").unlink()
+    code, error = run(capsys, "noise", tmp_path, "--temp-c", 27)
+    assert code == 1 and f"noise_gain{suffix}.txt" in error and "no such file" in error
+
+
+def test_noise_fails_when_a_point_is_at_another_frequency(tmp_path, capsys):
+    noise_case(tmp_path)
+    write_wrdata(tmp_path / "noise_out_1575.txt", {"frequency": np.array([1.5e9]),
+                                                   "onoise_psd": np.array([1e-17])})
+    code, error = run(capsys, "noise", tmp_path, "--temp-c", 27)
+    assert code == 1 and "noise_out_1575.txt has no single point at 1.57542e+09 Hz" in error
+
+
+def test_noise_fails_on_a_garbled_point_file(tmp_path, capsys):
+    noise_case(tmp_path)
+    (tmp_path / "noise_out_2380.txt").write_text(" frequency onoise_psd\n 2.38e9 nan-ish\n")
+    code, error = run(capsys, "noise", tmp_path, "--temp-c", 27)
+    assert code == 1 and "noise_out_2380.txt" in error
 
 
 def test_noise_takes_the_corner_temperature(capsys, monkeypatch):
@@ -315,3 +404,107 @@ def test_command_line_exit_codes(tmp_path):
     bad = subprocess.run([sys.executable, "-m", "guestband.post", "wake", str(tmp_path),
                           "--edge", "1e-6"], cwd=ROOT, capture_output=True, text=True)
     assert bad.returncode == 1 and "wake_current.txt" in bad.stderr
+
+
+# BAND CHANGE
+
+RISE, FALL = 0.5e-6, 4.5e-6
+TAU_BAND = 0.4e-6
+DROP = {"low": 0.6116, "high": 0.6115}
+GATE = {"low": 0.7492, "high": 0.7490}
+
+
+def band_case(folder, id_steps=(0.2, 0.1), vg_steps=(0.04, -0.02), stop=8e-6,
+              rise=RISE, fall=FALL, scale=1.0):
+    """Drain current and gate bias that settle exponentially after each BAND edge.
+
+    Each step is the relative current error, or the gate bias error in V, just after its edge.
+    """
+    t = np.linspace(0.0, stop, round(stop / 2e-9) + 1)
+    vdd = np.full_like(t, 1.8)
+    high = (t >= rise) & (t < fall)
+    drop = np.where(high, DROP["high"], DROP["low"])
+    gate = np.where(high, GATE["high"], GATE["low"])
+    for edge, until, id_step, vg_step in ((rise, fall, id_steps[0], vg_steps[0]),
+                                          (fall, stop, id_steps[1], vg_steps[1])):
+        inside = (t >= edge) & (t < until)
+        decay = np.where(inside, np.exp(-np.clip(t - edge, 0.0, None) / TAU_BAND), 0.0)
+        drop = drop * (1 + id_step * decay)
+        gate = gate + vg_step * decay
+    write_wrdata(folder / "band.txt", {"time": t, "vdd": vdd, "rfout": vdd - scale * drop,
+                                       "ng": gate, "band": np.where(high, 1.8, 0.0)})
+
+
+def band_error(step):
+    """Error 1 us after the edge, where each reading window opens and the decay is largest."""
+    return abs(step) * math.exp(-1e-6 / TAU_BAND)
+
+
+@pytest.mark.parametrize("id_steps, vg_steps", [
+    ((0.2, 0.1), (0.04, -0.02)), ((0.1, -0.2), (-0.02, 0.04))])
+def test_band_errors_after_both_edges_and_the_worse(tmp_path, capsys, id_steps, vg_steps):
+    band_case(tmp_path, id_steps=id_steps, vg_steps=vg_steps)
+    code, result = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", FALL)
+    assert code == 0
+    for direction, id_step, vg_step in zip(("rise", "fall"), id_steps, vg_steps):
+        assert result[f"band_id_{direction}_pct"] == \
+            pytest.approx(100 * band_error(id_step), rel=0.01)
+        assert result[f"band_vg_{direction}_mv"] == \
+            pytest.approx(1e3 * band_error(vg_step), rel=0.01)
+    assert result["band_id_error_pct"] == pytest.approx(100 * band_error(0.2), rel=0.01)
+    assert result["band_vg_error_mv"] == pytest.approx(1e3 * band_error(0.04), rel=0.01)
+
+
+def test_band_settled_value_is_that_of_each_state(tmp_path, capsys):
+    # A step between the states alone, read against one state's value, would show 0.016%.
+    band_case(tmp_path, id_steps=(0.0, 0.0), vg_steps=(0.0, 0.0))
+    code, result = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", FALL)
+    assert code == 0
+    assert result["band_id_error_pct"] < 1e-6 and result["band_vg_error_mv"] < 1e-6
+
+
+@pytest.mark.parametrize("rise, fall, message", [
+    (0.6e-6, FALL, "BAND should rise once at 6e-07 s, found 4.99e-07"),
+    (RISE, 4.4e-6, "BAND should fall once at 4.4e-06 s, found 4.50"),
+    (FALL, RISE, "BAND should rise once at 4.5e-06 s, found 4.99e-07"),
+])
+def test_band_fails_on_edges_the_data_does_not_show(tmp_path, capsys, rise, fall, message):
+    band_case(tmp_path)
+    code, error = run(capsys, "band", tmp_path, "--rise", rise, "--fall", fall)
+    assert code == 1 and message in error
+
+
+def test_band_fails_when_the_high_state_has_no_settled_window(tmp_path, capsys):
+    band_case(tmp_path, fall=3.9e-6, stop=7.4e-6)
+    code, error = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", 3.9e-6)
+    assert code == 1 and "leave no settled window" in error
+
+
+def test_band_fails_short_of_the_last_settled_window(tmp_path, capsys):
+    band_case(tmp_path, stop=7.9e-6)
+    code, error = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", FALL)
+    assert code == 1 and "outside the data" in error
+
+
+def test_band_fails_for_a_dead_bias(tmp_path, capsys):
+    band_case(tmp_path, scale=0.0)
+    code, error = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", FALL)
+    assert code == 1 and "bias is dead" in error
+
+
+def test_band_fails_without_its_file(tmp_path, capsys):
+    code, error = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", FALL)
+    assert code == 1 and "band.txt" in error and "no such file" in error
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda lines: lines[:9] + [lines[9].replace("e", "x", 1)] + lines[10:], "could not convert"),
+    (lambda lines: lines[:500] + [lines[500].rsplit(" ", 1)[0]] + lines[501:], "fields"),
+    (lambda lines: [lines[0].replace("ng", "gate")] + lines[1:], "no vector ng"),
+])
+def test_band_fails_on_a_garbled_file(tmp_path, capsys, damage, message):
+    band_case(tmp_path)
+    path = tmp_path / "band.txt"
+    path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
+    code, error = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", FALL)
+    assert code == 1 and "band.txt" in error and message in error

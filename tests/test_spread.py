@@ -46,7 +46,7 @@ def test_product_netlist_has_no_spread():
 DECK = """* bench
 .include $ROOT/spice/guestband_lna.spice
 Rs src rfin 50
-xdut vdd 0 en rfin rfout guestband_lna
+xdut vdd 0 en band rfin rfout guestband_lna
 Cmixer rfout 0 100f
 .end
 """
@@ -55,7 +55,7 @@ Cmixer rfout 0 100f
 def test_deck_is_moved_to_the_spread_level():
     lines = results.spread_deck(DECK, "bench").splitlines()
     assert lines[1] == ".include $ROOT/spice/guestband_lna_spread.spice"
-    assert lines[3] == ("xdut vdd 0 en rfin rfout guestband_lna_spread "
+    assert lines[3] == ("xdut vdd 0 en band rfin rfout guestband_lna_spread "
                         "spread_cc={spread_cc} spread_c1={spread_c1}")
     assert lines[2] == "Rs src rfin 50" and lines[4] == "Cmixer rfout 0 100f"
 
@@ -71,7 +71,7 @@ def test_deck_without_the_amplifier_or_with_two_fails():
         results.spread_deck(DECK.replace("guestband_lna.spice", "other.spice"), "bench")
     with pytest.raises(ResultsError):
         results.spread_deck(DECK.replace("xdut vdd", "xother vdd"), "bench")
-    doubled = DECK.replace("Cmixer", "xdut vdd 0 en rfin rfout guestband_lna\nCmixer")
+    doubled = DECK.replace("Cmixer", "xdut vdd 0 en band rfin rfout guestband_lna\nCmixer")
     with pytest.raises(ResultsError):
         results.spread_deck(doubled, "bench")
 

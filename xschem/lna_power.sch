@@ -11,7 +11,7 @@ T {Rejected pulse width 3.7 to 8.3 ns over the corners, so 3 ns never passes and
 T {MTRIG hysteresis stretches any low pulse that gets through to at least 2.3 ns at ENI (ff 85 C)} 40 -700 0 0 0.2 0.2 {}
 T {MENI, MENIB: 5 um and 24 um keep the 0.5 pF edges under 0.75 ns at ss -40 C 1.62 V} 40 -670 0 0 0.2 0.2 {}
 T {MRESET: 2 um empties C2 to a few mV within the shortest ENI low pulse} 40 -640 0 0 0.2 0.2 {}
-T {C2 (0.45 pF) reaches the MSENSE threshold 250 ns after ENI rises with 1.5 uA at ITM (tt)} 40 -610 0 0 0.2 0.2 {}
+T {C2 (0.68 pF) reaches the MSENSE threshold about 380 ns after ENI rises at tt; the pulse must outlast 1.5 times the charge of Cc and the blocking MIMs of band_switch at ss_cold} 40 -610 0 0 0.2 0.2 {}
 T {MSENSE: weak 0.42/1 PMOS and a long feedback NMOS set the rising threshold at 0.80 V (0.76 to 0.83 V over the corners)} 40 -580 0 0 0.2 0.2 {}
 T {MSET holds TIMING_LOW high while asleep, so a wake starts a pulse without relying on the MSENSE falling threshold (0.13 V at ss -40 C)} 40 -550 0 0 0.2 0.2 {}
 T {MFC, MFCB: 2 um and 9 um for 0.2 pF} 40 -520 0 0 0.2 0.2 {}
@@ -376,7 +376,7 @@ C {devices/lab_pin.sym} 320 70 0 1 {name=l78 lab=ITM}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l79 lab=SLEEP}
 C {devices/lab_pin.sym} 320 130 0 1 {name=l80 lab=VSS}
 C {devices/lab_pin.sym} 320 100 0 1 {name=l81 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 556 100 0 0 {name=C2 model=cap_mim_m3_1 W=14.9 L=14.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 556 100 0 0 {name=C2 model=cap_mim_m3_1 W=18.3 L=18.3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 556 70 0 0 {name=l82 lab=ITM}
 C {devices/lab_pin.sym} 556 130 0 0 {name=l83 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 812 0 0 0 {name=MSENSE1

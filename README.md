@@ -9,6 +9,13 @@ current through a cascoded replica, so gm·Ls/Cgs and with it the match hold ove
 every branch is off, and a one-shot after the enable edge closes fast-charge switches around the slow
 bias and coupling nodes.
 
+A BAND pin retunes the same input for GNSS L1. With BAND high a switch (band_switch) shorts the
+L1-C1 tank through two blocking MIMs, which turns the LLC network into the single-band match of
+an inductively degenerated stage near 1575.42 MHz (GPS L1, Galileo E1, BeiDou B1 at 1561 MHz).
+With BAND low the switch is open and the amplifier receives 915 MHz and 2.44 GHz at once, which
+is the state the specification covers. The EU SRD band at 868 MHz and the medical body-area band
+at 2.36 to 2.40 GHz lie inside the BAND-low match and have rows of their own.
+
 The core (every block but the three coils) is drawn in Magic by Tcl scripts and every row of the
 specification is judged on its extracted netlist (capacitance only) at five corners. A Verilog-A model
 (model/guestband_lna.va, compiled by OpenVAF) carries the gain, the input match, the noise and a cubic
@@ -18,15 +25,15 @@ IIP3 row is taken on it. The datasheet is doc/datasheet.md.
 ## Block diagram
 
 ```
- EN ─► lna_power ─(ENI, FC)─► bias_gm ─IREP, IVC─► bias_mirror ─────── VCAS ─────┐
-                   ◄── ITM ──┘                        │                          │
-              ┌──────────── Rfeed ────────────────────┘                          │
-              ▼                                                                  ▼
- RFIN ─┤Cc├── NA ─[Lg]─ NB ─┬─[L1]─┬─ NG ─► M1 ─────────────────────────────► M2 ──┬── RFOUT ─► 100 fF mixer
-                            └─┤C1├─┘        │ NS                                     │
-                                           [Ls]                                     [RL] lna_load
-                                            │                                        │
-                                           VSS                                      VDD
+ EN ─► lna_power ─(ENI, FC)─► bias_gm ─IREP, IVC─► bias_mirror ─────── VCAS ──────────┐
+                   ◄── ITM ──┘                        │                               │
+              ┌──────────── Rfeed ────────────────────┘                               │
+              ▼                                                                       ▼
+ RFIN ─┤Cc├── NA ─[Lg]─ NB ─┬─────[L1]─────┬─ NG ─► M1 ─────────────────────────────► M2 ──┬── RFOUT ─► 100 fF mixer
+                            ├─────┤C1├─────┤        │ NS                                   │
+                            └─band_switch──┘       [Ls]                                   [RL] lna_load
+                                   ▲                │                                      │
+ BAND ─────────────────────────────┘               VSS                                    VDD
 ```
 
 | Pin | Direction | Description |
@@ -34,6 +41,7 @@ IIP3 row is taken on it. The datasheet is doc/datasheet.md.
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and return |
 | EN | input | 1.8 V CMOS, high enables, deglitched inside (about 5 ns) |
+| BAND | input | 1.8 V CMOS, static, must be driven: low receives 915 MHz and 2.44 GHz at once, high receives 1575.42 MHz alone |
 | RFIN | input | 50 ohm port, AC-coupled inside by Cc |
 | RFOUT | output | to the mixer gate (100 fF), DC near VDD less 0.61 V at tt |
 | NA, NB, NG, NS | analog | the coil pins: Lg from NA to NB, L1 from NB to NG, Ls from NS to VSS |
@@ -42,16 +50,21 @@ IIP3 row is taken on it. The datasheet is doc/datasheet.md.
 |---|---|---|
 | lna_cascode | xschem/lna_cascode.sch | M1 (700 um, L 0.15), M2 (350 um) |
 | lna_load | xschem/lna_load.sch | RL, four res_high_po_5p73 strips in parallel, about 150 ohm |
-| match_caps | xschem/match_caps.sch | Cc (5.5 pF) and C1 (1.17 pF), cap_mim_m3_1 |
+| match_caps | xschem/match_caps.sch | Cc (5.5 pF) and C1 (0.98 pF), cap_mim_m3_1 |
+| band_switch | xschem/band_switch.sch | MSW (60 um) between the blocking MIMs CBA on NB and CBB on NG (7.3 pF each), hold resistors RHA and RHB to VSS with their fast-charge switches on FC, two inverters from BAND |
 | bias_gm | xschem/bias_gm.sch | beta multiplier with RB in res_high_po, level-sensitive start-up, sleep switches |
 | bias_mirror | xschem/bias_mirror.sch | cascoded replica of M1 (N = 28), Rfeed, VCAS generator, fast-charge switches |
 | lna_power | xschem/lna_power.sch | EN deglitch, one-shot on a mirror of the bias current, ENI/ENIB and FC/FCB drivers |
-| guestband_core | spice/guestband_core.spice | the six leaf cells, the drawn unit |
+| guestband_core | spice/guestband_core.spice | the seven leaf cells, the drawn unit |
 | coil | spice/coil.spice | L with a series and a parallel resistor, Q of 10 at both band centres |
 | guestband_lna | spice/guestband_lna.spice | the core with Lg, L1 and Ls |
 
+BAND has no pull resistor, since 1.8 V across 1 Mohm would already draw 1.8 uA, above the
+disabled current, so it must be driven to a rail and never left open. Neither BAND state draws
+static current with EN low.
+
 Each leaf has its layout script in layout/ (the same name with .tcl), and layout/guestband_core.tcl
-places the six as subcells of guestband_core and wires them. The cells are described in doc/cells/. The coil values and the coil loss constants are written by the
+places the seven as subcells of guestband_core and wires them. The cells are described in doc/cells/. The coil values and the coil loss constants are written by the
 sizing routine into spice/match_values.spice, which says that it is generated.
 
 ## Layout
