@@ -234,9 +234,10 @@ Third review: the signed-off design
 
 The signed-off design was run in a clean-clone CI run, checked at five held-out points on the
 extracted core and read by one designer. Findings 20 to 22 concern the band switch of the third
-band, which is not drawn yet, so they are not listed here. Numbers follow the review. The
-states below are those of the clean-clone CI run of .ci/run at revision 03eceab (915 s, empty HOME)
-and of ``make iip3-check`` at the same revision, all on the extracted core.
+band and were answered when it was drawn. Numbers follow the review. The states of rows 15 to 19
+and 23 are those of the clean-clone CI run of .ci/run at revision 03eceab (915 s, empty HOME) and
+of ``make iip3-check`` at the same revision. Rows 20 to 22 and 24 give the states of the CI run
+named in the README, with band_switch drawn in. All are on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +317,48 @@ and of ``make iip3-check`` at the same revision, all on the extracted core.
        same figures at tt as before, and one spread point at tt gives the figures of
        doc/results/spread.md (S11 at 2.44 GHz -17.74 dB with C1 11.5% high, extracted core).
        ``make datasheet`` from the CI run at 03eceab names that command and revision.
+   * - 20
+     - high
+     - A switch across the tank with its source and drain at the gate bias is below threshold at
+       1.62 V (its Vgs is about M1's own, with 0.8 V of source-body bias), so Ron would be hundreds of
+       ohms and the GNSS state would neither match nor keep its noise figure.
+     - MSW's source and drain sit at VSS behind the blocking MIMs CBA and CBB, held there by RHA and
+       RHB, so its gate sees the whole VDD. The ac bench prints the on-resistance of 12 fingers from
+       an op of one finger with 1 mV across it (switch_ron_ohm), which counts the kit's drain and
+       source resistance that gds at Vds = 0 leaves out.
+     - Ac bench and the rows at 1575.42 MHz with BAND high. Passes: switch_ron_ohm is 14.9, 20.0 and
+       19.6 ohm at ss_cold, ss_hot and ff_hot_1v62, and the rows gain_1575, s11_1575 and nf_1575 are
+       met at every corner (README results table).
+   * - 21
+     - high
+     - The switch's capacitance to ground on NB and NG (NB swings about three times the incident wave
+       at 2.44 GHz) takes S11 and the noise figure at 2.44 GHz, and one Ls cannot give 50 ohm in both
+       states.
+     - The sizing routine runs the extracted core in both BAND states and solves Lg, L1 and Ls for
+       both, with the concurrent state held to its old acceptance and the GNSS state to -10 dB. The
+       plan's 0.08 pF a node left out the met3 bottom plates of the blocking MIMs, which with 20 pF
+       MIMs and a 110 um switch made the match fail in both states. The MIMs are now 7.3 pF, MSW
+       60 um and C1 22 um (doc/notes/switch-blocking-mim-bottom-plate.md), and the switch cell was
+       redrawn with shorter NB and NG runs.
+     - ``tests/test_two_state.py`` and ``tests/test_two_state_run.py`` pass, and ``make match-check``
+       passes on the extracted core. The price is about 0.9 to 1.3 dB of noise figure at 2.44 GHz
+       with BAND low against the core without the switch. nf_2440 stays under its 5.5 dB limit at
+       every corner, but the aim of no locked row more than 0.3 dB worse than before is missed for
+       gain_2440 and nf_2440 (README results table).
+   * - 22
+     - medium
+     - The blocking MIMs and their hold resistors break the wake: at wake NB and NG rise, the switch
+       nodes follow and decay through the hold resistors, pulling the gate bias down through Rfeed.
+     - MFA and MFB short the hold resistors while FC is high, so the blocking MIMs charge inside the
+       one-shot. The MIMs then count in the one-shot's rule, and at ss_cold the charge through MF1
+       took 0.53 us against a 0.56 us pulse, so C2 of lna_power grew from 14.9 to 18.3 um
+       (doc/notes/power-one-shot-blocking-mims.md). The FC route to band_switch coupled 6 fF into NA
+       and was moved (doc/notes/layout-core-fc-coupling.md).
+     - Wake bench in both BAND states (rows wake_id, wake_gain, wake_id_gnss, wake_gain_gnss) and
+       the band bench (rows band_id, band_vg). Passes: at ss_cold the pulse is 0.80 us against a
+       charge time of 0.53 us (1.51 times), and the settle times are met at every corner in both
+       states (README results table). The core grew from 28,176 to 48,697 um2, of which the eight
+       MIM units of band_switch are about 8,100 um2.
    * - 23
      - high
      - Devices found by the position of their drain net miss half of them. Magic wrote 35 of M2's 70
@@ -334,3 +377,5 @@ and of ``make iip3-check`` at the same revision, all on the extracted core.
        from its state.
      - The split wake bench timed at ss_cold, then the timed CI run. Passes: 4 min 56 s at ss_cold
        alone with the settle times of the single run (0.209 and 0.148 us), 225 s in the CI run.
+       With band_switch drawn in, the wake bench at ss_cold takes 3 min 46 s for both BAND states
+       run side by side, and the band bench 22 s.

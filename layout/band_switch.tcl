@@ -8,22 +8,6 @@ proc band_switch_up {x y} {
     bias_paint m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-# Straight tap strip with its contacts along the middle
-proc band_switch_tap {diffusion contact x1 y1 x2 y2} {
-    foreach layer [list $diffusion li m1] {
-        bias_paint $layer $x1 $y1 $x2 $y2
-    }
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        set area [list [expr {$x1 + 0.3}] [expr {$middle - 0.085}] [expr {$x2 - 0.3}] [expr {$middle + 0.085}]]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        set area [list [expr {$middle - 0.085}] [expr {$y1 + 0.3}] [expr {$middle + 0.085}] [expr {$y2 - 0.3}]]
-    }
-    bias_paint $contact {*}$area
-    bias_paint mcon {*}$area
-}
-
 proc band_switch_strip_via {cx y1 y2} {
     bias_paint m1 [expr {$cx - 0.13}] [expr {$y1 - 0.06}] [expr {$cx + 0.13}] [expr {$y2 + 0.06}]
     bias_paint via1 [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2
@@ -148,11 +132,11 @@ proc draw_band_switch {} {
     bias_paint m2 $strap_x1 3.5 $strap_x2 6.0
     bias_paint via1 [expr {$strap_x1 + 0.2}] 3.7 [expr {$strap_x2 - 0.2}] 5.8
     bias_paint m1 $strap_x1 66.5 $strap_x2 68.0
-    band_switch_tap psd psc [expr {$strap_x1 + 0.3}] 66.95 [expr {$strap_x2 - 0.3}] 67.55
-    band_switch_tap psd psc [expr {$strap_x1 + 0.3}] 4.45 [expr {$vss_x - 1.5}] 5.05
-    band_switch_tap psd psc $tap_left 6.0 [expr {$tap_left + 0.6}] 66.5
-    band_switch_tap psd psc $tap_right 6.0 [expr {$tap_right + 0.6}] 31.7
-    band_switch_tap psd psc $tap_right 40.3 [expr {$tap_right + 0.6}] 66.5
+    bias_tap psd psc [expr {$strap_x1 + 0.3}] 66.95 [expr {$strap_x2 - 0.3}] 67.55
+    bias_tap psd psc [expr {$strap_x1 + 0.3}] 4.45 [expr {$vss_x - 1.5}] 5.05
+    bias_tap psd psc $tap_left 6.0 [expr {$tap_left + 0.6}] 66.5
+    bias_tap psd psc $tap_right 6.0 [expr {$tap_right + 0.6}] 31.7
+    bias_tap psd psc $tap_right 40.3 [expr {$tap_right + 0.6}] 66.5
 
     # MSW
     # The fingers sit between a dummy at each end; the dummies are covered in local interconnect
@@ -238,7 +222,7 @@ proc draw_band_switch {} {
     set driver_x1 [expr {$bx + 8.0}]
     set driver_x2 [expr {$bx + 24.5}]
     bias_paint nwell $driver_x1 53.9 $driver_x2 62.0
-    band_switch_tap nsd nsc [expr {$driver_x1 + 1.0}] 54.9 [expr {$driver_x2 - 1.0}] 55.5
+    bias_tap nsd nsc [expr {$driver_x1 + 1.0}] 54.9 [expr {$driver_x2 - 1.0}] 55.5
     bias_paint m1 [expr {$driver_x1 + 0.5}] $vdd_y1 [expr {$driver_x2 - 0.5}] $vdd_y2
     bias_paint m2 [expr {$driver_x1 + 0.5}] $vdd_y1 [expr {$driver_x2 - 0.5}] $vdd_y2
     bias_paint via1 [expr {$driver_x1 + 0.7}] [expr {$vdd_y1 + 0.2}] [expr {$driver_x2 - 0.7}] [expr {$vdd_y2 - 0.2}]

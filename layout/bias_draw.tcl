@@ -136,3 +136,19 @@ proc bias_place {prefix name x y {orientation ""}} {
     }
     select clear
 }
+
+# Straight tap strip with its contacts along the middle
+proc bias_tap {diffusion contact x1 y1 x2 y2} {
+    foreach layer [list $diffusion li m1] {
+        bias_paint $layer $x1 $y1 $x2 $y2
+    }
+    if {$x2 - $x1 > $y2 - $y1} {
+        set middle [expr {($y1 + $y2) / 2.0}]
+        set area [list [expr {$x1 + 0.3}] [expr {$middle - 0.085}] [expr {$x2 - 0.3}] [expr {$middle + 0.085}]]
+    } else {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set area [list [expr {$middle - 0.085}] [expr {$y1 + 0.3}] [expr {$middle + 0.085}] [expr {$y2 - 0.3}]]
+    }
+    bias_paint $contact {*}$area
+    bias_paint mcon {*}$area
+}

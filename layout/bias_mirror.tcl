@@ -12,22 +12,6 @@ proc bias_mirror_stack {x y} {
     bias_v2 $x $y
 }
 
-# Straight tap strip
-proc bias_mirror_tap {diffusion contact x1 y1 x2 y2} {
-    foreach layer [list $diffusion li m1] {
-        bias_paint $layer $x1 $y1 $x2 $y2
-    }
-    if {$x2 - $x1 > $y2 - $y1} {
-        set middle [expr {($y1 + $y2) / 2.0}]
-        set area [list [expr {$x1 + 0.3}] [expr {$middle - 0.085}] [expr {$x2 - 0.3}] [expr {$middle + 0.085}]]
-    } else {
-        set middle [expr {($x1 + $x2) / 2.0}]
-        set area [list [expr {$middle - 0.085}] [expr {$y1 + 0.3}] [expr {$middle + 0.085}] [expr {$y2 - 0.3}]]
-    }
-    bias_paint $contact {*}$area
-    bias_paint mcon {*}$area
-}
-
 proc draw_bias_mirror {} {
     load bias_mirror
     select top cell
@@ -55,7 +39,7 @@ proc draw_bias_mirror {} {
     # RAILS
     bias_strap VSS 0 0 $width 3.0
     bias_strap VDD 0 [expr {$height - 3.0}] $width $height
-    bias_mirror_tap psd psc 0.6 1.2 [expr {$width - 0.6}] 1.8
+    bias_tap psd psc 0.6 1.2 [expr {$width - 0.6}] 1.8
 
     # FILTER CAPACITORS
     # Bottom plates join the VSS strap on met3. Top plates leave on met4 and
@@ -99,7 +83,7 @@ proc draw_bias_mirror {} {
     # VCAS GENERATOR
     bias_place bias_mirror rv 4.5 18.5
     bias_place bias_mirror rc 9.0 14.5
-    bias_mirror_tap psd psc 11.3 3.0 11.9 33.0
+    bias_tap psd psc 11.3 3.0 11.9 33.0
     # dummy strips to VSS
     bias_paint m1 2.6 3.0 3.1 32.05
     bias_paint m1 2.6 4.95 3.795 7.055
@@ -176,7 +160,7 @@ proc draw_bias_mirror {} {
 
     # MF3 well
     bias_paint nwell 12.9 33.2 17.0 46.9
-    bias_mirror_tap nsd nsc 13.2 45.6 16.7 46.2
+    bias_tap nsd nsc 13.2 45.6 16.7 46.2
 
     # VCAS port
     bias_hwire m2 [expr {$vcas_line - 0.25}] 90.3 10.0 0.4
@@ -186,7 +170,7 @@ proc draw_bias_mirror {} {
 
     # GATE FEED AND FAST CHARGE
     # RX and RFEED lie across, to fit above CB.
-    bias_mirror_tap psd psc 57.7 3.0 58.3 38.2
+    bias_tap psd psc 57.7 3.0 58.3 38.2
     bias_place bias_mirror rfeed 67.0 31.5 90
     bias_place bias_mirror rx 64.5 36.6 90
     foreach y {30.035 32.375} {

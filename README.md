@@ -71,18 +71,29 @@ sizing routine into spice/match_values.spice, which says that it is generated.
 
 ![The drawn core](doc/plots/layout.png)
 
-`make layout` runs the scripts in Magic and writes build/layout/guestband_core.gds; `make layout-plot`
-remakes the picture above with KLayout. The core is 291.1 by 96.8 um, 28,176 um2 (the lvs figure of
-`signoff run signoff/guestband_core.toml`). One row on a shared VSS strap holds, from the left, the
-enable logic, the beta multiplier, the replica bias, the cascode and the load, with routing gaps
-between them. match_caps sits above, upside down, so the NA and NG plates face the row. The replica
+`make layout` runs the scripts in Magic and writes build/layout/guestband_core.gds, and from it a LEF
+abstract, build/layout/guestband_core.lef (`lef write -hide`, every supply pin along its whole
+strap); `make layout-plot` remakes the picture above with KLayout. The core is 291.1 by 167.3 um,
+48,697 um2 (the lvs figure of `signoff run signoff/guestband_core.toml`). One row on a shared VSS
+strap holds, from the left, the enable logic, the beta multiplier, the replica bias, the cascode and
+the load, with routing gaps between them. match_caps sits above, upside down, so the NA and NG plates
+face the row, and band_switch spans the width above match_caps, its NB and NG terminals landing on
+the pads of match_caps below. RFIN and NA leave on the left edge, NB, NG, BAND and RFOUT on the
+right. The replica
 MR1/MR2 sits at the right edge of bias_mirror with the same 5 um fingers and orientation as M1 at the
 left edge of lna_cascode, 12 um away. M1 and M2 share one guard ring, the bias cells have their own,
 and the beta-multiplier pair and the PMOS mirrors are common-centroid arrays with dummies. Signals
 run on met3 (vertical, in the gaps) and met4 (horizontal, over cells without met4), and VDD on a met5
 bus. `signoff run signoff/guestband_core.toml` passes DRC (KLayout's deck and Magic's rules), LVS,
-extraction, the core's own row (its enabled current with the coils' DC path shorted) and the planted
-layout fault.
+extraction, the LEF view, the core's own row (its enabled current with the coils' DC path shorted)
+and the planted layout fault.
+
+The GNSS state costs 20,521 um2 of core area (73% of the 28,176 um2 before band_switch): band_switch
+is a 291.1 by 70.5 um band across the core. Its two blocking MIMs are four 30 by 30 um units each,
+about 8,100 um2 with their spacing, and the rest is the switch, the hold resistors, the driver and
+the routing channel that brings NG down to its pad. The MIMs were planned at 20 pF each (about
+20,000 um2 for the pair), but their bottom plates loaded NB and NG too much (the note on the bottom
+plates of the blocking MIMs in doc/notes).
 
 What the drawn core does not yet carry into the figures:
 
@@ -169,22 +180,35 @@ for that bench and guestband/plots.py). The dashed lines are the limits of the s
 ## Match
 
 The sizing routine (guestband/sizing.py and guestband/llc.py, run by `make match`) solves Lg, L1 and
-Ls for the drawn core as extracted. A short ngspice run of build/extracted/guestband_core.spice at tt,
-biased by its own bias network with 1 H feeds in place of the coils, gives the five-port admittance
-of the core at RFIN, NA, NB, NG and NS at both centres, so Cc, C1, the feed resistor, the Miller
-current of M1 and every wiring and bottom-plate capacitance are in it. With the three coils (their
-series and parallel loss counted) the routine fits S11 at both centres by least squares. C1 is drawn
-at 24 by 24 um, well above the value of a perfect match at both centres (about 0.64 pF), because the
-tank then resonates near 1.3 GHz and its loss at 2.44 GHz falls (the note on the nominal-null match in doc/notes). The
-routine accepts the fit when S11 is -15 dB or less at both centres and -10 dB or less with Cc and C1
-each moved by 11.5%. The run gives Lg = 9.88 nH, L1 = 11.37 nH and Ls = 0.523 nH, S11 of -24.1 dB and
--26.5 dB, and -16.4 dB at both centres at worst over the spread. `make match-check` in CI fails when
-spice/match_values.spice differs from what the routine gives for the core as now extracted.
+Ls for the drawn core as extracted, in both BAND states at once. One short ngspice run of
+build/extracted/guestband_core.spice at tt, biased by its own bias network with 1 H feeds in place of
+the coils, gives the five-port admittance of the core at RFIN, NA, NB, NG and NS with BAND low at
+915 MHz and 2.44 GHz, and with BAND high at 1559, 1575.42 and 1606 MHz. Cc, C1, the feed resistor,
+the Miller current of M1, band_switch in either state (its on-resistance, blocking MIMs, junctions
+and bottom plates) and every wiring capacitance are in it. With the three coils (their series and
+parallel loss counted) the routine fits S11 at the five points by least squares, each state's
+residuals weighted by its own acceptance limit.
+
+The routine accepts the fit when, with BAND low, S11 is -15 dB or less at both centres and -10 dB or
+less with Cc and C1 each moved by 11.5%, and, with BAND high, S11 is -10 dB or less from 1559 to
+1606 MHz, nominal and over the same spread. The run gives Lg = 9.36 nH, L1 = 11.61 nH and
+Ls = 0.956 nH. With BAND low S11 is -20.6 and -16.6 dB (-16.3 and -13.4 dB at worst over the spread),
+and with BAND high -11.7 to -13.6 dB (-10.9 dB at worst over the spread, at 1559 MHz).
+
+C1 is drawn at 22 by 22 um (0.98 pF), still above the free solve of either state alone. A larger C1
+moves the tank lower and lowers its loss at 2.44 GHz (the note on the nominal-null match in
+doc/notes), while the GNSS state needs a smaller one; 23 um misses the GNSS acceptance. The routine
+also prints the Cc and C1 that a solve with both free would want (written as comments in the
+values file). That solve asks for a smaller C1 again and trades the noise figure at 2.44 GHz for
+S11, so it is reported, not drawn. `make match-check` in CI fails when spice/match_values.spice
+differs from what the routine gives for the core as now extracted.
 
 ## Headroom
 
 Read from an op of the ac bench's deck at each corner (the run.sp that `signoff run` writes for that
-bench), on the extracted core.
+bench), on the extracted core at revision 03eceab, before band_switch. The switch carries no DC
+current and the bias cells are unchanged, so the operating point is the same: the sizing run gives
+NG at 0.7487 V and 4.502 mA at tt in both BAND states, as before.
 
 | Corner | Supply current (mA) | RFOUT (V) | M1 drain (V) | M2 drain-source (V) | VCAS (V) | M1 gate (V) |
 |---|---|---|---|---|---|---|
@@ -217,13 +241,13 @@ make test
 
 Both commands do their own set-up: the first run makes a project-local Python in build/venv with the
 packages pinned in requirements.txt (about half a minute), and the benches' post scripts run in it.
-`make layout` draws the core, `make model` compiles the Verilog-A model, `make match` reruns the
+`make layout` draws the core and writes its LEF view, `make model` compiles the Verilog-A model, `make match` reruns the
 sizing routine on the extracted core, `make plots` remakes doc/plots/sweep_tt.png, and `make signoff`
 runs the whole sign-off. `make datasheet` remakes doc/datasheet.md and its plots from the last
 `make signoff` (or from another run's build/signoff, given as `DATASHEET_SIGNOFF=...`), and runs the
 sweep bench at the five corners for its curves. `make s2p` writes a Touchstone file of the extracted
 amplifier (no mixer load, 50 ohm ports) at each corner into build/s2p. xschem/guestband_lna.sym places
-the amplifier in a user's schematic. Four runs are too long for CI and record their tables instead:
+the amplifier in a user's schematic (its BAND pin must be driven). Four runs are too long for CI and record their tables instead:
 `make explore` (the noise-margin sweep on the schematic, doc/notes/noise-margin-sweep.md),
 `make spread` (the ac and noise benches with Cc and C1 moved by 11.5%, doc/results/spread.md),
 `make crossings` (every bench at 18 crossings of process, supply, temperature and passives,
@@ -235,7 +259,10 @@ and prints signoff/pending.
 
 ## Model
 
-model/guestband_lna.va is the amplifier with its coils as a two-port (RFIN, RFOUT and VSS). It holds
+model/guestband_lna.va is the amplifier with its coils as a two-port (RFIN, RFOUT and VSS), with
+BAND low. It has no BAND state: the model bench fits it to the extracted amplifier with BAND low, so
+the open switch is in it only as capacitance on NB and NG (in the fitted wiring), and every figure
+with BAND high comes from the transistors alone. It holds
 the LLC network with the coils' loss, the shunt and coupling capacitances of the core's wiring, M1
 with gm, gmbs, gds, its gate, junction and overlap capacitances and the cubic g3·vgs³, M2 with its
 own gm, gmbs, gds and capacitances (VCAS at AC ground), and RL with the output capacitance. The drain

@@ -25,7 +25,9 @@ Deglitch and enable drivers:
 
 One-shot:
 
-- MRESET (2/0.15) holds ITM at VSS while SLEEP is high. C2 is 14.9 by 14.9 um (0.45 pF).
+- MRESET (2/0.15) holds ITM at VSS while SLEEP is high. C2 is 18.3 by 18.3 um (0.68 pF). It was
+  14.9 um (0.45 pF) until the blocking MIMs of band_switch joined what the one-shot charges (the
+  note on the one-shot and the blocking MIMs in doc/notes), and the tables below were run with it.
 - MSENSE is a Schmitt trigger with a weak PMOS stack (0.42/1), an NMOS stack of 2/0.15 and a long feedback NMOS (0.42/2). Its output TIMING_LOW is high while ITM is below the rising threshold of 0.80 V.
 - MSET holds TIMING_LOW high while asleep, so a wake never depends on where the falling threshold of MSENSE lies.
 - MNAND1 to MNAND4 form the NAND of AWAKE and TIMING_LOW. Two paths of two inverters give FC and FCB, with 2 um NMOS and 9 um PMOS at the outputs.
