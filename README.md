@@ -109,67 +109,97 @@ What the drawn core does not yet carry into the figures:
 ## Results
 
 The table is spec/table.md of `signoff run signoff/guestband_lna.toml` in the CI run of .ci/run in a
-clean clone at revision 03eceab (15.3 minutes in all, with an empty HOME). Every transistor figure
+clean clone at revision 57e180b (17.8 minutes in all, with an empty HOME). Every transistor figure
 comes from the extracted core (capacitance only, as `signoff extract` writes it) with the three coils
 of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot
-(1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). The IIP3 row comes from the model, fitted at each
-corner to the extracted amplifier, and the two agreement rows set the model against the extracted
-amplifier at the band centres, which the fit never sees. The six rows headed "Model alone" are the
-project's own: they hold the model's own gain, S11 and noise figure to the specification's limits.
-Worst is the worst corner, and the mismatch rows are 30 fixed-seed samples at tt. Both
-configurations end in SIGNOFF PASS, and the planted faults no_startup (spec:function), rb_narrow
-(spec:model_own_gain_2440) and ns_via_missing (lvs of the core) are caught.
+(1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). The rows of the specification are judged with BAND
+low. The IIP3 row comes from the model, fitted at each corner to the extracted amplifier, and the two
+agreement rows set the model against the extracted amplifier at the band centres, which the fit
+never sees. The rest are the project's own rows, held to the specification's limits: the re-wake,
+the six rows headed "Model alone" (the model's own gain, S11 and noise figure), the neighbouring
+bands at 868 MHz and 2.38 GHz with BAND low, and the rows with BAND high (where says band=1), all on
+the extracted core but the model's. Worst is the worst corner, and the mismatch rows are 30
+fixed-seed samples at tt. Both configurations end in SIGNOFF PASS, and the four planted faults are
+caught: no_startup (spec:function), rb_narrow (spec:model_own_gain_2440), band_extra_inverter
+(spec:s11_1575) and ns_via_missing (lvs of the core).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gain at 915 MHz, mixer load over incident wave | at least 10 | 24.946 | dB | ff_hot_1v62 | 24.946 | 27.094 | met |
-| Gain at 2.44 GHz, mixer load over incident wave | at least 10 | 15.844 | dB | ff_hot_1v62 | 15.844 | 17.721 | met |
-| S11 at 915 MHz | at most -7 | -17.754 | dB | ss_cold | -24.213 | -17.754 | met |
-| S11 at 2.44 GHz | at most -7 | -16.512 | dB | ss_cold | -26.069 | -16.512 | met |
-| Noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 3.1908 | dB | ss_hot | 2.2986 | 3.1908 | met |
-| Noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 3.8709 | dB | ff_hot_1v62 | 2.7381 | 3.8709 | met |
-| Least Rollett K, 0.1 to 10 GHz | at least 1 | 1.9327 |  | ff_hot_1v62 | 1.9327 | 3.0024 | met |
-| Greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.7356 |  | ss_hot | 0.64908 | 0.7356 | met |
-| Enabled supply current | at most 5.5 | 4.4366 | mA | tt | 4.4366 | 4.4366 | met |
-| Disabled supply current | at most 1 | 0.012622 | uA | ff_hot | 0.00048274 | 0.012622 | met |
-| Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.20861 | us | ss_cold | 0.09877 | 0.20861 | met |
-| Wake-up, 2.44 GHz gain within 1 dB of its 5 us value | at most 1 | 0.31475 | us | tt | 0.059016 | 0.31475 | met |
+| Gain at 915 MHz, mixer load over incident wave | at least 10 | 23.59 | dB | ff_hot_1v62 | 23.59 | 25.915 | met |
+| Gain at 2.44 GHz, mixer load over incident wave | at least 10 | 13.057 | dB | ff_hot_1v62 | 13.057 | 14.736 | met |
+| S11 at 915 MHz | at most -7 | -17.553 | dB | ff_hot | -20.954 | -17.553 | met |
+| S11 at 2.44 GHz | at most -7 | -12.367 | dB | ss_cold | -17.849 | -12.367 | met |
+| Noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 3.0142 | dB | ss_hot | 2.1534 | 3.0142 | met |
+| Noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 5.132 | dB | ss_hot | 3.8066 | 5.132 | met |
+| Least Rollett K, 0.1 to 10 GHz | at least 1 | 3.0932 |  | ff_hot_1v62 | 3.0932 | 4.837 | met |
+| Greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.73809 |  | ss_hot | 0.6537 | 0.73809 | met |
+| Enabled supply current | at most 5.5 | 4.3844 | mA | tt | 4.3844 | 4.3844 | met |
+| Disabled supply current | at most 1 | 0.012956 | uA | ff_hot | 0.00047521 | 0.012956 | met |
+| Wake-up, drain current within 2% of its 5 us value | at most 1 | 0.81598 | us | ss_cold | 0.27869 | 0.81598 | met |
+| Wake-up, 2.44 GHz gain within 1 dB of its 5 us value | at most 1 | 0.80656 | us | ss_cold | 0.27541 | 0.80656 | met |
 | Drain current after a slow supply ramp with EN high, over the on-state op | at least 0.98, at most 1.02 | 1 |  | ss_hot | 1 | 1 | met |
-| Whole amplifier, lesser band gain, both tones, 1 us after enable, typical | at least 10 | 17.599 | dB | tt | 17.599 | 17.599 | met |
-| Whole amplifier, lesser band gain, both tones, 1 us after enable | at least 10 | 15.793 | dB | ff_hot_1v62 | 15.793 | 17.599 | met |
-| Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 26.423 | dB | tt, 3sigma of 30 samples | 26.423 | 27.211 | met |
-| Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 17.259 | dB | tt, 3sigma of 30 samples | 17.259 | 18.043 | met |
-| Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8093 | mA | tt, 3sigma of 30 samples | 3.9985 | 4.8093 | met |
-| IIP3 at 2.44 GHz, model two-tone run | at least -15 | -2.0557 | dBm | ss_hot | -2.0557 | 4.5221 | met |
-| Model against transistors, gain error at 915 MHz | at most 1 | 0.3273 | dB | ff_hot | 0.17107 | 0.3273 | met |
-| Model against transistors, gain error at 2.44 GHz | at most 1 | 0.23561 | dB | ff_hot | 0.12095 | 0.23561 | met |
-| S11 at 915 MHz, stretch | at most -10 | -24.213 | dB | tt | -24.213 | -24.213 | met (stretch) |
-| S11 at 2.44 GHz, stretch | at most -10 | -26.069 | dB | tt | -26.069 | -26.069 | met (stretch) |
-| Noise figure at 915 MHz, stretch | at most 4 | 2.4989 | dB | tt | 2.4989 | 2.4989 | met (stretch) |
-| Noise figure at 2.44 GHz, stretch | at most 4 | 3.1799 | dB | tt | 3.1799 | 3.1799 | met (stretch) |
-| Re-wake, drain current within 2% of its 5 us value after EN low for 1, 5 and 50 ns | at most 1 | 0.25205 | us | ss_cold low_ns=50 | 0 | 0.25205 | met |
-| Model alone, gain at 915 MHz, mixer load over incident wave | at least 10 | 25.228 | dB | ff_hot_1v62 | 25.228 | 27.262 | met |
-| Model alone, gain at 2.44 GHz, mixer load over incident wave | at least 10 | 16.028 | dB | ff_hot_1v62 | 16.028 | 17.828 | met |
-| Model alone, S11 at 915 MHz | at most -7 | -17.954 | dB | ss_cold | -25.297 | -17.954 | met |
-| Model alone, S11 at 2.44 GHz | at most -7 | -16.546 | dB | ss_cold | -25.038 | -16.546 | met |
-| Model alone, noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 3.2173 | dB | ss_hot | 2.3136 | 3.2173 | met |
-| Model alone, noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 3.7935 | dB | ss_hot | 2.7413 | 3.7935 | met |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable, typical | at least 10 | 14.589 | dB | tt | 14.589 | 14.589 | met |
+| Whole amplifier, lesser band gain, both tones, 1 us after enable | at least 10 | 12.992 | dB | ff_hot_1v62 | 12.992 | 14.589 | met |
+| Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 25.134 | dB | tt, 3sigma of 30 samples | 25.134 | 25.889 | met |
+| Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 14.371 | dB | tt, 3sigma of 30 samples | 14.371 | 15.124 | met |
+| Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8751 | mA | tt, 3sigma of 30 samples | 4.0177 | 4.8751 | met |
+| IIP3 at 2.44 GHz, model two-tone run | at least -15 | 1.796 | dBm | ss_cold | 1.796 | 4.0898 | met |
+| Model against transistors, gain error at 915 MHz | at most 1 | 0.31144 | dB | ff_hot | 0.074239 | 0.31144 | met |
+| Model against transistors, gain error at 2.44 GHz | at most 1 | 0.30987 | dB | ff_hot | 0.1777 | 0.30987 | met |
+| S11 at 915 MHz, stretch | at most -10 | -20.954 | dB | tt | -20.954 | -20.954 | met (stretch) |
+| S11 at 2.44 GHz, stretch | at most -10 | -16.387 | dB | tt | -16.387 | -16.387 | met (stretch) |
+| Noise figure at 915 MHz, stretch | at most 4 | 2.4163 | dB | tt | 2.4163 | 2.4163 | met (stretch) |
+| Noise figure at 2.44 GHz, stretch | at most 4 | 4.2788 | dB | tt | 4.2788 | 4.2788 | missed (stretch) |
+| Re-wake, drain current within 2% of its 5 us value after EN low for 1, 5 and 50 ns | at most 1 | 0.86393 | us | ss_cold low_ns=50 | 0 | 0.86393 | met |
+| Model alone, gain at 915 MHz, mixer load over incident wave | at least 10 | 23.877 | dB | ff_hot_1v62 | 23.877 | 25.985 | met |
+| Model alone, gain at 2.44 GHz, mixer load over incident wave | at least 10 | 13.34 | dB | ff_hot_1v62 | 13.34 | 14.897 | met |
+| Model alone, S11 at 915 MHz | at most -7 | -17.581 | dB | ff_hot | -20.905 | -17.581 | met |
+| Model alone, S11 at 2.44 GHz | at most -7 | -12.127 | dB | ss_cold | -16.737 | -12.127 | met |
+| Model alone, noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 2.9957 | dB | ss_hot | 2.1277 | 2.9957 | met |
+| Model alone, noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 4.9917 | dB | ss_hot | 3.7001 | 4.9917 | met |
+| Gain at 868 MHz, mixer load over incident wave | at least 10 | 23.877 | dB | ff_hot_1v62 | 23.877 | 26.562 | met |
+| S11 at 868 MHz | at most -7 | -10.079 | dB | ff_hot | -14.653 | -10.079 | met |
+| Noise figure at 868 MHz (.noise, 290 K source) | at most 5.5 | 2.8102 | dB | ss_hot | 1.9863 | 2.8102 | met |
+| Gain at 2.38 GHz, mixer load over incident wave | at least 10 | 13.214 | dB | ff_hot_1v62 | 13.214 | 15.188 | met |
+| S11 at 2.38 GHz | at most -7 | -14.052 | dB | ff_hot | -17.306 | -14.052 | met |
+| Noise figure at 2.38 GHz (.noise, 290 K source) | at most 5.5 | 5.0096 | dB | ff_hot_1v62 | 3.6237 | 5.0096 | met |
+| BAND high, gain at 1575.42 MHz, mixer load over incident wave | at least 10 | 17.507 | dB | ff_hot_1v62 band=1 | 17.507 | 20.082 | met |
+| BAND high, S11 at 1575.42 MHz | at most -7 | -11.441 | dB | ff_hot band=1 | -13.363 | -11.441 | met |
+| BAND high, noise figure at 1575.42 MHz (.noise, 290 K source) | at most 5.5 | 3.8998 | dB | ff_hot_1v62 band=1 | 2.5001 | 3.8998 | met |
+| BAND high, least Rollett K, 0.1 to 10 GHz | at least 1 | 3.4346 |  | ff_hot_1v62 band=1 | 3.4346 | 5.4184 | met |
+| BAND high, greatest \|delta\|, 0.1 to 10 GHz | at most 1 | 0.73801 |  | ss_hot band=1 | 0.65356 | 0.73801 | met |
+| BAND high, disabled supply current | at most 1 | 0.01309 | uA | ff_hot band=1 | 0.00047236 | 0.01309 | met |
+| BAND high, wake-up, drain current within 2% of its 5 us value | at most 1 | 0.81629 | us | ss_cold band=1 | 0.14472 | 0.81629 | met |
+| BAND high, wake-up, 1575.42 MHz gain within 1 dB of its 5 us value | at most 1 | 0.80233 | us | ss_cold band=1 | 0.27421 | 0.80233 | met |
+| BAND change while enabled, drain current from 1 us after each edge, over its settled value | at most 2 | 0.11289 | % | ss_cold | 0.017653 | 0.11289 | met |
+| BAND change while enabled, gate bias from 1 us after each edge, from its settled value | at most 5 | 0.075703 | mV | ss_hot | 0.017275 | 0.075703 | met |
+| BAND high, noise figure at 1575.42 MHz, stretch | at most 2.5 | 3.8998 | dB | ff_hot_1v62 band=1 | 2.5001 | 3.8998 | missed (stretch) |
+| BAND high, noise figure at 1575.42 MHz, stretch at typical | at most 2 | 3.018 | dB | tt band=1 | 3.018 | 3.018 | missed (stretch) |
 
-The noise bench also prints the share of each group of elements in F - 1 at 2.44 GHz (from the element
-terms of the same .noise run, referred to a 290 K source). The groups follow the nets on each device's
-terminals, since the extracted devices are renumbered:
+Three stretch figures are missed. The noise figure at 2.44 GHz at tt reads 4.28 dB against the
+stretch of 4 dB, which it met (3.18 dB) before band_switch: the open switch hangs its bottom plates,
+junctions and wiring on NB and NG (the note on the bottom plates of the blocking MIMs in doc/notes).
+The two GNSS targets of 2.5 dB at every corner and 2.0 dB at tt are missed by 1.4 and 1.0 dB.
+
+The noise bench also prints the share of each group of elements in F - 1 at 2.44 GHz with BAND low
+(from the element terms of the same .noise run, referred to a 290 K source). The groups follow the
+nets on each device's terminals, since the extracted devices are renumbered, and band_switch falls
+in the last group:
 
 | Corner | Coils | M1 | M2 | RL | Bias, switches and dummies | NF (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.42 | 0.44 | 0.12 | 0.09 | 0.01 | 3.18 |
-| ss_cold | 0.31 | 0.37 | 0.12 | 0.08 | 0.01 | 2.74 |
-| ss_hot | 0.47 | 0.60 | 0.21 | 0.11 | 0.01 | 3.81 |
-| ff_hot | 0.54 | 0.54 | 0.12 | 0.13 | 0.02 | 3.69 |
-| ff_hot_1v62 | 0.54 | 0.59 | 0.15 | 0.14 | 0.02 | 3.87 |
+| tt | 0.42 | 0.84 | 0.13 | 0.21 | 0.07 | 4.28 |
+| ss_cold | 0.31 | 0.74 | 0.14 | 0.16 | 0.06 | 3.81 |
+| ss_hot | 0.47 | 1.21 | 0.25 | 0.24 | 0.09 | 5.13 |
+| ff_hot | 0.55 | 0.97 | 0.13 | 0.28 | 0.09 | 4.81 |
+| ff_hot_1v62 | 0.55 | 1.06 | 0.17 | 0.31 | 0.09 | 5.02 |
 
-The coils and M1 still carry most of F - 1. The match change that won the margin on the schematic
-(C1 above the free solve, no Cex) is described in doc/notes, with the sweep that chose it
-(`make explore`). The spread of Cc and C1 (`make spread`) and the 18 crossings (`make crossings`) are
+M1 and RL carry about twice their share before band_switch (0.44 and 0.09 at tt), because the
+capacitance of the open switch on NB and NG lowers the voltage gain of the input network at
+2.44 GHz: the gain to RFOUT fell from 17.7 to 14.7 dB at tt, so the noise of everything after the
+gate weighs more. The match change that won the margin on the schematic (C1 above the free solve,
+no Cex) is described in doc/notes, with the sweep that chose it (`make explore`, whose table was made
+before band_switch and has not been run since). The spread of Cc and C1 (`make spread`) and the 18 crossings (`make crossings`) are
 recorded in doc/results/.
 
 ![Gain, S11 and noise figure against frequency](doc/plots/sweep_tt.png)
@@ -300,38 +330,51 @@ At each corner the CI run above printed (gains from .ac, errors from the two-ton
 
 | Corner | Gain 915 MHz / 2.44 GHz, transistors .ac / model (dB) | S11 915 MHz / 2.44 GHz, transistors / model (dB) | NF 915 MHz / 2.44 GHz, transistors / model (dB) | Gain error 915 MHz / 2.44 GHz (dB) | Worst gain misfit over the grid (dB) | gamma | IIP3 (dBm) | IM3 slope |
 |---|---|---|---|---|---|---|---|---|
-| tt | 26.86 / 27.10, 17.70 / 17.83 | -24.2 / -25.3, -26.1 / -25.0 | 2.50 / 2.51, 3.18 / 3.15 | 0.238 / 0.166 | 0.252 | 1.49 | +3.74 | 3.09 |
-| ss_cold | 26.80 / 26.98, 17.64 / 17.73 | -17.8 / -18.0, -16.5 / -16.5 | 2.30 / 2.31, 2.74 / 2.74 | 0.178 / 0.128 | 0.191 | 1.51 | +4.52 | 3.10 |
-| ss_hot | 27.09 / 27.26, 17.72 / 17.80 | -18.1 / -18.4, -17.4 / -17.5 | 3.19 / 3.22, 3.81 / 3.79 | 0.171 / 0.121 | 0.181 | 1.64 | -2.06 | 3.09 |
-| ff_hot | 25.85 / 26.17, 16.75 / 16.96 | -18.0 / -18.7, -17.3 / -16.8 | 2.65 / 2.62, 3.69 / 3.59 | 0.327 / 0.236 | 0.380 | 1.37 | +1.53 | 3.06 |
-| ff_hot_1v62 | 24.95 / 25.23, 15.84 / 16.03 | -19.0 / -19.8, -17.8 / -17.4 | 2.69 / 2.67, 3.87 / 3.76 | 0.285 / 0.207 | 0.352 | 1.42 | +1.26 | 3.06 |
+| tt | 25.47 / 25.65, 14.70 / 14.90 | -21.0 / -20.9, -16.4 / -15.8 | 2.42 / 2.34, 4.28 / 4.11 | 0.185 / 0.229 | 0.235 | 1.45 | +3.68 | 3.10 |
+| ss_cold | 25.62 / 25.71, 14.66 / 14.80 | -19.6 / -19.1, -12.4 / -12.1 | 2.15 / 2.13, 3.81 / 3.70 | 0.092 / 0.181 | 0.214 | 1.60 | +1.80 | 3.11 |
+| ss_hot | 25.92 / 25.99, 14.74 / 14.87 | -19.6 / -19.1, -12.5 / -12.3 | 3.01 / 3.00, 5.13 / 4.99 | 0.074 / 0.178 | 0.224 | 1.75 | +1.96 | 3.11 |
+| ff_hot | 24.39 / 24.70, 13.82 / 14.10 | -17.6 / -17.6, -17.5 / -16.4 | 2.62 / 2.49, 4.81 / 4.53 | 0.311 / 0.310 | 0.365 | 1.26 | +4.09 | 3.08 |
+| ff_hot_1v62 | 23.59 / 23.88, 13.06 / 13.34 | -19.0 / -18.9, -17.8 / -16.7 | 2.68 / 2.55, 5.02 / 4.74 | 0.290 / 0.309 | 0.349 | 1.34 | +3.85 | 3.08 |
 
 The card at tt from the same run (model.txt of the model bench), by the source of each parameter. coil_a and coil_b are the loss constants of spice/coil.spice, and g3 is in A/V3:
 
 | Source | Parameters at tt |
 |---|---|
-| operating point | gm 65.48 mS, gmbs 11.16 mS, gds 4.51 mS, cgs 525.4 fF, cgd 172.6 fF, cgb 145.6 fF, csb 335.4 fF, cdb 258.6 fF, gm2 57.14 mS, gmbs2 6.88 mS, gds2 3.05 mS, cgs2 265.8 fF, cgd2 84.9 fF, csb2 129.2 fF, cdb2 103.8 fF, r_load 149.9 ohm |
-| drawn | lg 9.883 nH, l1 11.373 nH, ls 0.523 nH, coil_a 4.173e+08, coil_b 4.744e-12, cc 5.454 pF, c1 1.166 pF |
-| fitted | c_rfin 40.9 fF, g_na 0.238 mS, c_na 94.1 fF, c_nb 8.5 fF, c_ng 0.0 fF, c_ns 0.0 fF, c_mid 0.9 fF, c_out 83.4 fF, c_rfin_na 27.5 fF, c_nb_ng 55.2 fF, c_ng_ns 0.0 fF, c_ng_mid 80.1 fF, c_ns_mid 68.6 fF, c_mid_rfout 0.0 fF, gamma 1.494, g3 -0.5088 |
+| operating point | gm 64.81 mS, gmbs 11.04 mS, gds 4.46 mS, cgs 524.9 fF, cgd 172.6 fF, cgb 145.7 fF, csb 335.3 fF, cdb 258.4 fF, gm2 56.64 mS, gmbs2 6.81 mS, gds2 3.01 mS, cgs2 265.4 fF, cgd2 84.9 fF, csb2 129.2 fF, cdb2 103.6 fF, r_load 149.9 ohm |
+| drawn | lg 9.362 nH, l1 11.612 nH, ls 0.956 nH, coil_a 4.173e+08, coil_b 4.744e-12, cc 5.454 pF, c1 0.981 pF |
+| fitted | c_rfin 15.9 fF, g_na 0.310 mS, c_na 138.1 fF, c_nb 138.3 fF, c_ng 89.5 fF, c_ns 50.8 fF, c_mid 0.0 fF, c_out 86.8 fF, c_rfin_na 82.9 fF, c_nb_ng 71.4 fF, c_ng_ns 116.2 fF, c_ng_mid 49.4 fF, c_ns_mid 157.7 fF, c_mid_rfout 0.0 fF, gamma 1.449, g3 -1.0594 |
 
-The amplifier is far more linear than the plan's estimate of -12 dBm: at -25 dBm the gate-source swing
-of M1 is about 21 mV, and the source coil's feedback lowers the products further. ss_hot is the worst
-corner, with RFOUT at 0.94 V (as at ff_hot_1v62) and RL at its high corner. `make iip3-check`
-(doc/results/iip3-check.md, revision 03eceab) ran two tones through the extracted amplifier at the
-five corners. The model reads 0.3 to 3.0 dB above the transistors at -20 dBm a tone. At tt, ss_cold
-and ss_hot the transistors' IM3 slope is far from 3 (3.56, 3.73, and 4.04 then 2.07 at ss_hot), so
-an intercept read off their products depends on the level. At ss_hot the transistors give -5.06 dBm
-at -20 dBm a tone against the model's -2.06 dBm, which still leaves 10 dB to the -15 dBm limit.
+The amplifier is far more linear than the plan's estimate of -12 dBm, since the source coil's
+feedback lowers the products. ss_cold is the model's worst corner (+1.80 dBm). `make iip3-check`
+(doc/results/iip3-check.md, revision 57e180b) ran two tones through the extracted amplifier at the
+five corners. The model reads 0.47 to 1.47 dB above the transistors at -20 dBm a tone, and the
+transistors' IM3 slopes lie between 2.90 and 3.46 dB/dB. Their lowest figure is -2.91 dBm, at ss_hot
+with -10 dBm a tone, 12 dB above the -15 dBm limit.
 
 ## Open items
 
 signoff/pending is empty, and CI prints it so. Every row and planted fault of the specification is
-built, and every row is met at the five corners. What the figures above do not carry:
+built, every row is met at the five corners, and so is every row of the project's own with BAND low
+and BAND high. What the figures above do not carry:
 
-- `make crossings` (doc/results/crossings.md, revision 03eceab) meets every row at the 18 crossings
-  but the enabled supply current, which the specification bounds at typical only: 6.20 mA with fast
-  devices, 1.98 V, 85 C and the passives low.
+- band_switch costs the concurrent state margin, though no limit. Against the CI run at 03eceab,
+  before the switch, the worst gain fell by 1.4 dB at 915 MHz and 2.8 dB at 2.44 GHz, S11 at
+  2.44 GHz rose from -16.5 to -12.4 dB (ss_cold) and the noise figure at 2.44 GHz from 3.87 to
+  5.13 dB (ss_hot), 0.37 dB from its limit. The aim of no locked row more than 0.3 dB worse is
+  missed for these rows, and the stretch noise figure at 2.44 GHz at tt (4.28 against 4 dB) with
+  them.
+- The GNSS targets are missed: the noise figure at 1575.42 MHz is 3.02 dB at tt (target 2.0 dB)
+  and 3.90 dB at worst (ff_hot_1v62, target 2.5 dB). The switch's on-resistance (15 to 20 ohm),
+  kept high to keep its capacitance off NB, and the hold resistors are in the input.
+- The top left of the core, about 130 by 70 um beside band_switch's capacitors, is empty.
+- `make crossings` (doc/results/crossings.md, revision 57e180b) meets every row at the 18
+  crossings, the project's own included, but the enabled supply current, which the specification
+  bounds at typical only: 6.13 mA with fast devices, 1.98 V, 85 C and the passives low. The
+  narrowest are S11 at 868 MHz (-8.8 dB) and at 1575.42 MHz with BAND high (-9.9 dB), both with fast
+  devices at 1.98 V and -40 C with the passives low, the noise figure at 2.44 GHz (5.13 dB at ss
+  with 1.62 V and 85 C) and the wake (0.82 us with fast devices at 1.62 V and -40 C with the
+  passives high).
 - The layout caveats (gate resistance, antenna ratio, the PMOS mirror's centroids) are in the
   Layout section.
-- The model's IIP3 reads high by up to 3.0 dB against the transistors (ss_hot). The datasheet
-  gives the transistors' figure beside the model's where their IM3 slope is far from 3.
+- The model's IIP3 reads high by up to 1.47 dB against the transistors at -20 dBm a tone (ss_hot,
+  doc/results/iip3-check.md).

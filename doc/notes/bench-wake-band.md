@@ -41,3 +41,6 @@ Extracted core with MIMs of four units, `signoff sim signoff/guestband_lna.toml 
 | tt | high | 0.34403 | 0.32499 | 0.319 | |
 | ss_cold | low | 0.60615 | 0.56066 | 0.558 | 4 min 0 s for both |
 | ss_cold | high | 0.60682 | 0.55858 | 0.558 | |
+
+These runs predate the larger C2 of lna_power (the note on the one-shot and the blocking MIMs), which
+moved FC's fall at ss_cold to 0.80 us and the settle times there to 0.82 us in the CI run at 57e180b.
