@@ -1068,6 +1068,25 @@ def same_revision(first, second, root=ROOT):
     return len(commits) == 1
 
 
+def same_inputs(revision, inputs, root=ROOT):
+    """True when every tracked input of a run has, at revision, the digest that the run lists."""
+    if not re.fullmatch(r"[0-9A-Za-z][\w.\-]*", revision):
+        return False
+    if _git(root, "rev-parse", "--verify", "--quiet", f"{revision}^{{commit}}")[0] != 0:
+        return False
+    compared = 0
+    for path, digest in inputs.items():
+        code, blob = _git(root, "show", f"{revision}:{path}", binary=True)
+        if code != 0:
+            if _git(root, "check-ignore", "-q", path)[0] == 0:
+                continue
+            return False
+        if hashlib.sha256(blob).hexdigest() != digest:
+            return False
+        compared += 1
+    return compared > 0
+
+
 def iip3_check_text(sources, corners):
     """The paragraphs on make iip3-check, from its record when that is of the sign-off run's
     revision."""
@@ -1080,7 +1099,12 @@ def iip3_check_text(sources, corners):
                 ""]
     text = read_text(path)
     recorded = iip3_check_revision(text, path)
-    if not same_revision(recorded, sources.run_revision, sources.root):
+    # A documents-only commit after the run keeps its inputs, so a record made at an earlier
+    # revision with those same inputs is of the same design.
+    inputs = getattr(sources, "report", {}).get("inputs", {})
+    if not (same_revision(recorded, sources.run_revision, sources.root)
+            or (sources.run_revision != "unknown" and inputs
+                and same_inputs(recorded, inputs, sources.root))):
         return [f"{lines[0]} The check was not run at this revision: {IIP3_CHECK} records "
                 f"revision {recorded}, and the sign-off run is of revision "
                 f"{sources.run_revision}.", ""]

@@ -468,6 +468,24 @@ def test_iip3_check_absent_or_of_another_revision_is_not_run_here(tmp_path):
         assert "ss_hot" not in text.split("outside CI")[1]
 
 
+def test_iip3_check_of_an_earlier_revision_with_the_run_inputs_is_read(tmp_path):
+    earlier = committed_tree(tmp_path)
+    (tmp_path / "notes.md").write_text("notes\n")
+    subprocess.run(["git", "add", "notes.md"], cwd=tmp_path, check=True)
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.com", "commit",
+                    "-q", "-m", "notes"], cwd=tmp_path, check=True)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, check=True,
+                          capture_output=True, text=True).stdout.strip()
+    same = {"deck.sp": hashlib.sha256(b"* deck\n").hexdigest()}
+    other = {"deck.sp": "0" * 64}
+    for inputs, read in ((same, True), (other, False)):
+        sources = check_sources(tmp_path, head, earlier)
+        sources.report = {"inputs": inputs}
+        text = "\n".join(datasheet.iip3_check_text(sources, CHECK_CORNERS))
+        assert (f"At revision {earlier} it covers" in text) == read
+        assert ("not run at this revision" in text) == (not read)
+
+
 def test_garbled_iip3_check_of_this_revision_fails(tmp_path):
     head = committed_tree(tmp_path)
     sources = check_sources(tmp_path, head, head)
