@@ -1396,8 +1396,10 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
         "### Curves with BAND high", "",
         "![Gain, S11 and noise figure with BAND high at the five corners](plots/corners_gnss.png)",
         "",
-        "With BAND high the switch shorts the L1-C1 tank, so the input is a single-band match "
-        "centred near the GNSS L1 band (the dotted line marks 1575.42 MHz).", "",
+        "With BAND high the switch shorts the L1-C1 tank, so the input is a single-band match. "
+        "Its S11 minimum lies above the GNSS L1 band (the dotted line marks 1575.42 MHz), since "
+        "one set of coils serves both states and the concurrent state keeps its own acceptance "
+        "in the sizing routine.", "",
         generated(sources, f"Curves of `signoff sim {CONFIG} sweep --at {GNSS_AT[0]}` at every "
                   f"corner, run by {COMMAND} at revision {sweep_revision}. {shown}."), "",
         "### Supply current", "",
