@@ -11,7 +11,8 @@ bias and coupling nodes.
 
 A BAND pin retunes the same input for GNSS L1. With BAND high a switch (band_switch) shorts the
 L1-C1 tank through two blocking MIMs, which turns the LLC network into the single-band match of
-an inductively degenerated stage near 1575.42 MHz (GPS L1, Galileo E1, BeiDou B1 at 1561 MHz).
+an inductively degenerated stage that covers 1575.42 MHz (GPS L1, Galileo E1, BeiDou B1 at
+1561 MHz).
 With BAND low the switch is open and the amplifier receives 915 MHz and 2.44 GHz at once, which
 is the state the specification covers. The EU SRD band at 868 MHz and the medical body-area band
 at 2.36 to 2.40 GHz lie inside the BAND-low match and have rows of their own.
@@ -367,6 +368,9 @@ and BAND high. What the figures above do not carry:
   and 3.90 dB at worst (ff_hot_1v62, target 2.5 dB). The switch's on-resistance (15 to 20 ohm),
   kept high to keep its capacitance off NB, and the hold resistors are in the input.
 - The top left of the core, about 130 by 70 um beside band_switch's capacitors, is empty.
+- With BAND high the S11 minimum lies near 1.8 GHz, above the band, and S11 at 1575.42 MHz is
+  -11.4 to -13.4 dB (datasheet curves). The coils are shared by both states, and the concurrent
+  state keeps its own acceptance in the sizing routine.
 - `make crossings` (doc/results/crossings.md, revision 57e180b) meets every row at the 18
   crossings, the project's own included, but the enabled supply current, which the specification
   bounds at typical only: 6.13 mA with fast devices, 1.98 V, 85 C and the passives low. The
