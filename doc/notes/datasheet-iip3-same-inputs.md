@@ -6,7 +6,7 @@
 57e180b reported that `make iip3-check` was not run at this revision, although
 doc/results/iip3-check.md had been made at 57e180b in a clean clone. The way round it in the note on
 the IIP3 check of another revision (a clone at the run's revision with the newer record copied in)
-leaves that clone with local changes, which the datasheet then states.
+leaves uncommitted edits in that clone, which the datasheet then states.
 
 ## Cause
 
