@@ -118,4 +118,4 @@ datasheet: netlists layout venv
 
 # Touchstone files of the extracted amplifier at every corner, in build/s2p
 s2p: netlists layout venv
-	$(PYTHON) -m guestband.datasheet s2p
+	$(PYTHON) -m guestband.post s2p

@@ -1,48 +1,30 @@
 import argparse
-import hashlib
-import io
-import json
-import math
-import re
-import subprocess
-import sys
-import tomllib
 from dataclasses import dataclass
+import math
 from pathlib import Path
+import re
+import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import klayout.db
 import numpy as np
-from PIL import Image
-import skrf
 
-from . import llc, measure, model, plots, post, results, sizing
+from . import llc, model, plots, post, results, sizing
 from .measure import MeasureError
-from .spicedata import SpiceDataError, read_wrdata
+from .runs import (CONFIG, ROOT, RunError, bench_edge, block_diagram, configured_netlist,
+                   corners_of, limit_of, listing, model_figures, module_ports, need, read_config,
+                   read_json, read_model_card, read_pending, read_text, run_revision, run_sim,
+                   read_bench_figures, same_inputs, same_revision, spec_check, subckt_pins,
+                   supply_current_ma, tree_revision)
+from .runs import read_model_line  # noqa: F401, tests/test_model.py reads cards through here
+from .spicedata import SpiceDataError
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/guestband_lna.toml"
 SIGNOFF = ROOT / "build" / "signoff"
 OUTPUT = ROOT / "doc" / "datasheet.md"
 PLOTS = ROOT / "doc" / "plots"
-S2P = ROOT / "build" / "s2p"
 COMMAND = "make datasheet"
 GENERATOR = "guestband/datasheet.py"
-DPI = 90
-SIM_TIMEOUT = 1800              # s, five corners one after another
-Z0 = 50.0
 MODEL_CORNERS = ("tt", "ss_cold")
-CARD_SOURCES = ("operating point", "drawn", "fitted")
 IIP3_CHECK = Path("doc") / "results" / "iip3-check.md"
-SHOWN_WAKE_US = 1.5             # after the edge, in the wake plot
-
-# The generator's own outputs do not make the tree dirty, so a rerun on a clean checkout
-# still names a clean revision.
-OWN_OUTPUTS = ("doc/datasheet.md", "doc/plots/corners.png", "doc/plots/corners_gnss.png",
-               "doc/plots/wake_tt.png", "doc/plots/two_tone.png")
 
 AMPLIFIER_PINS = (
     ("VDD", "supply", "1.62 to 1.98 V"),
@@ -72,72 +54,6 @@ class DatasheetError(Exception):
 
 # INPUT FILES
 
-def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror or error})") from None
-
-
-def read_json(path):
-    text = read_text(path)
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: not JSON ({error.msg} at line {error.lineno})") from None
-    if not isinstance(data, dict):
-        raise DatasheetError(f"{path}: not a JSON object")
-    return data
-
-
-def need(mapping, key, kind, where):
-    if not isinstance(mapping, dict) or key not in mapping:
-        raise DatasheetError(f"{where}: no {key!r}")
-    value = mapping[key]
-    if kind is float:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise DatasheetError(f"{where}: {key!r} is not a finite number: {value!r}")
-        return float(value)
-    if not isinstance(value, kind):
-        raise DatasheetError(f"{where}: {key!r} is not a {kind.__name__}")
-    return value
-
-
-def read_config(path, root=ROOT):
-    """A signoff configuration with its include merged in: lists joined, tables merged."""
-    path = Path(path)
-    try:
-        config = tomllib.loads(read_text(path))
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
-    include = config.pop("include", None)
-    if include is None:
-        return config
-    merged = read_config(Path(root) / include, root)
-    for key, value in config.items():
-        if isinstance(value, list) and isinstance(merged.get(key), list):
-            merged[key] = merged[key] + value
-        elif isinstance(value, dict) and isinstance(merged.get(key), dict):
-            merged[key] = {**merged[key], **value}
-        else:
-            merged[key] = value
-    return merged
-
-
-def corners_of(config):
-    corners = {}
-    for corner in config.get("corner", []):
-        name = need(corner, "name", str, "corner")
-        corners[name] = {"process": need(corner, "process", str, name),
-                         "vdd": need(corner, "vdd", float, name),
-                         "temp": need(corner, "temp", float, name),
-                         "res": corner.get("res", "typical"), "cap": corner.get("cap", "typical")}
-    if not corners:
-        raise DatasheetError("the configuration has no corners")
-    return corners
-
-
 def read_values(path):
     """[(row, where, value, unit, netlist)] from signoff's values.csv; every value a number."""
     try:
@@ -148,81 +64,6 @@ def read_values(path):
         if value is None or not math.isfinite(value):
             raise DatasheetError(f"{path}: {row} at {where} has no finite value")
     return values
-
-
-def read_pending(path):
-    """{key: reason} from a pending list; a missing list means nothing is pending."""
-    path = Path(path)
-    if not path.exists():
-        return {}
-    pending = {}
-    for line in read_text(path).splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        pending[key] = reason.strip()
-    return pending
-
-
-def spec_check(report, where):
-    checks = need(report, "checks", dict, where)
-    spec = need(checks, "spec", dict, where + " checks")
-    need(spec, "items", list, where + " spec check")
-    return spec
-
-
-# REVISIONS
-
-def _git(root, *arguments, binary=False):
-    run = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=not binary)
-    return run.returncode, run.stdout
-
-
-def listing(words):
-    words = list(words)
-    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
-
-
-def tree_revision(root=ROOT):
-    code, head = _git(root, "rev-parse", "--short", "HEAD")
-    if code != 0 or not head.strip():
-        raise DatasheetError(f"{root}: not a git work tree, so the revision is unknown")
-    code, status = _git(root, "status", "--porcelain", "--untracked-files=all")
-    if code != 0:
-        raise DatasheetError(f"{root}: git status failed")
-    changed = [line[3:] for line in status.splitlines() if line[3:] not in OWN_OUTPUTS]
-    return head.strip() + (" with local changes" if changed else "")
-
-
-def run_revision(inputs, root=ROOT):
-    """(sentence, revision) on which revision a run's listed inputs match; revision is None
-    when it cannot be established."""
-    code, head = _git(root, "rev-parse", "--short", "HEAD")
-    if code != 0:
-        return "Its revision cannot be established, since the tree is not under git.", None
-    head = head.strip()
-    tracked, built, differ = [], [], []
-    for path, digest in inputs.items():
-        code, blob = _git(root, "show", f"HEAD:{path}", binary=True)
-        if code == 0:
-            tracked.append(path)
-            if hashlib.sha256(blob).hexdigest() != digest:
-                differ.append(path)
-        elif _git(root, "check-ignore", "-q", path)[0] == 0:
-            built.append(path)
-        else:
-            differ.append(path)
-    if not tracked:
-        return ("Its revision cannot be established, since none of its listed inputs is "
-                "under version control.", None)
-    if differ:
-        return (f"Its revision cannot be established, since {listing(differ)} "
-                f"{'differs' if len(differ) == 1 else 'differ'} from revision {head}.", None)
-    sentence = f"Its {len(tracked)} listed source inputs are those of revision {head}."
-    if built:
-        sentence += (f" The build products it lists ({listing(built)}) carry dates and paths, "
-                     "so they are not compared.")
-    return sentence, head
 
 
 # SIGN-OFF TABLE
@@ -289,13 +130,7 @@ def stretch_verdicts(notes):
     return verdicts
 
 
-def configured_netlist(config):
-    return "extracted core" if config.get("library", {}).get("layout") else "schematic"
-
-
-def source_of(spec, netlists, config):
-    if spec["figure"].startswith("model."):
-        return "model"
+def netlist_names(netlists, config, what):
     names = set()
     for netlist in netlists or {"configured"}:
         if netlist == "configured":
@@ -303,8 +138,14 @@ def source_of(spec, netlists, config):
         elif netlist == "schematic":
             names.add("schematic")
         else:
-            raise DatasheetError(f"row {spec['name']}: unknown netlist {netlist!r} in values.csv")
+            raise DatasheetError(f"{what}: unknown netlist {netlist!r} in values.csv")
     return " and ".join(sorted(names))
+
+
+def source_of(spec, netlists, config):
+    if spec["figure"].startswith("model."):
+        return "model"
+    return netlist_names(netlists, config, f"row {spec['name']}")
 
 
 def spec_rows(config, report, values, pending):
@@ -391,63 +232,6 @@ def figure_at(values, row, corner):
     return found[0]
 
 
-# RUN FOLDERS
-
-def supply_current_ma(folder):
-    """Enabled supply current printed by the supply bench's run."""
-    text = read_text(Path(folder) / "run.log")
-    found = re.findall(r"^idd_on_ma\s*=\s*(\S+)\s*$", text, re.MULTILINE)
-    if len(found) != 1:
-        raise DatasheetError(f"{folder}/run.log: {len(found)} idd_on_ma lines, not one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise DatasheetError(f"{folder}/run.log: cannot read idd_on_ma {found[0]!r}") from None
-    if not (math.isfinite(value) and value > 0):
-        raise DatasheetError(f"{folder}/run.log: idd_on_ma is {value}")
-    return value
-
-
-def bench_edge(config, bench):
-    """The --edge of a bench's post command, in s."""
-    for entry in config.get("bench", []):
-        if entry.get("name") == bench:
-            match = re.search(r"--edge\s+(\S+)", entry.get("post", ""))
-            if match:
-                return float(match.group(1))
-    raise DatasheetError(f"bench {bench} has no --edge in its post command")
-
-
-def run_sim(bench, corners, root=ROOT, at=None):
-    """signoff sim of one bench at the corners, one after another; returns its run folder.
-
-    With at, a (parameter setting, folder suffix) pair, the corner folders carry the suffix.
-    """
-    suffix = ""
-    out = Path("build") / "signoff" / f"guestband_lna.sim.{bench}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "1"]
-    if at:
-        setting, suffix = at
-        command += ["--at", setting]
-        out = out.with_name(out.name + "." + setting.replace("=", "_"))
-    command += ["--out", str(out)]
-    print(" ".join(command), flush=True)
-    try:
-        run = subprocess.run(command, cwd=root, timeout=SIM_TIMEOUT)
-    except FileNotFoundError:
-        raise DatasheetError("signoff is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DatasheetError(f"signoff sim {bench} ran past {SIM_TIMEOUT} s") from None
-    if run.returncode != 0:
-        raise DatasheetError(f"signoff sim {bench} exited {run.returncode}")
-    folder = Path(root) / out / "spec" / bench
-    for corner in corners:
-        if not (folder / (corner + suffix)).is_dir():
-            raise DatasheetError(f"{folder / (corner + suffix)}: the run left no folder")
-    return folder
-
-
 # LAYOUT
 
 def gds_extent_um(path):
@@ -466,305 +250,12 @@ def gds_extent_um(path):
     return box.width(), box.height()
 
 
-# COILS
-
-# TOUCHSTONE
-
-def series_block(freq, capacitance, z0=Z0):
-    """S-parameters of a series capacitor between two z0 ports."""
-    impedance = 1 / (2j * math.pi * np.asarray(freq) * capacitance)
-    s = np.empty((len(impedance), 2, 2), dtype=complex)
-    s[:, 0, 0] = s[:, 1, 1] = impedance / (impedance + 2 * z0)
-    s[:, 0, 1] = s[:, 1, 0] = 2 * z0 / (impedance + 2 * z0)
-    return s
-
-
-def shunt_block(freq, capacitance, z0=Z0):
-    """S-parameters of a capacitor to ground between two z0 ports."""
-    admittance = 2j * math.pi * np.asarray(freq) * capacitance * z0
-    s = np.empty((len(admittance), 2, 2), dtype=complex)
-    s[:, 0, 0] = s[:, 1, 1] = -admittance / (2 + admittance)
-    s[:, 0, 1] = s[:, 1, 0] = 2 / (2 + admittance)
-    return s
-
-
-def deck_capacitance(deck, name):
-    text = read_text(deck)
-    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise DatasheetError(f"{deck}: no {name} line")
-    try:
-        return sizing.parse_spice_number(match.group(1))
-    except sizing.SizingError as error:
-        raise DatasheetError(f"{deck}: {error}") from None
-
-
-def amplifier_network(folder, comments=""):
-    """The two-port of one stability run with the mixer load and the DC block of port 2 taken out."""
-    folder = Path(folder)
-    data = read_wrdata(folder / "sparams.txt", ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
-    freq = np.real(data["frequency"])
-    s = np.empty((len(freq), 2, 2), dtype=complex)
-    s[:, 0, 0], s[:, 0, 1] = data["S_1_1"], data["S_1_2"]
-    s[:, 1, 0], s[:, 1, 1] = data["S_2_1"], data["S_2_2"]
-    frequency = skrf.Frequency.from_f(freq, unit="Hz")
-    deck = folder / "run.sp"
-    measured = skrf.Network(frequency=frequency, s=s, z0=Z0)
-    block = skrf.Network(frequency=frequency, s=series_block(freq, deck_capacitance(deck, "Cblock")),
-                         z0=Z0)
-    load = skrf.Network(frequency=frequency, s=shunt_block(freq, deck_capacitance(deck, "Cmixer")),
-                        z0=Z0)
-    network = measured ** block.inv ** load.inv
-    network.comments = comments
-    return network
-
-
-def write_s2p(root=ROOT, output=S2P, run=None):
-    config = read_config(Path(root) / CONFIG, root)
-    corners = corners_of(config)
-    revision = tree_revision(root)
-    folder = Path(run) if run else run_sim("stability", list(corners), root)
-    if run:
-        revision = "unknown (an existing run folder was given)"
-    output.mkdir(parents=True, exist_ok=True)
-    netlist = configured_netlist(config)
-    for name, corner in corners.items():
-        deck = folder / name / "run.sp"
-        comments = "\n".join([
-            " guestband_lna two-port, port 1 RFIN, port 2 RFOUT, 50 ohm at both ports",
-            f" {netlist}{' (capacitance only)' if netlist == 'extracted core' else ''} with the "
-            "three coils of spice/coil.spice, no mixer load",
-            f" corner {name}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
-            f"res {corner['res']}, cap {corner['cap']}",
-            f" signoff sim {CONFIG} stability, revision {revision}, written by {GENERATOR}",
-            f" the {deck_capacitance(deck, 'Cblock') * 1e9:g} nF DC block at port 2 and the "
-            f"{deck_capacitance(deck, 'Cmixer') * 1e15:g} fF mixer load of the bench are taken "
-            "out of the data",
-        ])
-        network = amplifier_network(folder / name, comments)
-        network.name = f"guestband_lna_{name}"
-        path = output / f"{network.name}.s2p"
-        path.write_text(network.write_touchstone(return_string=True, skrf_comment=False, form="ri"))
-        print(f"wrote {path}")
-
-
-# PLOTS
-
-def footer(figure, lines):
-    figure.text(0.01, 0.005, "\n".join(lines), fontsize=6.5, color="dimgrey", ha="left",
-                va="bottom")
-
-
-def save(figure, output):
-    """PNG in a 64-colour palette, a third the size of the full-colour file."""
-    buffer = io.BytesIO()
-    figure.savefig(buffer, format="png")
-    plt.close(figure)
-    buffer.seek(0)
-    with Image.open(buffer) as image:
-        image.convert("RGB").quantize(colors=64).save(output, optimize=True)
-
-
-def plot_corners(curves, output, note, limits, title, centres=(post.F_LOW, post.F_HIGH)):
-    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(6.4, 7.0), dpi=DPI)
-    panels = (("gain_db", "Gain (dB)", limits["gain"]), ("s11_db", "S11 (dB)", limits["s11"]),
-              ("nf_db", "NF (dB)", limits["nf"]))
-    for axis, (key, label, limit) in zip(axes, panels):
-        for corner, curve in curves.items():
-            axis.plot(curve["freq"] / 1e9, curve[key], linewidth=1.0, label=corner)
-        axis.axhline(limit, color="tab:red", linestyle="--", linewidth=0.8)
-        for band in centres:
-            axis.axvline(band / 1e9, color="grey", linestyle=":", linewidth=0.8)
-        axis.set_ylabel(label)
-        axis.grid(True, alpha=0.3)
-    axes[2].set_ylim(0, 12)
-    axes[2].set_xlabel("Frequency (GHz)")
-    figure.legend(*axes[0].get_legend_handles_labels(), fontsize=7, ncol=5, loc="upper center",
-                  bbox_to_anchor=(0.5, 0.955), frameon=False)
-    figure.suptitle(title, fontsize=9)
-    figure.tight_layout(rect=(0, 0.045, 1, 0.95))
-    footer(figure, note)
-    save(figure, output)
-
-
-def corner_curves(folder, corners, suffix=""):
-    """Sweep curves of every corner of one sweep run."""
-    try:
-        return {corner: plots.sweep_curves(Path(folder) / (corner + suffix), setting["temp"])
-                for corner, setting in corners.items()}
-    except (OSError, ValueError, SpiceDataError, MeasureError) as error:
-        raise DatasheetError(f"sweep run: {error}") from None
-
-
-def wake_curves(folder, edge):
-    """Drain current over its 5 us value and 2.44 GHz gain after the EN edge."""
-    try:
-        curves = post.wake_curves(folder, edge)
-    except (SpiceDataError, MeasureError, post.PostError) as error:
-        raise DatasheetError(f"wake run: {error}") from None
-    return {"current_time": curves["current_time"] - edge, "current": curves["current"],
-            "gain_time": curves["gain_time"] - edge, "gain_db": curves["gain_db"],
-            "gain_reference": float(np.interp(curves["reference"], curves["gain_time"],
-                                              curves["gain_db"]))}
-
-
-def plot_wake(curves, settle, output, note, title):
-    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.6), dpi=DPI)
-    shown = curves["current_time"] <= SHOWN_WAKE_US * 1e-6
-    axes[0].plot(curves["current_time"][shown] * 1e6, curves["current"][shown], linewidth=1.0)
-    axes[0].axhspan(1 - post.CURRENT_BAND, 1 + post.CURRENT_BAND, color="tab:green", alpha=0.15)
-    axes[0].set_ylabel("Drain current\nover 5 us value")
-    axes[0].set_ylim(0, 1.3)
-    shown = curves["gain_time"] <= SHOWN_WAKE_US * 1e-6
-    axes[1].plot(curves["gain_time"][shown] * 1e6, curves["gain_db"][shown], linewidth=1.0)
-    reference = curves["gain_reference"]
-    axes[1].axhspan(reference - post.GAIN_BAND_DB, reference + post.GAIN_BAND_DB,
-                    color="tab:green", alpha=0.15)
-    axes[1].set_ylabel("2.44 GHz gain (dB)")
-    axes[1].set_ylim(reference - 20, reference + 5)
-    axes[1].set_xlabel("Time after the EN edge (us)")
-    for axis, key in zip(axes, ("current", "gain")):
-        axis.axvline(settle[key], color="tab:red", linestyle="--", linewidth=0.8)
-        axis.grid(True, alpha=0.3)
-    axes[0].set_title(title, fontsize=9)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    footer(figure, note)
-    save(figure, output)
-
-
-def read_two_tone(path):
-    record = read_json(path)
-    where = str(path)
-    series = {}
-    for key in ("pin_dbm", "fund_dbm", "im3_dbm"):
-        values = need(record, key, list, where)
-        try:
-            series[key] = np.array(values, dtype=float)
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{where}: {key!r} holds a value that is not a number") from None
-        if series[key].size < 2 or not np.all(np.isfinite(series[key])):
-            raise DatasheetError(f"{where}: {key!r} needs two finite levels or more")
-    if not (series["pin_dbm"].size == series["fund_dbm"].size == series["im3_dbm"].size):
-        raise DatasheetError(f"{where}: pin_dbm, fund_dbm and im3_dbm differ in length")
-    series["iip3_dbm"] = need(record, "iip3_dbm", float, where)
-    series["corner"] = need(record, "corner", str, where)
-    return series
-
-
-def intercept_lines(series, p_in):
-    """1:1 line through the lowest fundamental and 3:1 line meeting it at IIP3."""
-    lowest = int(np.argmin(series["pin_dbm"]))
-    offset = series["fund_dbm"][lowest] - series["pin_dbm"][lowest]
-    iip3 = series["iip3_dbm"]
-    return p_in + offset, 3 * (p_in - iip3) + iip3 + offset
-
-
-def plot_two_tone(records, output, note):
-    figure, axis = plt.subplots(figsize=(6.4, 4.4), dpi=DPI)
-    top = max(record["iip3_dbm"] for record in records) + 5
-    for index, record in enumerate(records):
-        color = f"C{index}"
-        p_in = np.linspace(min(record["pin_dbm"]) - 10, top, 50)
-        fundamental, im3 = intercept_lines(record, p_in)
-        axis.plot(record["pin_dbm"], record["fund_dbm"], "o", color=color,
-                  label=f"{record['corner']} fundamental")
-        axis.plot(record["pin_dbm"], record["im3_dbm"], "s", color=color, fillstyle="none",
-                  label=f"{record['corner']} IM3")
-        axis.plot(p_in, fundamental, "-", color=color, linewidth=0.8)
-        axis.plot(p_in, im3, "--", color=color, linewidth=0.8)
-        axis.plot([record["iip3_dbm"]], [record["iip3_dbm"] + fundamental[0] - p_in[0]], "x",
-                  color=color, markersize=9, label=f"{record['corner']} IIP3 {record['iip3_dbm']:.1f} dBm")
-    axis.set_xlabel("Input power per tone (dBm)")
-    axis.set_ylabel("Output per tone (dBm)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title("guestband_lna two tones near 2.44 GHz, model", fontsize=9)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
-    footer(figure, note)
-    save(figure, output)
-
-
-def read_model_line(path):
-    """(name, module, {parameter: value}) of the .model line of a fitted model run."""
-    text = read_text(path)
-    match = re.search(r"^\.model\s+(\S+)\s+(\S+)\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise DatasheetError(f"{path}: no .model line")
-    params = {}
-    for assignment in match.group(3).split():
-        key, _, value = assignment.partition("=")
-        try:
-            params[key] = float(value)
-        except ValueError:
-            raise DatasheetError(f"{path}: cannot read {assignment!r}") from None
-    if not params:
-        raise DatasheetError(f"{path}: the .model line has no parameters")
-    return match.group(1), match.group(2), params
-
-
-def read_model_card(path):
-    """(name, module, {parameter: value}, {parameter: source}) of a fitted model's card: one
-    comment line for each source, in the order of CARD_SOURCES, right above the .model line."""
-    name, module, params = read_model_line(path)
-    lines = [line.strip() for line in read_text(path).splitlines() if line.strip()]
-    if len(lines) != len(CARD_SOURCES) + 1 or not lines[-1].lower().startswith(".model"):
-        raise DatasheetError(f"{path}: needs the {len(CARD_SOURCES)} source lines "
-                             f"({', '.join(CARD_SOURCES)}) and the .model line, nothing else")
-    sources = {}
-    for line, source in zip(lines, CARD_SOURCES):
-        match = re.fullmatch(rf"\*\s*{source}:((?:\s+[a-z_][a-z0-9_]*)+)", line)
-        if not match:
-            raise DatasheetError(f"{path}: expected '* {source}: NAME ...', found {line!r}")
-        for parameter in match.group(1).split():
-            if parameter in sources:
-                raise DatasheetError(f"{path}: {parameter} is named as both {sources[parameter]} "
-                                     f"and {source}")
-            sources[parameter] = source
-    unnamed = [parameter for parameter in params if parameter not in sources]
-    absent = [parameter for parameter in sources if parameter not in params]
-    if unnamed or absent:
-        raise DatasheetError(f"{path}: the source lines and the .model line disagree "
-                             f"(no source for {', '.join(unnamed) or 'none'}, no value for "
-                             f"{', '.join(absent) or 'none'})")
-    return name, module, params, sources
-
-
-def module_ports(path, module):
-    match = re.search(rf"^\s*module\s+{module}\s*\(([^)]*)\)", read_text(path), re.MULTILINE)
-    if not match:
-        raise DatasheetError(f"{path}: no module {module}")
-    return [port.strip() for port in match.group(1).split(",")]
-
-
 # DOCUMENT
-
-def block_diagram(readme):
-    text = read_text(readme)
-    match = re.search(r"^## Block diagram\s*\n+```\n(.*?)\n```", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise DatasheetError(f"{readme}: no block diagram under '## Block diagram'")
-    return match.group(1)
-
-
-def subckt_pins(path, cell):
-    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)$", read_text(path),
-                      re.MULTILINE | re.IGNORECASE)
-    if not match:
-        raise DatasheetError(f"{path}: no .subckt {cell}")
-    return [word for word in match.group(1).split() if "=" not in word]
-
 
 def table(header, lines):
     text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     text += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
     return "\n".join(text)
-
-
-def limit_of(config, row, key):
-    for spec in config.get("spec", []):
-        if spec.get("name") == row and spec.get(key) is not None:
-            return float(spec[key])
-    raise DatasheetError(f"the configuration has no {key} for row {row}")
 
 
 @dataclass
@@ -852,77 +343,48 @@ def write_datasheet(root=ROOT, signoff=SIGNOFF, output=OUTPUT, plots_dir=PLOTS, 
     plots_dir.mkdir(parents=True, exist_ok=True)
     sweep_folder = Path(sweep) if sweep else run_sim("sweep", list(corners), root)
     sweep_revision = sources.revision if not sweep else "unknown (an existing run folder was given)"
-    curves = corner_curves(sweep_folder, corners)
+    curves = plots.corner_curves(sweep_folder, corners)
     sweep_note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
                   f"signoff sim {CONFIG} sweep, revision {sweep_revision}, {netlist}")
     limits = {"gain": limit_of(config, "gain_2440", "min"), "s11": limit_of(config, "s11_2440", "max"),
               "nf": limit_of(config, "nf_2440", "max")}
-    plot_corners(curves, plots_dir / "corners.png", sweep_note, limits,
+    plots.plot_corners(curves, plots_dir / "corners.png", sweep_note, limits,
                  f"guestband_lna, {netlist}, every corner")
     gnss_folder = (Path(sweep_gnss) if sweep_gnss
                    else run_sim("sweep", list(corners), root, at=GNSS_AT))
-    gnss_curves = corner_curves(gnss_folder, corners, GNSS_AT[1])
+    gnss_curves = plots.corner_curves(gnss_folder, corners, GNSS_AT[1])
     gnss_note = (sweep_note[0], sweep_note[1] + ", BAND high")
-    plot_corners(gnss_curves, plots_dir / "corners_gnss.png", gnss_note, limits,
+    plots.plot_corners(gnss_curves, plots_dir / "corners_gnss.png", gnss_note, limits,
                  f"guestband_lna with BAND high, {netlist}, every corner", centres=(F_GNSS,))
 
     # wake-up at tt, from the sign-off run
     edge = bench_edge(config, "wake")
-    wake = wake_curves(run / "spec" / "wake" / "tt", edge)
+    wake = plots.wake_curves(run / "spec" / "wake" / "tt", edge)
     settle = {"current": figure_at(values, "wake_id", "tt"),
               "gain": figure_at(values, "wake_gain", "tt")}
     wake_note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
                  f"signoff run {CONFIG}, revision {sources.run_revision}, bench wake at tt, "
                  f"{netlist}")
-    plot_wake(wake, settle, plots_dir / "wake_tt.png", wake_note,
+    plots.plot_wake(wake, settle, plots_dir / "wake_tt.png", wake_note,
               f"guestband_lna wake-up at tt, {netlist}")
 
     # model
     model_section = model_text(sources, plots_dir, model_pending, run, list(corners))
+    large_section = large_text(sources, plots_dir, run / "spec", list(corners))
 
     text = document(sources, rows, corners, match, supply, area, width, height, run_name,
-                    sweep_revision, model_section)
+                    sweep_revision, model_section, large_section)
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
     print(f"wrote {output}")
 
 
-MODEL_FIGURES = ("transistor_ac_gain_915_db", "model_gain_915_db", "transistor_ac_gain_2440_db",
-                 "model_gain_2440_db", "transistor_s11_915_db", "model_s11_915_db",
-                 "transistor_s11_2440_db", "model_s11_2440_db", "transistor_nf_915_db",
-                 "model_nf_915_db", "transistor_nf_2440_db", "model_nf_2440_db",
-                 "transistor_gain_915_db", "gain_err_915_db", "transistor_gain_2440_db",
-                 "gain_err_2440_db", "fit_gain_err_max_db", "gamma", "g3_over_gm", "im3_slope",
-                 "iip3_2440_dbm")
 CENTRE_COLUMNS = (("Gain 915 MHz (dB)", "transistor_ac_gain_915_db", "model_gain_915_db"),
                   ("Gain 2.44 GHz (dB)", "transistor_ac_gain_2440_db", "model_gain_2440_db"),
                   ("S11 915 MHz (dB)", "transistor_s11_915_db", "model_s11_915_db"),
                   ("S11 2.44 GHz (dB)", "transistor_s11_2440_db", "model_s11_2440_db"),
                   ("NF 915 MHz (dB)", "transistor_nf_915_db", "model_nf_915_db"),
                   ("NF 2.44 GHz (dB)", "transistor_nf_2440_db", "model_nf_2440_db"))
-
-
-def read_bench_figures(path, names):
-    """{name: value} of the 'name = number' lines a command bench printed; each name needed."""
-    figures = {}
-    for line in read_text(path).splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise DatasheetError(f"{path}: cannot read {line.strip()!r}") from None
-    missing = [name for name in names if name not in figures or not math.isfinite(figures[name])]
-    if missing:
-        raise DatasheetError(f"{path}: no figure {', '.join(missing)}")
-    return figures
-
-
-def model_figures(runs, corners):
-    """{corner: figures} of the model bench, from runs/CORNER/command.log."""
-    return {corner: read_bench_figures(Path(runs) / corner / "command.log", MODEL_FIGURES)
-            for corner in corners}
 
 
 def model_table(figures):
@@ -950,143 +412,6 @@ def agreement_table(figures):
 
 # IIP3 CHECK
 
-@dataclass
-class CheckLine:
-    corner: str
-    failure: str                # why the corner has no result, else empty
-    iip3: dict                  # transistors' IIP3 by input level, dBm
-    slopes: list
-    model: float
-    far: list                   # slopes the remark names as far from 3
-    level: float                # input level the remark reads the transistors at
-
-
-def check_number(text, where):
-    if not re.fullmatch(r"[+-]?\d+(\.\d+)?", text):
-        raise DatasheetError(f"{where}: {text!r} is not a number")
-    return float(text)
-
-
-def check_numbers(text, count, where):
-    numbers = [check_number(part, where) for part in text.split(" / ")]
-    if len(numbers) != count:
-        raise DatasheetError(f"{where}: {len(numbers)} figures in {text!r}, not {count}")
-    return numbers
-
-
-def table_cells(line, count, where):
-    if not (line.startswith("|") and line.endswith("|")):
-        raise DatasheetError(f"{where}: not a table line: {line!r}")
-    cells = [cell.strip() for cell in line[1:-1].split("|")]
-    if len(cells) != count:
-        raise DatasheetError(f"{where}: {len(cells)} cells, not {count}: {line!r}")
-    return cells
-
-
-def iip3_check_revision(text, path):
-    found = re.findall(r"^Generated by `make iip3-check` \(guestband/results\.py\) at revision "
-                       r"(\S+), from ", text, re.MULTILINE)
-    if len(found) != 1:
-        raise DatasheetError(f"{path}: {len(found)} 'Generated by `make iip3-check`' lines, "
-                             "not one")
-    return found[0]
-
-
-def iip3_check_lines(text, path, corners):
-    """[CheckLine] of the table of an IIP3 check, which must close the file."""
-    lines = text.rstrip().splitlines()
-    start = next((index for index, line in enumerate(lines) if line.startswith("|")), None)
-    if start is None or len(lines) - start < 3:
-        raise DatasheetError(f"{path}: no table with a header, a rule and a line a corner")
-    where = f"{path} table header"
-    header = table_cells(lines[start].strip(), 7, where)
-    level_match = re.fullmatch(r"Transistors, IIP3 at (.+) dBm", header[1])
-    if (header[0] != "Corner" or not level_match
-            or header[2:5] != ["IM3 slope between levels (dB/dB)", "Model IIP3 (dBm)",
-                               "Model minus transistors (dB)"]
-            or not re.fullmatch(r"Model row, at least \S+ dBm", header[5]) or header[6] != "Remark"):
-        raise DatasheetError(f"{where}: unexpected columns {header}")
-    levels = [check_number(part, where) for part in level_match.group(1).split(" / ")]
-    if len(levels) < 2:
-        raise DatasheetError(f"{where}: fewer than two input levels")
-    if not all(re.fullmatch(r"-{3,}", cell) for cell in table_cells(lines[start + 1].strip(), 7,
-                                                                     f"{path} table rule")):
-        raise DatasheetError(f"{path}: the table's second line is not a rule")
-
-    found = []
-    for line in lines[start + 2:]:
-        where = f"{path} table"
-        corner, first, slopes, model_iip3, difference, verdict, remark = table_cells(
-            line.strip(), 7, where)
-        where = f"{path}, corner {corner}"
-        if corner not in corners or any(seen.corner == corner for seen in found):
-            raise DatasheetError(f"{where}: not a sign-off corner, or named twice")
-        if first.startswith("no result: "):
-            if any((slopes, model_iip3, difference, verdict, remark)):
-                raise DatasheetError(f"{where}: a corner without result has figures")
-            found.append(CheckLine(corner, first[len("no result: "):], {}, [], math.nan, [],
-                                   math.nan))
-            continue
-        iip3 = dict(zip(levels, check_numbers(first, len(levels), where)))
-        slope_values = check_numbers(slopes, len(levels) - 1, where)
-        model_value = check_number(model_iip3, where)
-        check_number(difference, where)
-        if verdict not in ("met", "missed"):
-            raise DatasheetError(f"{where}: verdict {verdict!r} is neither met nor missed")
-
-        # the cells are rounded to 0.01, so the tolerance is widened by half a step
-        far, level = [], math.nan
-        if remark:
-            match = re.fullmatch(r"transistors' IM3 slope (.+) is far from 3: transistors (\S+) "
-                                 r"dBm at (\S+) dBm, model (\S+) dBm", remark)
-            if not match:
-                raise DatasheetError(f"{where}: cannot read the remark {remark!r}")
-            far = [check_number(part, where) for part in match.group(1).split(" / ")]
-            level = check_number(match.group(3), where)
-            if (any(slope not in slope_values or abs(slope - 3) < results.SLOPE_TOLERANCE - 0.005
-                    for slope in far)
-                    or level not in iip3
-                    or check_number(match.group(2), where) != iip3[level]
-                    or check_number(match.group(4), where) != model_value):
-                raise DatasheetError(f"{where}: the remark {remark!r} disagrees with its line")
-        elif any(abs(slope - 3) > results.SLOPE_TOLERANCE + 0.005 for slope in slope_values):
-            raise DatasheetError(f"{where}: an IM3 slope is far from 3 and there is no remark")
-        found.append(CheckLine(corner, "", iip3, slope_values, model_value, far, level))
-    return found
-
-
-def same_revision(first, second, root=ROOT):
-    """True when both name one commit; a dirty or unknown revision names none."""
-    commits = set()
-    for revision in (first, second):
-        if not re.fullmatch(r"[0-9A-Za-z][\w.\-]*", revision):
-            return False
-        code, out = _git(root, "rev-parse", "--verify", "--quiet", f"{revision}^{{commit}}")
-        if code != 0 or not out.strip():
-            return False
-        commits.add(out.strip())
-    return len(commits) == 1
-
-
-def same_inputs(revision, inputs, root=ROOT):
-    """True when every tracked input of a run has, at revision, the digest that the run lists."""
-    if not re.fullmatch(r"[0-9A-Za-z][\w.\-]*", revision):
-        return False
-    if _git(root, "rev-parse", "--verify", "--quiet", f"{revision}^{{commit}}")[0] != 0:
-        return False
-    compared = 0
-    for path, digest in inputs.items():
-        code, blob = _git(root, "show", f"{revision}:{path}", binary=True)
-        if code != 0:
-            if _git(root, "check-ignore", "-q", path)[0] == 0:
-                continue
-            return False
-        if hashlib.sha256(blob).hexdigest() != digest:
-            return False
-        compared += 1
-    return compared > 0
-
-
 def iip3_check_text(sources, corners):
     """The paragraphs on make iip3-check, from its record when that is of the sign-off run's
     revision."""
@@ -1098,7 +423,7 @@ def iip3_check_text(sources, corners):
         return [f"{lines[0]} The check was not run at this revision: there is no {IIP3_CHECK}.",
                 ""]
     text = read_text(path)
-    recorded = iip3_check_revision(text, path)
+    recorded = results.iip3_check_revision(text, path)
     # A documents-only commit after the run keeps its inputs, so a record made at an earlier
     # revision with those same inputs is of the same design.
     inputs = getattr(sources, "report", {}).get("inputs", {})
@@ -1109,7 +434,7 @@ def iip3_check_text(sources, corners):
                 f"revision {recorded}, and the sign-off run is of revision "
                 f"{sources.run_revision}.", ""]
 
-    found = iip3_check_lines(text, path, corners)
+    found = results.iip3_check_lines(text, path, corners)
     results_found = [line for line in found if not line.failure]
     far = [line for line in results_found if line.far]
     lines[0] += f" At revision {recorded} it covers {listing(line.corner for line in found)}."
@@ -1182,7 +507,7 @@ def model_text(sources, plots_dir, pending, run, corners=MODEL_CORNERS):
         path = run / "spec" / "model" / corner / "model_iip3.json"
         if corner != "tt" and not path.exists():
             continue
-        record = read_two_tone(path)
+        record = plots.read_two_tone(path)
         if record["corner"] != corner:
             raise DatasheetError(f"{path}: says corner {record['corner']}, lies under {corner}")
         records.append(record)
@@ -1190,7 +515,7 @@ def model_text(sources, plots_dir, pending, run, corners=MODEL_CORNERS):
     note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
             f"signoff run {CONFIG}, revision {sources.run_revision}, bench model at {shown}, "
             f"model fitted to the {configured_netlist(sources.config)}")
-    plot_two_tone(records, Path(plots_dir) / "two_tone.png", note)
+    plots.plot_two_tone(records, Path(plots_dir) / "two_tone.png", note)
 
     figures = model_figures(run / "spec" / "model", corners)
     error_limit = max(limit_of(sources.config, row, "max")
@@ -1242,8 +567,11 @@ def model_use(card):
               "stands for the enabled amplifier with its three coils. It carries the signal "
               "about the bias point only: RFOUT sits at 0 V in the model, against VDD less about "
               "0.6 V in the macro, so a mixer model that needs the bias must add it. The cubic "
-              "term is fitted between -44 and -15 dBm, so the model is not meant for blocking "
-              "levels above that. Its noise sources take the simulation temperature. "
+              "term is fitted at 2.44 GHz between -44 and -15 dBm, and M1's signal current is held "
+              "within VDD/(2 RL) either way, so the model compresses at large signals. The large-signal "
+              "section sets it against the extracted core at 915 MHz and -15 dBm and under a "
+              "915 MHz blocker at -20 dBm. It has no knee of M2, below which RFOUT falls under "
+              "the largest blockers. Its noise sources take the simulation temperature. "
               "An instance joins the ports in that order, for example:", "",
               "```", f"N1 {' '.join(PORT_NETS.get(port, port) for port in ports)} {name}", "```", "",
               f"The fitted model at tt is the .model card `{name}` of module `{module}`, with "
@@ -1255,6 +583,145 @@ def model_use(card):
                     [(key, f"{value:.6g}", sources[key]) for key, value in params.items()]),
               ""]
     return lines
+
+
+# LARGE SIGNALS
+
+LARGE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_hot_1v62")
+LARGE_ROWS = (      # bench, figure, row, unit, from
+    ("large", "change_2440_by_915_m30_db", "2.44 GHz gain change, 915 MHz CW at -30 dBm", "dB",
+     "transistors"),
+    ("large", "change_915_by_2440_m30_db", "915 MHz gain change, 2.44 GHz CW at -30 dBm", "dB",
+     "transistors"),
+    ("large", "change_915_m25_db", "915 MHz gain change, alone at -25 dBm", "dB", "transistors"),
+    ("large", "change_2440_m25_db", "2.44 GHz gain change, alone at -25 dBm", "dB", "transistors"),
+    ("large", "rectified_block_by_915_pct", "Supply current rise, 915 MHz CW at -30 dBm", "%",
+     "transistors"),
+    ("large_gnss", "change_1575_by_915_m30_db",
+     "BAND high, 1575.42 MHz gain change, 915 MHz CW at -30 dBm", "dB", "transistors"),
+    ("large_gnss", "change_1575_by_2440_m30_db",
+     "BAND high, 1575.42 MHz gain change, 2.44 GHz CW at -30 dBm", "dB", "transistors"),
+)
+MODEL_LARGE_ROWS = (
+    ("model", "transistor_change_915_m15_db", "915 MHz gain change, alone at -15 dBm", "dB",
+     "transistors"),
+    ("model", "model_change_915_m15_db", "915 MHz gain change, alone at -15 dBm", "dB", "model"),
+    ("model", "agree_915_m15_db", "Model against transistors, alone at -15 dBm", "dB", "both"),
+    ("model", "transistor_block_2440_m20_db", "2.44 GHz gain change, 915 MHz CW at -20 dBm", "dB",
+     "transistors"),
+    ("model", "model_block_2440_m20_db", "2.44 GHz gain change, 915 MHz CW at -20 dBm", "dB",
+     "model"),
+    ("model", "agree_block_2440_m20_db", "Model against transistors, 915 MHz CW at -20 dBm", "dB",
+     "both"),
+    ("model", "rectified_915_m20_pct", "Supply current rise, 915 MHz CW at -20 dBm", "%",
+     "transistors"),
+    ("model", "model_p1db_915_dbm", "Input 1 dB compression point, 915 MHz", "dBm", "model"),
+    ("model", "model_p1db_2440_dbm", "Input 1 dB compression point, 2.44 GHz", "dBm", "model"),
+)
+COMPRESSION_POINTS = {"915": ("change_915_m25_db", -25.0), "2440": ("change_2440_m25_db", -25.0)}
+
+
+def bench_figure(config, values, bench, name, corner, benches=None):
+    """(value, netlist) of a bench's figure at one corner.
+
+    A figure that a [[spec]] row reads comes from values.csv. Any other comes from what the
+    bench printed in the run folder (command.log of a command bench, post.log of a deck).
+    """
+    rows = {spec.get("name") for spec in config.get("spec", [])
+            if spec.get("figure") == f"{bench}.{name}"}
+    if not rows:
+        if benches is None:
+            raise DatasheetError(f"no [[spec]] row reads {bench}.{name}, so values.csv has no "
+                                 "figure")
+        folder = Path(benches) / bench / corner
+        log = folder / ("command.log" if (folder / "command.log").is_file() else "post.log")
+        try:
+            return read_bench_figures(log, [name])[name], "configured"
+        except RunError as error:
+            raise DatasheetError(f"{bench}.{name} at {corner}: {error}") from None
+    found = {(value, netlist) for row, where, value, _, netlist in values
+             if row in rows and where == corner}
+    if len(found) != 1:
+        raise DatasheetError(f"values.csv has {len(found)} distinct figures of {bench}.{name} at "
+                             f"{corner}, not one")
+    return found.pop()
+
+
+def large_table(config, values, rows, corners, benches=None):
+    lines = []
+    for bench, name, about, unit, source in rows:
+        found = [bench_figure(config, values, bench, name, corner, benches) for corner in corners]
+        transistors = netlist_names({netlist for _, netlist in found}, config, f"{bench}.{name}")
+        shown = {"transistors": transistors, "model": "model",
+                 "both": f"model against {transistors}"}[source]
+        lines.append((about, shown, *(f"{value:.2f}" for value, _ in found), unit))
+    return table(("Row", "From", *corners, "Unit"), lines)
+
+
+def large_text(sources, plots_dir, benches, corners=LARGE_CORNERS):
+    """The large-signal section; benches is the folder of the bench runs (RUN/spec)."""
+    config, values = sources.config, sources.values
+    netlist = configured_netlist(config)
+    run_name = signoff_run_name(sources)
+    blocking = Path(sources.root) / "doc" / "plots" / "blocking.png"
+    if not blocking.is_file():
+        raise DatasheetError(f"{blocking}: no such file, run make blocking")
+
+    # compression curves of the model, with the transistor points
+    records = {}
+    for corner in corners:
+        path = Path(benches) / "model" / corner / "model_compression.json"
+        record = plots.read_compression(path)
+        if record["corner"] != corner:
+            raise DatasheetError(f"{path}: says corner {record['corner']}, lies under {corner}")
+        for band, _ in plots.COMPRESSION_BANDS:
+            listed, _ = bench_figure(config, values, "model", f"model_p1db_{band}_dbm", corner,
+                                     benches)
+            if not math.isclose(record[band]["p1db_dbm"], listed, abs_tol=0.005):
+                raise DatasheetError(f"{path}: P1dB at {band} is {record[band]['p1db_dbm']:.4g} "
+                                     f"dBm, values.csv has {listed:.4g} dBm")
+        records[corner] = record
+    points = {corner: {band: (level, bench_figure(config, values, "large", name, corner)[0])
+                       for band, (name, level) in COMPRESSION_POINTS.items()}
+              for corner in corners}
+    note = (f"Generated by {COMMAND} ({GENERATOR}) at revision {sources.revision}",
+            f"signoff run {CONFIG}, revision {sources.run_revision}, benches model and large, "
+            f"model curves, {netlist} points")
+    plots.plot_compression(records, points, Path(plots_dir) / "compression.png", note)
+
+    lines = [
+        "## Large signals", "",
+        f"The large bench drives the {netlist} in transistors with BAND low, and the large_gnss "
+        "bench does the same with BAND high. In each run a wanted tone at -44 dBm shares the "
+        "input with a CW at another band's centre, or the wanted tone alone is raised to -25 dBm. "
+        "A gain change is the wanted tone's gain against a reference run of the same deck, with "
+        "both band centres at -44 dBm (BAND low) or 1575.42 MHz alone at -44 dBm (BAND high). "
+        "The supply current rise is the mean supply current with the tones on less the mean "
+        "before them, in percent of the current at the operating point. Levels are the available "
+        "power of the 50 ohm source.", "",
+        large_table(config, values, LARGE_ROWS, corners, benches), "",
+        generated(sources, f"Large and large_gnss benches of {run_name}, from values.csv and the "
+                  "benches' post.log."), "",
+        f"The model bench runs the {netlist} in transistors and the fitted model through the same "
+        "transients, with 915 MHz alone at -15 dBm and with a 915 MHz CW at -20 dBm beside the "
+        "2.44 GHz tone at -44 dBm. An agreement row is the magnitude of the difference between the "
+        "model's change and the transistors'. The fit never sees these runs. The 1 dB compression "
+        "points come from the model alone, over a ladder of levels at each centre. The note on the "
+        "model's output limit in doc/notes gives its shape and the attempts before it.", "",
+        large_table(config, values, MODEL_LARGE_ROWS, corners, benches), "",
+        generated(sources, f"Model bench of {run_name}, from values.csv and its command.log."), "",
+        "![Gain compression at 915 MHz and 2.44 GHz](plots/compression.png)", "",
+        "The curves are the model alone and the dotted lines its 1 dB compression points. The "
+        f"points are the {netlist} in transistors, filled from the model bench and open from the "
+        "large bench.", "",
+        generated(sources, f"Model and large benches of {run_name} at {listing(corners)}, from "
+                  "each corner's model_compression.json, values.csv and the model bench's "
+                  "command.log."), "",
+        "![Blocking curve](plots/blocking.png)", "",
+        f"The picture is made by `make blocking` from the model, with runs of the {netlist} in "
+        "transistors at the ends of its span.", "",
+    ]
+    return "\n".join(lines)
 
 
 def sweep_span(deck):
@@ -1288,7 +755,7 @@ def open_items(pending):
 
 
 def document(sources, rows, corners, match, supply, area, width, height, run_name,
-             sweep_revision, model_section):
+             sweep_revision, model_section, large_section):
     config, values = sources.config, sources.values
     gain = limit_of(config, "gain_915", "min")
     nf = limit_of(config, "nf_915", "max")
@@ -1438,6 +905,7 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
                   f"(verdict {sources.core_report.get('verdict')}), extent from its flat GDS. "
                   f"{sources.core_sentence}"), "",
         model_section,
+        large_section,
         "## Touchstone files", "",
         "`make s2p` writes build/s2p/guestband_lna_CORNER.s2p for each corner. Each is the "
         f"two-port of the amplifier ({netlist}) from RFIN to RFOUT with 50 ohm at both ports, "
@@ -1453,20 +921,15 @@ def document(sources, rows, corners, match, supply, area, width, height, run_nam
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m guestband.datasheet")
-    parser.add_argument("what", nargs="?", default="datasheet", choices=("datasheet", "s2p"))
     parser.add_argument("--signoff", type=Path, default=SIGNOFF,
                         help="folder holding guestband_lna/ and guestband_core/ of signoff run")
     parser.add_argument("--run", type=Path,
-                        help="an existing sweep or stability run folder, in place of a new run")
-    parser.add_argument("--output", type=Path)
+                        help="an existing sweep run folder, in place of a new run")
+    parser.add_argument("--output", type=Path, default=OUTPUT)
     arguments = parser.parse_args(argv)
     try:
-        if arguments.what == "s2p":
-            write_s2p(ROOT, arguments.output or S2P, arguments.run)
-        else:
-            write_datasheet(ROOT, arguments.signoff, arguments.output or OUTPUT, PLOTS,
-                            arguments.run)
-    except (DatasheetError, SpiceDataError, MeasureError) as error:
+        write_datasheet(ROOT, arguments.signoff, arguments.output, PLOTS, arguments.run)
+    except (DatasheetError, RunError, results.ResultsError, SpiceDataError, MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

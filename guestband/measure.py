@@ -150,6 +150,38 @@ def tone_amplitude(t, x, freq, t0, t1):
     return _amplitude(t, x, freq, t0, t1, periods)
 
 
+# four-term Blackman-Harris, sidelobes 92 dB down
+WINDOW_TERMS = (0.35875, 0.48829, 0.14128, 0.01168)
+
+
+def windowed_amplitude(t, x, freq, t0, t1):
+    """Amplitude of the tone at freq over [t0, t1], whole periods of it, under a window.
+
+    For records whose other tones share no short common period with freq. The window is
+    applied to the exact Fourier integral of the linear interpolant, term by term, so no
+    resampling grid folds a strong tone's interpolation images onto freq.
+    """
+    t, x = _waveform(t, x)
+    _window(t, t0, t1)
+    _whole_periods(freq, t0, t1)
+    omega = 2 * np.pi * freq
+    step = 2 * np.pi / (t1 - t0)
+    total = 0j
+    for order, weight in enumerate(WINDOW_TERMS):
+        sign = (-1) ** order
+        for shift in ((0,) if order == 0 else (-order, order)):
+            share = weight if order == 0 else weight / 2
+            total += sign * share * _fourier_integral(t, x, omega + shift * step, t0, t1)
+    return 2.0 * abs(total) / (WINDOW_TERMS[0] * (t1 - t0))
+
+
+def window_mean(t, x, t0, t1):
+    """Mean of the linear interpolant of x over [t0, t1]."""
+    t, x = _waveform(t, x)
+    _window(t, t0, t1)
+    return float((_integral(t, x, t1) - _integral(t, x, t0)) / (t1 - t0))
+
+
 def _integral(t, x, at):
     """Integral of the linear interpolant of x from t[0] to each point of at."""
     area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)))
@@ -283,17 +315,22 @@ def _linear_fourier(t, x, freq, t0, t1):
     at the drift rate, which can land on the third-order products; integrating the
     interpolant segment by segment leaves none.
     """
+    return 2.0 * abs(_fourier_integral(t, x, 2 * np.pi * freq, t0, t1)) / (t1 - t0)
+
+
+def _fourier_integral(t, x, omega, t0, t1):
+    """Integral over [t0, t1] of the linear interpolant of x times exp(-j omega (t - t0))."""
     inside = (t > t0) & (t < t1)
     time = np.concatenate(([t0], t[inside], [t1]))
     value = np.concatenate(([np.interp(t0, t, x)], x[inside], [np.interp(t1, t, x)]))
     keep = np.concatenate(([True], np.diff(time) > 0))
     time, value = time[keep], value[keep]
-    omega = 2 * np.pi * freq
+    if omega == 0:
+        return complex(np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2))
     phase = np.exp(-1j * omega * (time - t0))
     slope = np.diff(value) / np.diff(time)
-    integral = ((value[0] * phase[0] - value[-1] * phase[-1]) / (1j * omega)
-                + np.sum(slope * np.diff(phase)) / omega ** 2)
-    return 2.0 * abs(integral) / (t1 - t0)
+    return ((value[0] * phase[0] - value[-1] * phase[-1]) / (1j * omega)
+            + np.sum(slope * np.diff(phase)) / omega ** 2)
 
 
 def iip3_dbm(p_in_dbm, tones):

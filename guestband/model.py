@@ -41,6 +41,28 @@ LARGE_DBM = (-25.0, -15.0)
 LARGE_STOP = 30e-9
 LARGE_PERIODS = 40
 
+# agreement runs, transistors and model through the same settings, read over 6 common
+# periods after the coils' start-up
+AGREE_STEP = 20e-12
+LEAD_IN = 2e-9                  # the tones start here, the bias is checked before
+AGREE_START = 32e-9
+AGREE_PERIODS = 6
+AGREE_STOP = math.ceil((AGREE_START + AGREE_PERIODS * COMMON_PERIOD) / 1e-12) * 1e-12
+COMPRESS_DBM = -15.0            # 915 MHz alone
+BLOCKER_DBM = -20.0             # 915 MHz CW beside the 2.44 GHz tone at -44 dBm
+BIAS_BAND = 0.1                 # lead-in supply current against the op
+
+# level ladder of the model alone for the 1 dB compression point at each centre
+LADDER_DBM = (-30.0, -27.0, -24.0, -22.0, -20.0, -18.0, -16.0, -15.0, -14.0, -12.0, -10.0,
+              -8.0, -6.0, -4.0, -2.0)
+COMPRESSION_DB = -1.0
+
+# M1's law and output limit, as in model/guestband_lna.va
+LIMIT_POWER = 8                 # x/(1 + (x/L)^8)^(1/8)
+DESCRIBING_POINTS = 256         # samples of one period for the fundamental
+LAW_G3_TOLERANCE = 0.1
+VTH_SPREAD = 2e-3               # V between M2's fingers
+
 # two-tone run of the model: tones and products on a 5 MHz grid, 200 ns window
 TONES = (2.435e9, 2.445e9)
 TWO_TONE_SETTLE = 20e-9
@@ -59,10 +81,12 @@ DRAWN_NAMES = COIL_NAMES + ("cc", "c1")
 M1_NAMES = ("gm", "gmbs", "gds", "cgs", "cgd", "cgb", "csb", "cdb")
 M2_NAMES = ("gm2", "gmbs2", "gds2", "cgs2", "cgd2", "csb2", "cdb2")
 OP_NAMES = M1_NAMES + M2_NAMES + ("r_load",)
+LIMIT_NAMES = ("v_dd",)
 WIRING_NAMES = ("c_rfin", "g_na", "c_na", "c_nb", "c_ng", "c_ns", "c_mid", "c_out",
                 "c_rfin_na", "c_nb_ng", "c_ng_ns", "c_ng_mid", "c_ns_mid", "c_mid_rfout")
 FITTED_NAMES = WIRING_NAMES + ("gamma", "g3")
-SOURCES = (("operating point", OP_NAMES), ("drawn", DRAWN_NAMES), ("fitted", FITTED_NAMES))
+SOURCES = (("operating point", OP_NAMES + LIMIT_NAMES), ("drawn", DRAWN_NAMES),
+           ("fitted", FITTED_NAMES))
 START = {"c_rfin": 0.1e-12, "g_na": 3e-4, "c_na": 0.1e-12, "c_nb": 0.1e-12, "c_ng": 0.1e-12,
          "c_ns": 0.05e-12, "c_mid": 0.05e-12, "c_out": 0.1e-12, "c_rfin_na": 0.1e-12,
          "c_nb_ng": 0.05e-12, "c_ng_ns": 0.02e-12, "c_ng_mid": 0.02e-12, "c_ns_mid": 0.05e-12,
@@ -196,33 +220,115 @@ def output_noise(params, freq, temp_k, c_load=C_LOAD):
     return passive + params["gamma"] * drain
 
 
-def fundamental(params, freq, incident, c_load=C_LOAD):
-    """Output and gate-source amplitudes of one tone through the cubic, describing function.
+# LARGE SIGNAL
+# M1's current as model/guestband_lna.va writes it: a vgs law with exactly g3 as its
+# third-order term, held within VDD/(2 RL) either way.
 
-    incident is the incident wave's amplitude. The cubic's fundamental is 3/4 g3 |vgs|^2
-    on top of gm, solved by fixed-point iteration over |vgs|.
+def vgs_law(params, vgs):
+    gm, g3 = params["gm"], params["g3"]
+    vgs = np.asarray(vgs, dtype=float)
+    if g3 < 0:
+        return gm * vgs / np.sqrt(1 - 2 * g3 / gm * vgs ** 2)
+    return gm * vgs + g3 * vgs ** 3
+
+
+def current_bound(params):
+    """M1's signal current with RFOUT swinging from rail to rail about mid-rail."""
+    bound = params["v_dd"] / (2 * params["r_load"])
+    if not (bound > 0 and math.isfinite(bound)):
+        raise ModelError(f"the output limit needs VDD and RL above zero, got "
+                         f"{params['v_dd']:.4g} V and {params['r_load']:.4g} ohm")
+    return bound
+
+
+def limit(current, bound, power=LIMIT_POWER):
+    """Smooth bound of current to +-bound, slope 1 and no third-order term at zero."""
+    current = np.asarray(current, dtype=float)
+    return current / (1 + (current / bound) ** power) ** (1 / power)
+
+
+def m1_current(params, vgs):
+    return limit(vgs_law(params, vgs), current_bound(params))
+
+
+def fundamental_of(curve, amplitude, points=DESCRIBING_POINTS):
+    """Cosine amplitude at the fundamental of curve(amplitude*cos) over one period."""
+    phase = 2 * np.pi * (np.arange(points) + 0.5) / points
+    return 2.0 / points * float(np.sum(curve(amplitude * np.cos(phase)) * np.cos(phase)))
+
+
+def describing_gm(params, amplitude):
+    if amplitude == 0:
+        return params["gm"]
+    return fundamental_of(lambda vgs: m1_current(params, vgs), amplitude) / amplitude
+
+
+def fundamental(params, freq, incident, c_load=C_LOAD):
+    """Output and gate-source amplitudes of one tone through M1's law and limit.
+
+    incident is the incident wave's amplitude. M1 acts with its describing transconductance
+    at the amplitude of vgs, which is solved for so that the network gives back that amplitude.
     """
     ng, ns, rfout = _index("ng"), _index("ns"), _index("rfout")
     drive = _drive([freq], incident)[0]
-    vgs_amplitude = 0.0
-    for _ in range(200):
-        gm = params["gm"] + 0.75 * params["g3"] * vgs_amplitude ** 2
-        volts = np.linalg.solve(admittance(params, [freq], c_load, gm)[0], drive)
-        new = abs(volts[ng] - volts[ns])
-        if abs(new - vgs_amplitude) <= 1e-10 * max(new, 1e-12):
-            return volts[rfout], volts[ng] - volts[ns]
-        vgs_amplitude = 0.5 * (vgs_amplitude + new)
-    raise ModelError(f"describing function did not settle at {incident:.4g} V incident")
+
+    def solve(amplitude):
+        y = admittance(params, [freq], c_load, describing_gm(params, amplitude))[0]
+        return np.linalg.solve(y, drive)
+
+    def excess(amplitude):
+        volts = solve(amplitude)
+        return abs(volts[ng] - volts[ns]) - amplitude
+
+    upper = 2 * excess(0.0)
+    for _ in range(60):
+        if excess(upper) < 0:
+            break
+        upper *= 2
+    else:
+        raise ModelError(f"describing function found no vgs at {incident:.4g} V incident")
+    amplitude = optimize.brentq(excess, 0.0, upper, xtol=1e-15, rtol=1e-13)
+    volts = solve(amplitude)
+    return volts[rfout], volts[ng] - volts[ns]
+
+
+def linear_vgs(params, freq):
+    """M1's gate-source voltage for a unit incident wave, small signal."""
+    volts = small_signal(params, [freq])
+    return complex(volts["ng"][0] - volts["ns"][0])
+
+
+def third_order_term(curve, scale, degree=9, points=64):
+    """Third-order Taylor coefficient of curve at zero, from a polynomial over +-scale."""
+    unit = np.cos(np.pi * (np.arange(points) + 0.5) / points)
+    coefficients = np.polynomial.polynomial.polyfit(unit, curve(scale * unit), degree)
+    return float(coefficients[3] / scale ** 3)
+
+
+def law_g3_ratio(params, curve=None):
+    """Third-order term of M1's current at the op over the fitted g3."""
+    if params["g3"] == 0:
+        raise ModelError("g3 is zero, so the law has no third-order term to check")
+    curve = curve or (lambda vgs: m1_current(params, vgs))
+    gm = params["gm"]
+    scale = 0.1 * min(math.sqrt(gm / abs(params["g3"])), current_bound(params) / gm)
+    return third_order_term(curve, scale) / params["g3"]
+
+
+def check_law(ratio):
+    if not abs(ratio - 1) <= LAW_G3_TOLERANCE:
+        raise ModelError(f"M1's law has {ratio:.4g} times the fitted g3 as its third-order term")
 
 
 # OPERATING POINT
 # ngspice reports gm, gds, gmbs and the intrinsic capacitances (cgs, cgd, cgb) of a BSIM4
 # instance for the terminal that acts as the source, so a finger written with drain and source
 # exchanged gives the same values as one written the right way round. The overlap (cgso, cgdo)
-# and junction (capbs, capbd) capacitances follow the terminal names as written.
+# and junction (capbs, capbd) capacitances follow the terminal names as written. vth is
+# reported for the conducting source too (one finger written both ways reads the same).
 
 FINGER_QUANTITIES = ("vds", "id", "gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo",
-                     "capbs", "capbd")
+                     "capbs", "capbd", "vth")
 
 
 def finger_vector(element, quantity):
@@ -235,9 +341,10 @@ def mim_vector(element):
 
 
 def op_prints(devices, file="op_devices.txt"):
-    """Control lines that write every finger's op quantities, the load's nodes and the MIMs of
-    Cc and C1 to file."""
-    lines = [f"print v({devices.nets['vdd']}) v({devices.nets['rfout']}) > {file}"]
+    """Control lines that write every finger's op quantities, the load's nodes, VCAS and the
+    MIMs of Cc and C1 to file."""
+    nets = " ".join(f"v({devices.nets[name]})" for name in ("vdd", "rfout", "vcas"))
+    lines = [f"print {nets} > {file}"]
     for finger in devices.m1 + devices.m2:
         vectors = " ".join(finger_vector(finger.element, quantity)
                            for quantity in FINGER_QUANTITIES)
@@ -345,6 +452,38 @@ def device_params(values, devices):
     if not (params["gm"] > 0 and params["gm2"] > 0):
         raise ModelError("M1 or M2 has no transconductance at the op")
     return params
+
+
+def _node(values, devices, net):
+    vector = f"v({devices.nets[net]})"
+    if vector not in values or not math.isfinite(values[vector]):
+        raise ModelError(f"no op value {vector}")
+    return values[vector]
+
+
+def output_params(values, devices):
+    """VDD at the op, for the output limit, with RFOUT between the rails."""
+    params = {"v_dd": _node(values, devices, "vdd")}
+    rfout = _node(values, devices, "rfout")
+    if not 0 < rfout < params["v_dd"]:
+        raise ModelError(f"RFOUT at {rfout:.4g} V lies outside 0 to VDD ({params['v_dd']:.4g} V)")
+    return params
+
+
+def m2_knee(values, devices):
+    """VCAS less M2's threshold at the op, where RFOUT takes M2 out of saturation."""
+    thresholds = []
+    for finger in devices.m2:
+        vector = finger_vector(finger.element, "vth")
+        if vector not in values or not math.isfinite(values[vector]):
+            raise ModelError(f"no op value {vector}")
+        thresholds.append(values[vector])
+    if not thresholds:
+        raise ModelError("M2 has no fingers")
+    if max(thresholds) - min(thresholds) > VTH_SPREAD:
+        raise ModelError(f"M2's fingers read vth from {min(thresholds):.4g} to "
+                         f"{max(thresholds):.4g} V")
+    return _node(values, devices, "vcas") - float(np.mean(thresholds))
 
 
 def drawn_capacitance(values, devices, nominal):
@@ -480,10 +619,9 @@ def fit_cubic(params, freq, incident, gain):
         out = [abs(fundamental(trial, freq, level)[0]) / level for level in incident]
         return 20 * np.log10(np.array(out[1:]) / out[0])
 
-    # At the largest vgs the cubic may take up to 90% of gm away, so that the slope stays
-    # positive, but may add up to ten times gm, since a device in weak inversion expands
-    # without such a bound.
-    _, vgs = fundamental(dict(params, g3=0.0), freq, incident[-1])
+    # At the largest vgs the search takes at most 90% of gm away but may add up to ten times
+    # gm, since a device in weak inversion expands without such a bound.
+    vgs = linear_vgs(params, freq) * incident[-1]
     unit = params["gm"] / (0.75 * abs(vgs) ** 2)
 
     def error(g3):
@@ -507,9 +645,8 @@ def iip3_estimate_dbm(params, freq):
     """IIP3 of the cubic alone, referred to the source through the linear network."""
     if params["g3"] == 0:
         raise ModelError("a model with no cubic term has no IIP3")
-    _, vgs = fundamental(dict(params, g3=0.0), freq, 1.0)
     vgs_intercept = math.sqrt(4.0 / 3.0 * abs(params["gm"] / params["g3"]))
-    incident = vgs_intercept / abs(vgs)
+    incident = vgs_intercept / abs(linear_vgs(params, freq))
     return measure.available_dbm(2.0 * incident)
 
 
@@ -551,11 +688,40 @@ def _large_window():
     return LARGE_STOP - LARGE_PERIODS / F_HIGH, LARGE_STOP
 
 
+def _agree_window():
+    return AGREE_START, AGREE_START + AGREE_PERIODS * COMMON_PERIOD
+
+
+def agree_runs():
+    """(file stem, 915 MHz and 2.44 GHz open-circuit amplitudes) of the agreement runs."""
+    return (("agree_reference", SMALL_OPEN, SMALL_OPEN),
+            ("agree_compress", open_amplitude(COMPRESS_DBM), 0.0),
+            ("agree_block", open_amplitude(BLOCKER_DBM), SMALL_OPEN))
+
+
+def ladder_runs(levels=LADDER_DBM):
+    runs = []
+    for index, dbm in enumerate(levels):
+        amplitude = open_amplitude(dbm)
+        runs.append((f"ladder_915_{index}", amplitude, 0.0))
+        runs.append((f"ladder_2440_{index}", 0.0, amplitude))
+    return tuple(runs)
+
+
+def _tone_runs(runs, save):
+    """One transient a run at the agreement settings, both tones starting after the lead-in."""
+    return "".join(f"alter @Vs915[sin] = [ 0 {low:.6g} {F_LOW} {LEAD_IN} ]\n"
+                   f"alter @Vs2440[sin] = [ 0 {high:.6g} {F_HIGH} {LEAD_IN} ]\n"
+                   f"tran {AGREE_STEP} {AGREE_STOP:.6g} 0 {AGREE_STEP}\n"
+                   f"wrdata {stem}.txt {save}\n"
+                   for stem, low, high in runs)
+
+
 def _runs(source915, source2440, probes, save, large=True):
     """The .control lines both decks share: ac, noise and the transients.
 
-    Only the transistors run the large single tones. A cubic fitted to a hard clip turns its
-    slope negative there, which the model's transient cannot follow.
+    Only the transistors run the large single tones that the cubic is fitted to. The model's
+    own large tones are its level ladder.
     """
     runs = "".join(f"alter @{source2440}[sin] = [ 0 {open_amplitude(dbm):.6g} {F_HIGH} ]\n"
                    f"tran {TRAN_STEP} {LARGE_STOP} 0 {TRAN_STEP}\n"
@@ -628,7 +794,8 @@ let ibias_ma = -1e3*i(Vdd)
 print ibias_ma
 wrdata op.txt ibias_ma
 {prints}{_runs("Vs915", "Vs2440", TRANSISTOR_PROBES, "v(rfout) i(Vdd)")}
-.endc
+* AGREEMENT RUNS
+{_tone_runs(agree_runs(), "v(rfout) i(Vdd)")}.endc
 .end
 """
 
@@ -644,6 +811,31 @@ def card(params, name="lna"):
     return "\n".join(lines + [model_line(params, name)]) + "\n"
 
 
+def read_card(path):
+    """{parameter: value} of a card that card() wrote; every parameter must be on it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    lines = [line for line in text.splitlines() if line.lower().startswith(".model")]
+    if len(lines) != 1:
+        raise ModelError(f"{path}: {len(lines)} .model lines, not one")
+    params = {}
+    for word in lines[0].split()[3:]:
+        name, equals, value = word.partition("=")
+        try:
+            params[name] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}: cannot read {word!r}") from None
+        if not equals or not math.isfinite(params[name]):
+            raise ModelError(f"{path}: cannot read {word!r}")
+    missing = [name for _, names in SOURCES for name in names if name not in params]
+    if missing:
+        raise ModelError(f"{path}: no {', '.join(missing)}")
+    return params
+
+
 def _two_tone_runs(amplitudes, settle, step):
     """One transient a level, both sources moved to the two tones near 2.44 GHz."""
     stop = settle + TWO_TONE_WINDOW
@@ -654,9 +846,11 @@ def _two_tone_runs(amplitudes, settle, step):
                    for level, amplitude in enumerate(amplitudes))
 
 
-def model_deck(params, temp_c, two_tone_open=(), osdi=OSDI):
-    """The fitted model through the same runs, then the two-tone runs near 2.44 GHz."""
+def model_deck(params, temp_c, two_tone_open=(), osdi=OSDI, ladder=LADDER_DBM):
+    """The fitted model through the same runs, the two-tone runs near 2.44 GHz, the
+    agreement runs and the level ladder at each centre."""
     tones = _two_tone_runs(two_tone_open, TWO_TONE_SETTLE, TWO_TONE_STEP)
+    large = _tone_runs(agree_runs() + ladder_runs(ladder), "v(rfout)")
     return f"""* guestband_lna model bench: the fitted model
 {model_line(params)}
 .temp {temp_c}
@@ -676,7 +870,9 @@ set wr_singlescale
 set wr_vecnames
 {_runs("Vs915", "Vs2440", "v(rfin) v(rfout)", "v(rfout)", large=False)}
 * TWO TONES NEAR 2.44 GHZ
-{tones}.endc
+{tones}
+* AGREEMENT RUNS AND LEVEL LADDER
+{large}.endc
 .end
 """
 
@@ -798,16 +994,120 @@ def large_gains(folder):
     return gains
 
 
-def supply_ratio(folder, ibias_ma):
-    """Mean supply current over the two-band window against the op current."""
-    data = read_wrdata(Path(folder) / "tran_bands.txt", ["time", "v(rfout)", "i(Vdd)"])
-    t0, t1 = _bands_window()
-    time, current = np.real(data["time"]), -1e3 * np.real(data["i(Vdd)"])
-    inside = (time >= t0) & (time <= t1)
-    if np.count_nonzero(inside) < 10:
-        raise ModelError("too few points in the two-band window for the bias check")
-    return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-                 / ibias_ma)
+def read_tone_run(folder, stem, current=False):
+    """{time, v(rfout)[, i(Vdd)]} of one run at the agreement settings."""
+    columns = ["time", "v(rfout)"] + (["i(Vdd)"] if current else [])
+    data = read_wrdata(Path(folder) / f"{stem}.txt", columns)
+    return {name: np.real(data[name]) for name in columns}
+
+
+def gain_change_db(run, reference, freq, amplitude, reference_amplitude):
+    """Gain at freq in run against the reference run, both read over the agreement window.
+
+    The amplitudes are the tone's open-circuit amplitudes in each run.
+    """
+    if not (amplitude > 0 and reference_amplitude > 0):
+        raise ModelError(f"no tone at {freq:.6g} Hz to read a gain from")
+    t0, t1 = _agree_window()
+    gain = measure.tone_amplitude(run["time"], run["v(rfout)"], freq, t0, t1) / amplitude
+    base = (measure.tone_amplitude(reference["time"], reference["v(rfout)"], freq, t0, t1)
+            / reference_amplitude)
+    if not (gain > 0 and base > 0):
+        raise ModelError(f"no output at {freq:.6g} Hz")
+    return 20 * math.log10(gain / base)
+
+
+def large_changes(folder, current=False):
+    """(915 MHz change alone at COMPRESS_DBM, 2.44 GHz change beside the 915 MHz blocker,
+    {stem: run}) of the agreement runs in folder."""
+    runs = {stem: (read_tone_run(folder, stem, current), low, high)
+            for stem, low, high in agree_runs()}
+    reference, reference_low, reference_high = runs["agree_reference"]
+    compress, low, _ = runs["agree_compress"]
+    block, _, high = runs["agree_block"]
+    return (gain_change_db(compress, reference, F_LOW, low, reference_low),
+            gain_change_db(block, reference, F_HIGH, high, reference_high),
+            {stem: run for stem, (run, _, _) in runs.items()})
+
+
+def supply_means(run):
+    """Mean supply current in mA over the tone-free lead-in and over the agreement window."""
+    time, current = run["time"], -1e3 * run["i(Vdd)"]
+    _, lead = measure.period_average(time, current, LEAD_IN, 0.0, LEAD_IN)
+    t0, t1 = _agree_window()
+    _, window = measure.period_average(time, current, t1 - t0, t0, t1)
+    return float(lead[0]), float(window[0])
+
+
+def check_lead_in(runs, ibias_ma):
+    """Lead-in supply current of each run against the op; returns the one furthest off."""
+    worst = 1.0
+    for stem, run in runs.items():
+        ratio = supply_means(run)[0] / ibias_ma
+        if not abs(ratio - 1) <= BIAS_BAND:
+            raise ModelError(f"supply current in the lead-in of {stem} is {ratio:.3f} of the op")
+        worst = max(worst, ratio, key=lambda value: abs(value - 1))
+    return worst
+
+
+def window_low_and_mean(run):
+    """Lowest and mean RFOUT over the agreement window."""
+    t0, t1 = _agree_window()
+    inside = (run["time"] >= t0) & (run["time"] <= t1)
+    if np.count_nonzero(inside) < 2:
+        raise ModelError("no points in the agreement window")
+    _, mean = measure.period_average(run["time"], run["v(rfout)"], t1 - t0, t0, t1)
+    return float(np.min(run["v(rfout)"][inside])), float(mean[0])
+
+
+def rectified(run):
+    """(percent, mA) by which the mean supply current in the window exceeds the lead-in's."""
+    lead, window = supply_means(run)
+    return 100 * (window / lead - 1), window - lead
+
+
+def ladder_changes(folder, levels=LADDER_DBM):
+    """{band: gain change at each level} of the model's ladder, against its reference run."""
+    reference = read_tone_run(folder, "agree_reference")
+    _, reference_low, reference_high = agree_runs()[0]
+    changes = {"915": [], "2440": []}
+    for stem, low, high in ladder_runs(levels):
+        run = read_tone_run(folder, stem)
+        if low > 0:
+            changes["915"].append(gain_change_db(run, reference, F_LOW, low, reference_low))
+        else:
+            changes["2440"].append(gain_change_db(run, reference, F_HIGH, high, reference_high))
+    return changes
+
+
+def compression_point(levels, changes, target=COMPRESSION_DB):
+    """Input level where the gain change first reaches target, linear between ladder steps."""
+    levels = np.asarray(levels, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if levels.ndim != 1 or levels.shape != changes.shape or levels.size < 2:
+        raise ModelError("a compression point needs two levels or more, each with its change")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(changes))):
+        raise ModelError("levels and changes must be finite")
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("levels must rise")
+    reached = np.flatnonzero(changes <= target)
+    if reached.size == 0:
+        raise ModelError(f"the gain changes by no more than {changes.min():.3g} dB up to "
+                         f"{levels[-1]:g} dBm")
+    first = reached[0]
+    if first == 0:
+        raise ModelError(f"the gain has changed by {changes[0]:.3g} dB already at "
+                         f"{levels[0]:g} dBm")
+    low, high = levels[first - 1], levels[first]
+    before, after = changes[first - 1], changes[first]
+    return float(low + (target - before) * (high - low) / (after - before))
+
+
+def describing_change_db(params, freq, dbm):
+    """Gain change of one tone at dbm against -44 dBm from the describing function."""
+    small, large = SMALL_OPEN / 2, open_amplitude(dbm) / 2
+    return 20 * math.log10(abs(fundamental(params, freq, large)[0]) / large
+                           / (abs(fundamental(params, freq, small)[0]) / small))
 
 
 def two_tone_levels(folder, p_in_dbm):
@@ -898,9 +1198,8 @@ def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     run_ngspice(transistors, deck.name, transistor_deck(header, netlist, transistors, devices))
     ibias = float(np.real(read_wrdata(transistors / "op.txt", ["ibias_ma"])["ibias_ma"][0]))
     figures["ibias_ma"] = ibias
-    ratio = supply_ratio(transistors, ibias)
-    if abs(ratio - 1) > 0.1:
-        raise ModelError(f"supply current in the two-band window is {ratio:.3f} of the op")
+    transistor_compress, transistor_block, runs = large_changes(transistors, current=True)
+    figures["lead_in_idd_ratio"] = check_lead_in(runs, ibias)
     measured = read_ac(transistors, ("rfin", "xdut.na", "xdut.nb", "xdut.ng", "xdut.ns", "rfout"))
     noise = read_noise(transistors)
     tran_gains = tone_gains(transistors, SMALL_OPEN / 2)
@@ -916,9 +1215,15 @@ def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     op = read_op(transistors / "op_devices.txt")
     fixed.update(drawn_capacitance(op, devices, {"cc": drawn["cc_drawn"], "c1": drawn["c1_drawn"]}))
     fixed.update(device_params(op, devices))
+    fixed.update(output_params(op, devices))
+    figures["m2_knee_v"] = m2_knee(op, devices)
+    figures["transistor_rfout_min_915_m15_v"], figures["transistor_rfout_mean_915_m15_v"] = (
+        window_low_and_mean(runs["agree_compress"]))
     params = fit_linear(measured["frequency"], measured, fixed, noise, temp_k)
     incident = [SMALL_OPEN / 2] + [open_amplitude(dbm) / 2 for dbm in LARGE_DBM]
     params["g3"] = fit_cubic(params, F_HIGH, incident, [tran_gains[F_HIGH]] + large)
+    figures["law_g3_ratio"] = law_g3_ratio(params)
+    check_law(figures["law_g3_ratio"])
     estimate = iip3_estimate_dbm(params, F_HIGH)
     p_in = [estimate - below for below in TWO_TONE_BELOW_DB]
     (folder / "model.txt").write_text(card(params))
@@ -960,7 +1265,48 @@ def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     figures["iip3_2440_dbm"] = iip3
     record["corner"] = corner
     (folder / "model_iip3.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    # large signals, outside the fit
+    model_compress, model_block, _ = large_changes(model)
+    figures["transistor_change_915_m15_db"] = transistor_compress
+    figures["model_change_915_m15_db"] = model_compress
+    figures["agree_915_m15_db"] = abs(model_compress - transistor_compress)
+    figures["transistor_block_2440_m20_db"] = transistor_block
+    figures["model_block_2440_m20_db"] = model_block
+    figures["agree_block_2440_m20_db"] = abs(model_block - transistor_block)
+    figures["rectified_915_m20_pct"], figures["rectified_915_m20_ma"] = rectified(
+        runs["agree_block"])
+
+    # compression of the model alone
+    changes = ladder_changes(model)
+    figures["describing_err_2440_db"] = _check_ladder_against_describing(params, changes)
+    compression = {"corner": corner, "source": "model", "levels_dbm": list(LADDER_DBM),
+                   "change_915_db": changes["915"], "change_2440_db": changes["2440"]}
+    for band in ("915", "2440"):
+        figures[f"model_p1db_{band}_dbm"] = compression[f"p1db_{band}_dbm"] = (
+            compression_point(LADDER_DBM, changes[band]))
+    compression["transistors"] = {"915": {"levels_dbm": [COMPRESS_DBM],
+                                          "change_db": [transistor_compress]}}
+    compression["transistors_left_out"] = (
+        "2.44 GHz: the fit's single-tone runs take another step, window and reference")
+    (folder / "model_compression.json").write_text(json.dumps(compression, indent=1) + "\n")
     return figures, params
+
+
+def _check_ladder_against_describing(params, changes, top_dbm=COMPRESS_DBM, bound=0.05):
+    """The compiled model's 2.44 GHz ladder against the describing function that fits g3.
+
+    The fit is only consistent with the compiled model while both hold the same law and
+    limit. Returns the largest difference in dB over the levels up to top_dbm.
+    """
+    worst = 0.0
+    for dbm, change in zip(LADDER_DBM, changes["2440"]):
+        if dbm <= top_dbm:
+            worst = max(worst, abs(change - describing_change_db(params, F_HIGH, dbm)))
+    if not worst <= bound:
+        raise ModelError(f"the compiled model's 2.44 GHz compression departs from the "
+                         f"describing function by {worst:.3f} dB; is the .osdi stale?")
+    return worst
 
 
 def _check_against_network(params, model_ac):

@@ -6,8 +6,9 @@ from pathlib import Path
 import sys
 
 import numpy as np
+import skrf
 
-from . import measure, netlist
+from . import measure, netlist, runs
 from .spicedata import SpiceDataError, read_wrdata
 
 F_LOW = 915e6
@@ -51,6 +52,101 @@ def stability_figures(folder):
     k_min, delta_max = measure.stability(np.real(data["frequency"]), s)
     return {"k_min": k_min, "delta_max": delta_max}
 
+
+# TOUCHSTONE
+
+Z0 = 50.0
+S2P = runs.ROOT / "build" / "s2p"
+GENERATOR = "guestband/post.py"
+
+
+def series_block(freq, capacitance, z0=Z0):
+    """S-parameters of a series capacitor between two z0 ports."""
+    impedance = 1 / (2j * math.pi * np.asarray(freq) * capacitance)
+    s = np.empty((len(impedance), 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = impedance / (impedance + 2 * z0)
+    s[:, 0, 1] = s[:, 1, 0] = 2 * z0 / (impedance + 2 * z0)
+    return s
+
+
+def shunt_block(freq, capacitance, z0=Z0):
+    """S-parameters of a capacitor to ground between two z0 ports."""
+    admittance = 2j * math.pi * np.asarray(freq) * capacitance * z0
+    s = np.empty((len(admittance), 2, 2), dtype=complex)
+    s[:, 0, 0] = s[:, 1, 1] = -admittance / (2 + admittance)
+    s[:, 0, 1] = s[:, 1, 0] = 2 / (2 + admittance)
+    return s
+
+
+def deck_capacitance(deck, name):
+    # sizing is imported here because it loads scipy.optimize, which every bench's post step
+    # would otherwise pay for
+    from .sizing import SizingError, parse_spice_number
+
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise PostError(f"{deck}: cannot read ({error.strerror or error})") from None
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise PostError(f"{deck}: no {name} line")
+    try:
+        return parse_spice_number(match.group(1))
+    except SizingError as error:
+        raise PostError(f"{deck}: {error}") from None
+
+
+def amplifier_network(folder, comments=""):
+    """The two-port of one stability run with the mixer load and the DC block of port 2 taken out."""
+    folder = Path(folder)
+    data = read_wrdata(folder / "sparams.txt", ["frequency", "S_1_1", "S_1_2", "S_2_1", "S_2_2"])
+    freq = np.real(data["frequency"])
+    s = np.empty((len(freq), 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 0, 1] = data["S_1_1"], data["S_1_2"]
+    s[:, 1, 0], s[:, 1, 1] = data["S_2_1"], data["S_2_2"]
+    frequency = skrf.Frequency.from_f(freq, unit="Hz")
+    deck = folder / "run.sp"
+    measured = skrf.Network(frequency=frequency, s=s, z0=Z0)
+    block = skrf.Network(frequency=frequency, s=series_block(freq, deck_capacitance(deck, "Cblock")),
+                         z0=Z0)
+    load = skrf.Network(frequency=frequency, s=shunt_block(freq, deck_capacitance(deck, "Cmixer")),
+                        z0=Z0)
+    network = measured ** block.inv ** load.inv
+    network.comments = comments
+    return network
+
+
+def write_s2p(root=runs.ROOT, output=S2P, run=None):
+    config = runs.read_config(Path(root) / runs.CONFIG, root)
+    corners = runs.corners_of(config)
+    revision = runs.tree_revision(root)
+    folder = Path(run) if run else runs.run_sim("stability", list(corners), root)
+    if run:
+        revision = "unknown (an existing run folder was given)"
+    output.mkdir(parents=True, exist_ok=True)
+    described = runs.configured_netlist(config)
+    if described == "extracted core":
+        described += " (capacitance only)"
+    for name, corner in corners.items():
+        deck = folder / name / "run.sp"
+        comments = "\n".join([
+            " guestband_lna two-port, port 1 RFIN, port 2 RFOUT, 50 ohm at both ports",
+            f" {described} with the three coils of spice/coil.spice, no mixer load",
+            f" corner {name}: {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, "
+            f"res {corner['res']}, cap {corner['cap']}",
+            f" signoff sim {runs.CONFIG} stability, revision {revision}, written by {GENERATOR}",
+            f" the {deck_capacitance(deck, 'Cblock') * 1e9:g} nF DC block at port 2 and the "
+            f"{deck_capacitance(deck, 'Cmixer') * 1e15:g} fF mixer load of the bench are taken "
+            "out of the data",
+        ])
+        network = amplifier_network(folder / name, comments)
+        network.name = f"guestband_lna_{name}"
+        path = output / f"{network.name}.s2p"
+        path.write_text(network.write_touchstone(return_string=True, skrf_comment=False, form="ri"))
+        print(f"wrote {path}")
+
+
+# TRANSIENT BENCHES
 
 def _check_span(time, edge, name, block):
     reference = edge + REFERENCE_DELAY
@@ -266,6 +362,84 @@ def band_figures(folder, rise, fall):
     return figures
 
 
+# LARGE SIGNALS
+
+LARGE_LEAD = 2e-9               # tone-free lead-in at the start of every run
+LARGE_START = 32e-9             # 30 ns after the tones start
+COMMON_PERIOD = 3 / F_LOW       # 3 periods at 915 MHz are 8 at 2.44 GHz
+LARGE_COMMON_PERIODS = 6
+GNSS_PERIODS = 30
+LEAD_SKIP = 0.2e-9              # the first steps of the lead-in are left out
+BIAS_TOLERANCE = 0.1            # lead-in current against the op
+SMALL_OPEN = 4e-3               # V open circuit, -44 dBm available
+LARGE_RUNS = {
+    # run: (wanted tone, its open-circuit amplitude, figure)
+    "block_by_915": (F_HIGH, SMALL_OPEN, "change_2440_by_915_m30_db"),
+    "block_by_2440": (F_LOW, SMALL_OPEN, "change_915_by_2440_m30_db"),
+    "alone_915": (F_LOW, 35.57e-3, "change_915_m25_db"),
+    "alone_2440": (F_HIGH, 35.57e-3, "change_2440_m25_db"),
+}
+GNSS_RUNS = {
+    "block_by_915": (F_GNSS, SMALL_OPEN, "change_1575_by_915_m30_db"),
+    "block_by_2440": (F_GNSS, SMALL_OPEN, "change_1575_by_2440_m30_db"),
+}
+
+
+def _large_run(folder, run):
+    data = read_wrdata(Path(folder) / f"large_{run}.txt", ["time", "v(rfout)", "i(Vdd)"])
+    return np.real(data["time"]), np.real(data["v(rfout)"]), -1e3 * np.real(data["i(Vdd)"])
+
+
+def _op_current(folder):
+    data = read_wrdata(Path(folder) / "large_op.txt", ["idd_op_ma"])
+    current = float(np.real(data["idd_op_ma"][0]))
+    if not current > 0:
+        raise PostError(f"op supply current is {current:.4g} mA")
+    return current
+
+
+def large_gains(folder, runs, reader, window):
+    """Gain changes in dB against the reference run, and each run's rectified current.
+
+    The bias is judged in each run's tone-free lead-in. The rectified current is the rise of
+    the mean supply current in the window over the lead-in, in percent of the op current.
+    """
+    t0, t1 = window
+    op_ma = _op_current(folder)
+    figures = {"idd_op_ma": op_ma}
+    records = {}
+    for run in ("reference",) + tuple(runs):
+        time, out, current = _large_run(folder, run)
+        lead = measure.window_mean(time, current, LEAD_SKIP, LARGE_LEAD)
+        if abs(lead / op_ma - 1) > BIAS_TOLERANCE:
+            raise PostError(f"run {run}: lead-in supply current {lead:.4g} mA against "
+                            f"{op_ma:.4g} mA at the op")
+        if time[-1] < t1:
+            raise PostError(f"run {run} ends at {time[-1]:.6g} s, before the window's end")
+        records[run] = time, out, measure.window_mean(time, current, t0, t1) - lead
+    reference_time, reference_out, _ = records["reference"]
+    for tone in sorted({tone for tone, _, _ in runs.values()}):
+        small = reader(reference_time, reference_out, tone, t0, t1) / (SMALL_OPEN / 2)
+        figures[f"gain_{tone / 1e6:.0f}_small_db"] = 20 * math.log10(small)
+    for run, (tone, amplitude, name) in runs.items():
+        time, out, rise = records[run]
+        small = reader(reference_time, reference_out, tone, t0, t1) / (SMALL_OPEN / 2)
+        large = reader(time, out, tone, t0, t1) / (amplitude / 2)
+        figures[name] = 20 * math.log10(large / small)
+        figures[f"rectified_{run}_pct"] = 100 * rise / op_ma
+    return figures
+
+
+def large_figures(folder):
+    window = LARGE_START, LARGE_START + LARGE_COMMON_PERIODS * COMMON_PERIOD
+    return large_gains(folder, LARGE_RUNS, measure.tone_amplitude, window)
+
+
+def gnss_large_figures(folder):
+    window = LARGE_START, LARGE_START + GNSS_PERIODS / F_GNSS
+    return large_gains(folder, GNSS_RUNS, measure.windowed_amplitude, window)
+
+
 def _at(freq, values, centre, what):
     index = np.flatnonzero(np.isclose(freq, centre, rtol=1e-6, atol=0.0))
     if index.size != 1:
@@ -425,17 +599,32 @@ def _parser():
     command.add_argument("--rise", type=float, required=True, help="BAND rising edge in s")
     command.add_argument("--fall", type=float, required=True, help="BAND falling edge in s")
 
+    for name in ("large", "large_gnss"):
+        folder_argument(commands.add_parser(name))
+
     command = commands.add_parser("noise")
     folder_argument(command)
     command.add_argument("--temp-c", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                          help="simulation temperature in C, $SIGNOFF_TEMP when left out")
     command.add_argument("--budget", action="store_true",
                          help="also print the F - 1 terms of each group from noise_terms.txt")
+
+    command = commands.add_parser("s2p")
+    command.add_argument("--run", type=Path,
+                         help="an existing stability run folder, in place of a new run")
+    command.add_argument("--output", type=Path, default=S2P)
     return parser
 
 
 def main(argv=None):
     arguments = _parser().parse_args(argv)
+    if arguments.command == "s2p":
+        try:
+            write_s2p(runs.ROOT, arguments.output, arguments.run)
+        except (runs.RunError, SpiceDataError, measure.MeasureError, PostError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
     if not arguments.folder:
         print("error: no bench folder given and SIGNOFF_DIR is unset", file=sys.stderr)
         return 2
@@ -448,6 +637,10 @@ def main(argv=None):
             figures = rewake_figures(arguments.folder, arguments.edge)
         elif arguments.command == "function":
             figures = function_figures(arguments.folder, arguments.edge)
+        elif arguments.command == "large":
+            figures = large_figures(arguments.folder)
+        elif arguments.command == "large_gnss":
+            figures = gnss_large_figures(arguments.folder)
         elif arguments.command == "band":
             figures = band_figures(arguments.folder, arguments.rise, arguments.fall)
         else:

@@ -58,7 +58,10 @@ module guestband_lna(rfin, rfout, vss);
     // LOAD
     parameter real r_load = 150 from (0:inf);
 
-    real vgs, id, id2;
+    // OUTPUT LIMIT, the supply at the corner
+    parameter real v_dd = 1.8 from (0:inf);
+
+    real vgs, law, square, id, id2;
 
     analog begin
         // input network
@@ -88,9 +91,22 @@ module guestband_lna(rfin, rfout, vss);
         I(ls_x, vss) <+ V(ls_x, vss)/(coil_a*ls) + white_noise(4*`P_K*$temperature/(coil_a*ls), "ls_series");
         I(ns, vss) <+ V(ns, vss)*coil_b/ls + white_noise(4*`P_K*$temperature*coil_b/ls, "ls_parallel");
 
-        // M1: drain current with its cubic term, from the cascode node into NS
+        // M1: drain current from the cascode node into NS
+        // The law has exactly g3 as its third-order term and stays monotonic for either sign.
         vgs = V(ng, ns);
-        id = gm*vgs + g3*vgs*vgs*vgs + gmbs*V(vss, ns) + gds*V(mid, ns);
+        if (g3 < 0)
+            law = gm*vgs/sqrt(1 - 2*g3/gm*vgs*vgs);
+        else
+            law = gm*vgs + g3*vgs*vgs*vgs;
+
+        // The signal current is held within VDD/(2 RL) either way. Under a large tone M1's
+        // rectified current takes the mean of RFOUT to about mid-rail, and below the knee of
+        // M2 the stack still conducts in triode, so the swing spans both rails.
+        // x/(1 + (x/L)^8)^(1/8) has slope 1 and no term of order 2 to 8 at zero, so the cubic
+        // stays the only third-order term. guestband/model.py limits the same way and must
+        // follow any change here.
+        square = law*law*(2*r_load/v_dd)*(2*r_load/v_dd);
+        id = law/pow(1 + square*square*square*square, 0.125) + gmbs*V(vss, ns) + gds*V(mid, ns);
         I(mid, ns) <+ id + white_noise(4*`P_K*$temperature*gamma*gm, "drain");
         I(ng, ns) <+ cgs*ddt(V(ng, ns));
         I(ng, mid) <+ cgd*ddt(V(ng, mid));

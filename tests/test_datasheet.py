@@ -1,24 +1,26 @@
 import hashlib
-import math
+import re
+import shutil
 import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import klayout.db
-import numpy as np
 import pytest
 
-from guestband import datasheet, model
+from guestband import datasheet, model, results, runs
 from guestband.datasheet import DatasheetError
+from guestband.results import ResultsError
+from guestband.runs import RunError
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
 
 
 def case_rows(values=None):
-    config = datasheet.read_config(CASE / "config.toml", CASE)
-    report = datasheet.read_json(CASE / "report.json")
+    config = runs.read_config(CASE / "config.toml", CASE)
+    report = runs.read_json(CASE / "report.json")
     values = datasheet.read_values(values or CASE / "values.csv")
-    pending = datasheet.read_pending(CASE / "pending")
+    pending = runs.read_pending(CASE / "pending")
     return {row.name: row for row in datasheet.spec_rows(config, report, values, pending)}
 
 
@@ -76,12 +78,12 @@ def test_row_without_figure_or_pending_fails(tmp_path):
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
-    with pytest.raises(DatasheetError):
-        datasheet.read_json(tmp_path / "report.json")
+    with pytest.raises(RunError):
+        runs.read_json(tmp_path / "report.json")
     garbled = tmp_path / "report.json"
     garbled.write_text((CASE / "report.json").read_text()[:-40])
-    with pytest.raises(DatasheetError):
-        datasheet.read_json(garbled)
+    with pytest.raises(RunError):
+        runs.read_json(garbled)
     values = tmp_path / "values.csv"
     values.write_text((CASE / "values.csv").read_text().replace("12.5", "12.5x", 1))
     with pytest.raises(DatasheetError):
@@ -101,9 +103,9 @@ def test_run_revision_follows_the_inputs(tmp_path):
     digest = hashlib.sha256(b"* deck\n").hexdigest()
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, check=True,
                           capture_output=True, text=True).stdout.strip()
-    _, revision = datasheet.run_revision({"deck.sp": digest}, tmp_path)
+    _, revision = runs.run_revision({"deck.sp": digest}, tmp_path)
     assert revision == head
-    sentence, revision = datasheet.run_revision({"deck.sp": "0" * 64}, tmp_path)
+    sentence, revision = runs.run_revision({"deck.sp": "0" * 64}, tmp_path)
     assert revision is None and "deck.sp" in sentence
 
 
@@ -117,44 +119,10 @@ def test_run_is_named_by_command_and_revision_only(tmp_path):
     assert str(tmp_path) not in text and "build/" not in text
 
 
-# SWEEP, WAKE AND MODEL FILES
-
-def test_missing_or_garbled_sweep_fails(tmp_path):
-    corners = {"tt": {"temp": 27.0}}
-    with pytest.raises(DatasheetError):
-        datasheet.corner_curves(tmp_path, corners)
-    (tmp_path / "tt").mkdir()
-    (tmp_path / "tt" / "sweep_ac.txt").write_text(" frequency gamma gamma transfer\n 1e9 0.1 x 2\n")
-    (tmp_path / "tt" / "sweep_noise.txt").write_text(" frequency onoise_psd\n 1e9 1e-18\n")
-    with pytest.raises(DatasheetError):
-        datasheet.corner_curves(tmp_path, corners)
-
-
-def test_missing_wake_fails(tmp_path):
-    with pytest.raises(DatasheetError):
-        datasheet.wake_curves(tmp_path, 0.2e-6)
-
-
-def test_two_tone_lines_meet_at_iip3():
-    record = datasheet.read_two_tone(CASE / "model" / "tt" / "model_iip3.json")
-    fundamental, im3 = datasheet.intercept_lines(record, np.array([-40.0, -10.0]))
-    assert fundamental == pytest.approx([-22.0, 8.0])
-    assert im3 == pytest.approx([-82.0, 8.0])
-
-
-def test_garbled_two_tone_fails(tmp_path):
-    text = (CASE / "model" / "tt" / "model_iip3.json").read_text()
-    path = tmp_path / "model_iip3.json"
-    path.write_text(text.replace('"iip3_dbm": -10.0,', ""))
-    with pytest.raises(DatasheetError):
-        datasheet.read_two_tone(path)
-    path.write_text(text.replace("-82.0", '"x"'))
-    with pytest.raises(DatasheetError):
-        datasheet.read_two_tone(path)
-
+# MODEL CARD
 
 def test_model_line():
-    name, module, params = datasheet.read_model_line(CASE / "model" / "tt" / "model.txt")
+    name, module, params = runs.read_model_line(CASE / "model" / "tt" / "model.txt")
     assert (name, module) == ("lna", "guestband_lna")
     assert list(params) == ["gm", "cgs", "r_load", "lg", "l1", "cc", "g_na", "c_out", "gamma",
                             "g3"]
@@ -163,13 +131,13 @@ def test_model_line():
 
 def test_card_names_the_source_of_each_parameter():
     for corner, gm in (("tt", 0.0631), ("ss_cold", 0.0702)):
-        name, module, params, sources = datasheet.read_model_card(
+        name, module, params, sources = runs.read_model_card(
             CASE / "model" / corner / "model.txt")
         assert (name, module, params["gm"]) == ("lna", "guestband_lna", gm)
         assert list(sources) == list(params)
         assert [sources[key] for key in ("gm", "r_load", "lg", "cc", "g_na", "gamma", "g3")] == [
             "operating point", "operating point", "drawn", "drawn", "fitted", "fitted", "fitted"]
-    assert datasheet.CARD_SOURCES == tuple(source for source, _ in model.SOURCES)
+    assert runs.CARD_SOURCES == tuple(source for source, _ in model.SOURCES)
 
 
 @pytest.mark.parametrize("change", [
@@ -189,12 +157,12 @@ def test_missing_or_garbled_source_lines_fail(tmp_path, change):
     assert change[0] in text
     path = tmp_path / "model.txt"
     path.write_text(text.replace(*change))
-    with pytest.raises(DatasheetError):
-        datasheet.read_model_card(path)
+    with pytest.raises(RunError):
+        runs.read_model_card(path)
 
 
 def test_card_table_gives_value_and_source():
-    card = datasheet.read_model_card(CASE / "model" / "tt" / "model.txt")
+    card = runs.read_model_card(CASE / "model" / "tt" / "model.txt")
     lines = "\n".join(datasheet.model_use(card + (["rfin", "rfout", "vss"],))).splitlines()
     rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.split("|")[2:-1]]
             for line in lines if line.startswith("| ")}
@@ -208,58 +176,12 @@ def test_card_table_gives_value_and_source():
 def test_module_ports(tmp_path):
     path = tmp_path / "lna.va"
     path.write_text('`include "disciplines.vams"\nmodule guestband_lna(rfin, rfout, vss);\nendmodule\n')
-    assert datasheet.module_ports(path, "guestband_lna") == ["rfin", "rfout", "vss"]
-    with pytest.raises(DatasheetError):
-        datasheet.module_ports(path, "other")
+    assert runs.module_ports(path, "guestband_lna") == ["rfin", "rfout", "vss"]
+    with pytest.raises(RunError):
+        runs.module_ports(path, "other")
 
 
-# COILS, TOUCHSTONE AND LAYOUT
-
-def test_dc_block_and_mixer_load_are_taken_out(tmp_path):
-    freq = np.array([0.1e9, 1e9, 5e9])
-    resistance, capacitance, load = 30.0, 1e-9, 100e-15
-
-    def series(impedance):
-        return [impedance / (impedance + 100), 2 * 50 / (impedance + 100)]
-
-    # a series resistor, then the mixer load to ground, then the DC block, as the bench has them
-    frequency = datasheet.skrf.Frequency.from_f(freq, unit="Hz")
-    reflect, through = series(resistance + 0j)
-    device = np.tile(np.array([[reflect, through], [through, reflect]]), (3, 1, 1))
-    whole = datasheet.skrf.Network(frequency=frequency, s=device, z0=50)
-    for part in (datasheet.shunt_block(freq, load), datasheet.series_block(freq, capacitance)):
-        whole = whole ** datasheet.skrf.Network(frequency=frequency, s=part, z0=50)
-    lines = [" frequency" + "".join(f" {name} {name}" for name in ("S_1_1", "S_1_2", "S_2_1",
-                                                                    "S_2_2"))]
-    for index, f in enumerate(freq):
-        fields = [f] + [part for value in whole.s[index].ravel()
-                        for part in (value.real, value.imag)]
-        lines.append(" ".join(f"{field:.12e}" for field in fields))
-    (tmp_path / "sparams.txt").write_text("\n".join(lines) + "\n")
-    (tmp_path / "run.sp").write_text("* deck\nCmixer rfout 0 100f\nCblock rfout p2 1n\n")
-    network = datasheet.amplifier_network(tmp_path)
-    expected = series(resistance + 0j)
-    assert network.s[:, 0, 0] == pytest.approx(np.full(3, expected[0]), abs=1e-9)
-    assert network.s[:, 1, 0] == pytest.approx(np.full(3, expected[1]), abs=1e-9)
-    assert network.s[:, 1, 1] == pytest.approx(np.full(3, expected[0]), abs=1e-9)
-
-
-def test_shunt_capacitor_of_known_admittance():
-    # omega*C*50 = 2, so Y*z0 = 2j
-    freq = np.array([1e9])
-    capacitance = 2 / (2 * math.pi * 1e9 * 50)
-    s = datasheet.shunt_block(freq, capacitance)[0]
-    assert s[0, 0] == pytest.approx(-2j / (2 + 2j))
-    assert s[1, 0] == pytest.approx(2 / (2 + 2j))
-    assert abs(s[0, 0]) ** 2 + abs(s[1, 0]) ** 2 == pytest.approx(1)
-
-
-def test_dc_block_and_load_must_be_named(tmp_path):
-    (tmp_path / "run.sp").write_text("* deck\nCblock rfout p2 1n\n")
-    assert datasheet.deck_capacitance(tmp_path / "run.sp", "Cblock") == pytest.approx(1e-9)
-    with pytest.raises(DatasheetError):
-        datasheet.deck_capacitance(tmp_path / "run.sp", "Cmixer")
-
+# LAYOUT
 
 def write_gds(path, boxes, tops=("flat",)):
     layout = klayout.db.Layout()
@@ -318,7 +240,7 @@ def table_cells(text):
 
 def test_centre_table_sets_the_model_beside_the_transistors():
     for order in (["tt", "ss_cold"], ["ss_cold", "tt"]):
-        figures = datasheet.model_figures(CASE / "model", order)
+        figures = runs.model_figures(CASE / "model", order)
         cells, corners = table_cells(datasheet.model_table(figures))
         assert corners == order
         # gain, S11 and NF at 915 MHz and 2.44 GHz, transistors / model
@@ -331,7 +253,7 @@ def test_centre_table_sets_the_model_beside_the_transistors():
 def test_agreement_table_gives_errors_and_iip3():
     for order in (["tt", "ss_cold"], ["ss_cold", "tt"]):
         cells, corners = table_cells(datasheet.agreement_table(
-            datasheet.model_figures(CASE / "model", order)))
+            runs.model_figures(CASE / "model", order)))
         assert corners == order
         assert cells["tt"] == ["26.85 / 0.238", "17.65 / 0.166", "0.252", "1.49", "-7.77", "3.32",
                                "3.09"]
@@ -340,15 +262,15 @@ def test_agreement_table_gives_errors_and_iip3():
 
 
 def test_bench_figures_must_all_be_there_and_readable():
-    figures = datasheet.read_bench_figures(CASE / "model" / "tt" / "command.log", ["im3_slope"])
+    figures = runs.read_bench_figures(CASE / "model" / "tt" / "command.log", ["im3_slope"])
     assert figures["iip3_2440_dbm"] == pytest.approx(3.32212)
-    with pytest.raises(DatasheetError):
-        datasheet.read_bench_figures(CASE / "model" / "ss_cold" / "command_short.log",
-                                     ["iip3_2440_dbm"])
-    with pytest.raises(DatasheetError):
-        datasheet.read_bench_figures(CASE / "model" / "ss_cold" / "command_garbled.log", [])
-    with pytest.raises(DatasheetError):
-        datasheet.read_bench_figures(CASE / "model" / "ff_hot" / "command.log", [])
+    with pytest.raises(RunError):
+        runs.read_bench_figures(CASE / "model" / "ss_cold" / "command_short.log",
+                                ["iip3_2440_dbm"])
+    with pytest.raises(RunError):
+        runs.read_bench_figures(CASE / "model" / "ss_cold" / "command_garbled.log", [])
+    with pytest.raises(RunError):
+        runs.read_bench_figures(CASE / "model" / "ff_hot" / "command.log", [])
 
 
 def test_old_bench_log_without_the_model_own_figures_fails(tmp_path):
@@ -356,8 +278,8 @@ def test_old_bench_log_without_the_model_own_figures_fails(tmp_path):
     text = (CASE / "model" / "tt" / "command.log").read_text()
     (tmp_path / "tt" / "command.log").write_text(
         "".join(line for line in text.splitlines(True) if not line.startswith("model_s11_2440")))
-    with pytest.raises(DatasheetError):
-        datasheet.model_figures(tmp_path, ["tt"])
+    with pytest.raises(RunError):
+        runs.model_figures(tmp_path, ["tt"])
 
 
 # IIP3 CHECK
@@ -367,9 +289,9 @@ CHECK_CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_1v62"]
 
 def test_iip3_check_table_is_read():
     text = (CASE / "iip3-check.md").read_text()
-    assert datasheet.iip3_check_revision(text, "check") == "1a2b3c4"
-    lines = {line.corner: line for line in datasheet.iip3_check_lines(text, "check",
-                                                                       CHECK_CORNERS)}
+    assert results.iip3_check_revision(text, "check") == "1a2b3c4"
+    lines = {line.corner: line for line in results.iip3_check_lines(text, "check",
+                                                                     CHECK_CORNERS)}
     assert list(lines) == ["tt", "ss_cold", "ss_hot", "ff_hot"]
     assert lines["tt"].iip3 == {-30.0: 1.5, -20.0: 2.0, -10.0: 4.0}
     assert (lines["tt"].slopes, lines["tt"].model, lines["tt"].far) == ([2.9, 2.62], 3.25, [])
@@ -403,14 +325,14 @@ HOT_REMARK = "transistors' IM3 slope 4.00 / 2.10 is far from 3: transistors -5.1
 def test_garbled_iip3_check_fails(change):
     text = (CASE / "iip3-check.md").read_text()
     assert change[0] in text
-    with pytest.raises(DatasheetError):
-        datasheet.iip3_check_lines(text.replace(*change), "check", CHECK_CORNERS)
+    with pytest.raises(ResultsError):
+        results.iip3_check_lines(text.replace(*change), "check", CHECK_CORNERS)
 
 
 def test_iip3_check_without_its_generated_line_fails():
     text = (CASE / "iip3-check.md").read_text().replace("at revision 1a2b3c4", "at 1a2b3c4")
-    with pytest.raises(DatasheetError):
-        datasheet.iip3_check_revision(text, "check")
+    with pytest.raises(ResultsError):
+        results.iip3_check_revision(text, "check")
 
 
 def committed_tree(tmp_path):
@@ -491,7 +413,7 @@ def test_garbled_iip3_check_of_this_revision_fails(tmp_path):
     sources = check_sources(tmp_path, head, head)
     path = tmp_path / datasheet.IIP3_CHECK
     path.write_text(path.read_text().replace("| -2.00 | +3.10 |", "| -2.00 |"))
-    with pytest.raises(DatasheetError):
+    with pytest.raises(ResultsError):
         datasheet.iip3_check_text(sources, CHECK_CORNERS)
 
 
@@ -508,3 +430,118 @@ def test_open_items_list_every_part_left_in_pending_but_not_the_rows():
     assert "- fault-model: not built" in text
     assert "gain_915" not in text
     assert datasheet.open_items({}) == ""
+
+
+# LARGE SIGNALS
+
+LARGE = CASE / "large"
+LARGE_FIGURES = [(bench, name)
+                 for bench, name, *_ in datasheet.LARGE_ROWS + datasheet.MODEL_LARGE_ROWS]
+
+
+def large_sources(tmp_path, values=None, config=None):
+    (tmp_path / "doc" / "plots").mkdir(parents=True, exist_ok=True)
+    (tmp_path / "doc" / "plots" / "blocking.png").write_bytes(b"\x89PNG\r\n\x1a\n")
+    return SimpleNamespace(root=tmp_path, revision="0f0f0f0", run_revision="1a2b3c4",
+                           report={"verdict": "SIGNOFF PASS", "version": "1.6c"},
+                           config=runs.read_config(config or LARGE / "config.toml", LARGE),
+                           values=datasheet.read_values(values or LARGE / "values.csv"))
+
+
+def large_cells(text):
+    """{(row, from): [cell a corner, unit]} of the tables of the large-signal section."""
+    cells = {}
+    for line in text.splitlines():
+        if line.startswith("| ") and not line.startswith("| Row |"):
+            row, source, *rest = [cell.strip() for cell in line.split("|")[1:-1]]
+            cells[(row, source)] = rest
+    return cells
+
+
+def test_large_section_gives_every_figure_with_its_source(tmp_path):
+    text = datasheet.large_text(large_sources(tmp_path), tmp_path, LARGE)
+    cells = large_cells(text)
+    assert "| Row | From | tt | ss_hot | ss_cold | ff_hot | ff_hot_1v62 | Unit |" in text
+    assert cells[("2.44 GHz gain change, 915 MHz CW at -30 dBm", "extracted core")] == [
+        "-0.04", "-0.06", "-0.03", "-0.07", "-0.09", "dB"]
+    assert cells[("BAND high, 1575.42 MHz gain change, 2.44 GHz CW at -30 dBm",
+                  "extracted core")][0] == "-0.03"
+    assert cells[("Supply current rise, 915 MHz CW at -30 dBm", "extracted core")][4:] == [
+        "1.30", "%"]
+    assert cells[("915 MHz gain change, alone at -15 dBm", "extracted core")][0] == "-0.52"
+    assert cells[("915 MHz gain change, alone at -15 dBm", "model")][0] == "-0.48"
+    assert cells[("Model against transistors, 915 MHz CW at -20 dBm",
+                  "model against extracted core")] == ["0.03", "0.03", "0.02", "0.04", "0.05", "dB"]
+    assert cells[("Input 1 dB compression point, 2.44 GHz", "model")][2] == "-9.40"
+    assert len(cells) == len(LARGE_FIGURES)
+    assert "![Gain compression at 915 MHz and 2.44 GHz](plots/compression.png)" in text
+    assert "(plots/blocking.png)" in text and "`make blocking` from the model" in text
+    assert (tmp_path / "compression.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("bench, name", LARGE_FIGURES)
+def test_large_section_without_a_figure_fails(tmp_path, bench, name):
+    benches = tmp_path / "benches"
+    shutil.copytree(LARGE, benches)
+    config = runs.read_config(LARGE / "config.toml", LARGE)
+    rows = {spec["name"] for spec in config["spec"] if spec["figure"] == f"{bench}.{name}"}
+    values = benches / "values.csv"
+    lines = values.read_text().splitlines(True)
+    values.write_text("".join(line for line in lines if line.split(",")[0] not in rows
+                              or not line.split(",")[1] == "ss_cold"))
+    for log in (benches / bench / "ss_cold").glob("*.log"):
+        log.write_text("".join(line for line in log.read_text().splitlines(True)
+                               if not line.startswith(f"{name} =")))
+    with pytest.raises(DatasheetError, match=f"{bench}.{name} at ss_cold"):
+        datasheet.large_text(large_sources(tmp_path, values), tmp_path, benches)
+
+
+def test_large_section_reads_a_figure_without_a_row_from_the_bench_log(tmp_path):
+    text = (LARGE / "config.toml").read_text()
+    config = tmp_path / "config.toml"
+    config.write_text(text.replace('figure = "large_gnss.change_1575_by_915_m30_db"',
+                                   'figure = "large_gnss.other_db"'))
+    with pytest.raises(DatasheetError, match=re.escape("large_gnss.change_1575_by_915_m30_db at tt")):
+        datasheet.large_text(large_sources(tmp_path, config=config), tmp_path, LARGE)
+    with pytest.raises(DatasheetError, match=re.escape("no [[spec]] row reads large.other_db")):
+        datasheet.bench_figure(runs.read_config(LARGE / "config.toml", LARGE), [], "large",
+                               "other_db", "tt")
+
+
+def test_large_section_takes_a_figure_read_by_two_rows_once(tmp_path):
+    values = tmp_path / "values.csv"
+    text = (LARGE / "values.csv").read_text()
+    datasheet.large_text(large_sources(tmp_path), tmp_path, LARGE)
+    values.write_text(text.replace("compression_915_stretch,tt,-0.058,",
+                                   "compression_915_stretch,tt,-0.07,"))
+    with pytest.raises(DatasheetError, match="2 distinct figures of large.change_915_m25_db at tt"):
+        datasheet.large_text(large_sources(tmp_path, values), tmp_path, LARGE)
+
+
+def test_large_section_without_the_blocking_curve_fails(tmp_path):
+    sources = large_sources(tmp_path)
+    (tmp_path / "doc" / "plots" / "blocking.png").unlink()
+    with pytest.raises(DatasheetError, match="make blocking"):
+        datasheet.large_text(sources, tmp_path, LARGE)
+
+
+def test_large_section_with_a_curve_of_another_run_fails(tmp_path):
+    benches = tmp_path / "benches"
+    shutil.copytree(LARGE, benches)
+    log = benches / "model" / "ff_hot" / "command.log"
+    log.write_text(log.read_text().replace("model_p1db_2440_dbm = -10.6",
+                                           "model_p1db_2440_dbm = -10.5"))
+    with pytest.raises(DatasheetError, match="P1dB at 2440"):
+        datasheet.large_text(large_sources(tmp_path), tmp_path, benches)
+
+
+def test_large_section_without_a_compression_record_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(LARGE, run)
+    (run / "model" / "ff_hot" / "model_compression.json").unlink()
+    with pytest.raises(RunError, match="ff_hot"):
+        datasheet.large_text(large_sources(tmp_path), tmp_path, run)
+    shutil.copy(run / "model" / "tt" / "model_compression.json",
+                run / "model" / "ff_hot" / "model_compression.json")
+    with pytest.raises(DatasheetError, match="says corner tt, lies under ff_hot"):
+        datasheet.large_text(large_sources(tmp_path), tmp_path, run)

@@ -146,6 +146,61 @@ def test_tone_amplitude_rejects_garbled_waveforms():
         measure.tone_amplitude(t, x[:-1], F_LOW, 1.0e-6, 1.2e-6)
 
 
+F_GNSS = 1575.42e6
+
+
+def fixed_step_time():
+    """The grid of a run with TMAX equal to its 20 ps step. On a jittered grid a strong blocker's
+    interpolation error spreads over every frequency, which no window can remove."""
+    return np.arange(3001) * 20e-12
+
+
+def blocked(t, wanted, blocker, blocker_freq):
+    return (0.4 + wanted * np.sin(2 * np.pi * F_GNSS * t + 0.3)
+            + blocker * np.sin(2 * np.pi * blocker_freq * t - 0.7))
+
+
+@pytest.mark.parametrize("blocker_freq", [F_LOW, F_HIGH])
+def test_windowed_amplitude_reads_a_tone_under_a_blocker_100_times_larger(blocker_freq):
+    t = fixed_step_time()
+    t0, t1 = 30e-9, 30e-9 + 30 / F_GNSS
+    alone = measure.windowed_amplitude(t, blocked(t, 3e-3, 0.0, blocker_freq), F_GNSS, t0, t1)
+    under = measure.windowed_amplitude(t, blocked(t, 3e-3, 0.3, blocker_freq), F_GNSS, t0, t1)
+    # the linear interpolant of 20 ps steps loses about 0.3% at 1.6 GHz, in both alike
+    assert alone == pytest.approx(3e-3, rel=5e-3)
+    assert under == pytest.approx(alone, rel=1e-3)
+
+
+def test_windowed_amplitude_scales_with_the_tone():
+    t = fixed_step_time()
+    t0, t1 = 30e-9, 30e-9 + 30 / F_GNSS
+    small = measure.windowed_amplitude(t, blocked(t, 3e-3, 0.1, F_LOW), F_GNSS, t0, t1)
+    large = measure.windowed_amplitude(t, blocked(t, 6e-3, 0.1, F_LOW), F_GNSS, t0, t1)
+    assert large / small == pytest.approx(2.0, rel=1e-3)
+
+
+def test_windowed_amplitude_rejects_a_part_period_or_garbled_record():
+    t = fixed_step_time()
+    x = blocked(t, 3e-3, 0.1, F_LOW)
+    with pytest.raises(MeasureError, match="whole"):
+        measure.windowed_amplitude(t, x, F_GNSS, 30e-9, 30e-9 + 30.5 / F_GNSS)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.windowed_amplitude(t, x, F_GNSS, 30e-9, 30e-9 + 60 / F_GNSS)
+    x[50] = np.inf
+    with pytest.raises(MeasureError):
+        measure.windowed_amplitude(t, x, F_GNSS, 30e-9, 30e-9 + 30 / F_GNSS)
+
+
+def test_window_mean_of_a_step_and_a_ramp():
+    t = np.linspace(0.0, 4.0, 401)
+    assert measure.window_mean(t, np.where(t < 2.0, 1.0, 3.0), 1.0, 3.0) == pytest.approx(2.0, abs=0.02)
+    assert measure.window_mean(t, 2 * t, 1.0, 2.0) == pytest.approx(3.0, rel=1e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, t, 3.0, 1.0)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, t, 1.0, 5.0)
+
+
 def test_period_average_of_a_ramp_under_a_tone():
     period = 1 / F_HIGH
     t = jittered_time(0.0, 100 * period, period / 40)

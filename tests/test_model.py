@@ -22,7 +22,9 @@ WIRING = dict(c_rfin=40e-15, g_na=2.4e-4, c_na=90e-15, c_nb=10e-15, c_ng=30e-15,
               c_mid=6e-15, c_out=80e-15, c_rfin_na=30e-15, c_nb_ng=55e-15, c_ng_ns=22e-15,
               c_ng_mid=17e-15, c_ns_mid=70e-15, c_mid_rfout=36e-15)
 FIXED = dict(COILS, cc=5.45e-12, c1=1.17e-12, **OP)
-KNOWN = dict(FIXED, **WIRING, g3=-0.5, gamma=1.5)
+LIMIT = dict(v_dd=1.8)                      # 6 mA either way through 150 ohm
+UNLIMITED = dict(v_dd=2e3)                  # near 7 A
+KNOWN = dict(FIXED, **WIRING, **LIMIT, g3=-0.5, gamma=1.5)
 
 
 def cubic_record(a1, a3, amplitude, low=F1, high=F2, extra=None):
@@ -267,10 +269,22 @@ def test_fit_of_the_cubic_gives_back_a_known_g3():
 
 def test_fit_of_the_cubic_follows_a_strong_expansion():
     levels = [2e-3, 0.0281, 0.0889]
-    strong = dict(KNOWN, g3=40.0)
+    strong = dict(KNOWN, **UNLIMITED, g3=40.0)
     gains = [abs(model.fundamental(strong, model.F_HIGH, level)[0]) / level for level in levels]
     assert 20 * math.log10(gains[-1] / gains[0]) > 3
-    assert model.fit_cubic(KNOWN, model.F_HIGH, levels, gains) == pytest.approx(40.0, rel=0.02)
+    assert model.fit_cubic(dict(strong, g3=0.0), model.F_HIGH, levels, gains) == pytest.approx(
+        40.0, rel=0.02)
+
+
+def test_fit_of_the_cubic_sees_the_limit():
+    # at the largest level the limit takes its share, and the fit leaves it there
+    levels = [2e-3, 0.0281, 0.0889]
+    gains = [abs(model.fundamental(KNOWN, model.F_HIGH, level)[0]) / level for level in levels]
+    unlimited = [abs(model.fundamental(dict(KNOWN, **UNLIMITED), model.F_HIGH, level)[0]) / level
+                 for level in levels]
+    assert 20 * math.log10(unlimited[-1] / gains[-1]) > 0.05
+    assert model.fit_cubic(dict(KNOWN, g3=0.0), model.F_HIGH, levels, gains) == pytest.approx(
+        KNOWN["g3"], rel=0.02)
 
 
 def test_cubic_fit_needs_two_rising_levels():
@@ -282,8 +296,8 @@ def test_cubic_fit_needs_two_rising_levels():
 
 def test_describing_function_follows_the_cubic_without_feedback():
     # with no source coil the gate sees the gate network alone, so the fundamental of
-    # gm*v + g3*v^3 grows by 3/4 g3 |v|^2 exactly
-    params = dict(KNOWN, ls=1e-15, cgd=0.0, c_ng_mid=0.0)
+    # gm*v + g3*v^3 grows by 3/4 g3 |v|^2 exactly while the limit lies far out
+    params = dict(KNOWN, **UNLIMITED, ls=1e-15, cgd=0.0, c_ng_mid=0.0, g3=0.5)
     small_out, small_vgs = model.fundamental(dict(params, g3=0.0), model.F_HIGH, 0.05)
     out, vgs = model.fundamental(params, model.F_HIGH, 0.05)
     expected = 1 + 0.75 * params["g3"] * abs(vgs) ** 2 / params["gm"]
@@ -304,6 +318,200 @@ def test_iip3_levels_check_their_slopes():
                                                              im3_high=rows[0][1]["im3_high"] * 3))]
     with pytest.raises(MeasureError):
         model.iip3_from_levels(flat, 20.0)
+
+
+# LAW AND OUTPUT LIMIT
+
+@pytest.mark.parametrize("g3", [-0.5, 0.3])
+def test_law_has_exactly_g3_as_its_third_order_term(g3):
+    params = dict(KNOWN, g3=g3)
+    assert model.law_g3_ratio(params) == pytest.approx(1.0, abs=1e-6)
+    assert model.third_order_term(lambda v: 2 * v - 3 * v ** 3 + 5 * v ** 5, 0.1) == pytest.approx(
+        -3.0, rel=1e-9)
+
+
+def test_compressing_law_stays_monotonic():
+    vgs = np.linspace(-2.0, 2.0, 4001)
+    current = model.vgs_law(dict(KNOWN, g3=-5.0), vgs)
+    assert np.all(np.diff(current) > 0)
+    # it settles at gm/sqrt(-2 g3/gm) far out
+    assert current[-1] == pytest.approx(KNOWN["gm"] / math.sqrt(10 / KNOWN["gm"]), rel=0.01)
+
+
+@pytest.mark.parametrize("bound", [4e-3, 8e-3])
+def test_limiter_holds_its_bound_with_slope_one_at_zero(bound):
+    current = np.array([-1.0, -10 * bound, -bound, 0.5 * bound, 10 * bound, 1.0])
+    held = model.limit(current, bound)
+    assert np.all(np.abs(held) <= bound)
+    assert np.all(np.abs(held[1:-1]) < np.abs(current[1:-1]))
+    assert held[0] == pytest.approx(-bound, rel=1e-6) and held[-1] == pytest.approx(bound, rel=1e-6)
+    assert held[2] == pytest.approx(-bound * 2 ** (-1 / model.LIMIT_POWER))
+    assert held[3] == pytest.approx(0.5 * bound / (1 + 0.5 ** model.LIMIT_POWER)
+                                    ** (1 / model.LIMIT_POWER))
+    step = 1e-9
+    slope = (model.limit(step, bound) - model.limit(-step, bound)) / (2 * step)
+    assert slope == pytest.approx(1.0, abs=1e-9)
+    assert model.third_order_term(lambda x: model.limit(x, bound), 0.1 * bound) == pytest.approx(
+        0.0, abs=1e-6 / bound ** 2)
+    # a square power would add -1/(2 L^2), which the same reading finds
+    assert model.third_order_term(lambda x: model.limit(x, bound, power=2), 0.1 * bound) \
+        == pytest.approx(-0.5 / bound ** 2, rel=1e-4)
+
+
+def test_describing_function_of_a_hard_limited_sine():
+    bound, amplitude = 1.0, 2.0
+    ratio = bound / amplitude
+    textbook = 2 * amplitude / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio ** 2))
+    clipped = model.fundamental_of(lambda x: np.clip(x, -bound, bound), amplitude)
+    assert clipped == pytest.approx(textbook, rel=1e-3)
+    assert model.fundamental_of(lambda x: x, amplitude) == pytest.approx(amplitude, rel=1e-12)
+    assert model.fundamental_of(lambda x: x ** 3, amplitude) == pytest.approx(
+        0.75 * amplitude ** 3, rel=1e-12)
+
+
+def test_describing_gm_falls_to_the_limit():
+    params = dict(KNOWN, g3=0.0)
+    bound = model.current_bound(params)
+    assert bound == pytest.approx(6e-3)
+    assert model.describing_gm(params, 0.0) == KNOWN["gm"]
+    assert model.describing_gm(params, 1e-4) == pytest.approx(KNOWN["gm"], rel=1e-6)
+    # far past the bound the current is a square wave
+    amplitude = 10.0
+    assert model.describing_gm(params, amplitude) * amplitude == pytest.approx(
+        4 / math.pi * bound, rel=0.01)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 1.15, 0.85])
+def test_law_whose_third_order_term_misses_g3_fails(ratio):
+    params = dict(KNOWN, g3=-0.5)
+    gm = params["gm"]
+    wrong = (lambda v: gm * v / np.sqrt(1 - params["g3"] / gm * v ** 2)) if ratio == 0.5 else (
+        lambda v: gm * v + ratio * params["g3"] * v ** 3)
+    found = model.law_g3_ratio(params, wrong)
+    assert found == pytest.approx(ratio, rel=1e-4)
+    with pytest.raises(ModelError, match="third-order term"):
+        model.check_law(found)
+    model.check_law(model.law_g3_ratio(params, lambda v: gm * v + 1.05 * params["g3"] * v ** 3))
+
+
+def test_limit_needs_a_supply():
+    for garbled in (dict(KNOWN, v_dd=0.0), dict(KNOWN, v_dd=float("nan")),
+                    dict(KNOWN, r_load=-150.0)):
+        with pytest.raises(ModelError, match="VDD and RL"):
+            model.current_bound(garbled)
+    with pytest.raises(KeyError):
+        model.current_bound({name: value for name, value in KNOWN.items() if name != "v_dd"})
+
+
+# LARGE-SIGNAL READING
+
+def tone_run(amplitudes, current=None):
+    """A record on the agreement run's grid with the tones {freq: amplitude} from the lead-in."""
+    time = np.append(np.arange(0, model.AGREE_STOP, model.AGREE_STEP), model.AGREE_STOP)
+    out = 1.2 + sum(amplitude * np.sin(2 * np.pi * freq * (time - model.LEAD_IN))
+                    for freq, amplitude in amplitudes.items()) * (time >= model.LEAD_IN)
+    run = {"time": time, "v(rfout)": out}
+    if current is not None:
+        run["i(Vdd)"] = current(time)
+    return run
+
+
+def test_gain_change_of_known_tones_in_both_bands():
+    reference = tone_run({model.F_LOW: 0.1, model.F_HIGH: 0.03})
+    run = tone_run({model.F_LOW: 0.5, model.F_HIGH: 0.015})
+    # the 915 MHz tone has ten times the drive and five times the output: -6.02 dB
+    assert model.gain_change_db(run, reference, model.F_LOW, 10.0, 1.0) == pytest.approx(
+        20 * math.log10(0.5), abs=1e-3)
+    assert model.gain_change_db(run, reference, model.F_HIGH, 1.0, 1.0) == pytest.approx(
+        20 * math.log10(0.5), abs=1e-3)
+    assert model.gain_change_db(reference, run, model.F_HIGH, 1.0, 1.0) == pytest.approx(
+        20 * math.log10(2.0), abs=1e-3)
+    with pytest.raises(ModelError, match="no tone"):
+        model.gain_change_db(run, reference, model.F_LOW, 0.0, 1.0)
+    short = {name: values[:-200] for name, values in run.items()}
+    with pytest.raises(MeasureError):
+        model.gain_change_db(short, reference, model.F_LOW, 1.0, 1.0)
+
+
+def supply(lead_ma, window_ma):
+    def current(time):
+        return np.where(time < model.LEAD_IN + 10e-9, -lead_ma, -window_ma) * 1e-3
+    return current
+
+
+def test_lead_in_and_rectified_current_of_a_known_supply():
+    run = tone_run({model.F_LOW: 0.5}, supply(4.4, 5.28))
+    lead, window = model.supply_means(run)
+    assert lead == pytest.approx(4.4) and window == pytest.approx(5.28)
+    percent, milliamps = model.rectified(run)
+    assert percent == pytest.approx(20.0) and milliamps == pytest.approx(0.88)
+    low = tone_run({model.F_LOW: 0.01}, supply(4.0, 4.0))
+    for runs in ({"low": low, "blocked": run}, {"blocked": run, "low": low}):
+        assert model.check_lead_in(runs, 4.3) == pytest.approx(4.0 / 4.3)
+    with pytest.raises(ModelError, match="lead-in of low"):
+        model.check_lead_in({"blocked": run, "low": low}, 4.45)
+
+
+def test_compression_point_between_ladder_steps():
+    levels = [-30.0, -20.0, -10.0, 0.0]
+    assert model.compression_point(levels, [0.0, -0.2, -0.6, -3.0]) == pytest.approx(-10 + 10 / 6)
+    # the first step past -1 dB counts, not a later one
+    assert model.compression_point(levels, [-0.1, -1.5, -0.5, -3.0]) == pytest.approx(
+        -30 + 10 * 0.9 / 1.4)
+
+
+@pytest.mark.parametrize("levels, changes, match", [
+    ([-30.0, -20.0], [0.0, -0.5], "no more than"),
+    ([-30.0, -20.0], [-1.2, -3.0], "already"),
+    ([-20.0, -30.0], [0.0, -3.0], "rise"),
+    ([-30.0, -20.0], [0.0, float("nan")], "finite"),
+    ([-30.0, -20.0, -10.0], [0.0, -3.0], "two levels"),
+])
+def test_garbled_ladder_fails(levels, changes, match):
+    with pytest.raises(ModelError, match=match):
+        model.compression_point(levels, changes)
+
+
+def test_missing_tone_runs_fail(tmp_path):
+    with pytest.raises(SpiceDataError):
+        model.read_tone_run(tmp_path, "agree_reference")
+    (tmp_path / "agree_reference.txt").write_text(" time v(rfout)\n 0 1.2\n 1e-9 1.2\n")
+    with pytest.raises(SpiceDataError, match="i\\(Vdd\\)"):
+        model.read_tone_run(tmp_path, "agree_reference", current=True)
+    with pytest.raises(SpiceDataError):
+        model.large_changes(tmp_path)
+
+
+def test_op_gives_the_limit_and_the_knee_from_reversed_fingers(tmp_path):
+    devices = netlist.amplifier(OP_CASE)
+    values = model.read_op(CASES / "op" / "op_devices.txt")
+    assert model.output_params(values, devices) == {"v_dd": 1.8}
+    # x2 is written forward and x3 reversed, and both read the same vth
+    assert model.m2_knee(values, devices) == pytest.approx(1.15 - 0.65)
+    spread = dict(values, **{"@m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8[vth]": 0.66})
+    with pytest.raises(ModelError, match="vth from"):
+        model.m2_knee(spread, devices)
+    for vector, call in (("v(xdut.xcore.vcas)", model.m2_knee),
+                         ("@m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8[vth]", model.m2_knee),
+                         ("v(rfout)", model.output_params)):
+        with pytest.raises(ModelError, match="no op value"):
+            call({key: value for key, value in values.items() if key != vector}, devices)
+    with pytest.raises(ModelError, match="outside 0 to VDD"):
+        model.output_params(dict(values, **{"v(rfout)": 1.9}), devices)
+
+
+def test_card_reads_back_and_garbled_cards_fail(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text(model.card(KNOWN))
+    assert model.read_card(path) == pytest.approx(KNOWN)
+    path.write_text(model.card(KNOWN).replace("v_dd=", "v_dd=x"))
+    with pytest.raises(ModelError, match="cannot read"):
+        model.read_card(path)
+    path.write_text(model.card(KNOWN).replace(" v_dd=1.8", ""))
+    with pytest.raises(ModelError, match="no v_dd"):
+        model.read_card(path)
+    with pytest.raises(ModelError):
+        model.read_card(tmp_path / "none.txt")
 
 
 # RUNS ON DISK
@@ -366,9 +574,54 @@ def test_agreement_figure_catches_a_card_with_gm_off(tmp_path, scale, passes):
     truth = model.small_signal(KNOWN, [model.F_LOW, model.F_HIGH])
     reference = {model.F_LOW: abs(truth["rfout"][0]), model.F_HIGH: abs(truth["rfout"][1])}
     card = dict(KNOWN, gm=KNOWN["gm"] * scale)
-    model.run_ngspice(tmp_path, "model.sp", model.model_deck(card, 27.0))
+    model.run_ngspice(tmp_path, "model.sp", model.model_deck(card, 27.0, ladder=()))
     figures = model.agreement(reference, model.tone_gains(tmp_path, model.SMALL_OPEN / 2))
     worst = max(figures["gain_err_915_db"], figures["gain_err_2440_db"])
     assert (worst <= 1.0) == passes
     if passes:
         assert worst < 0.05
+
+
+def test_compiled_limit_follows_the_describing_function(tmp_path):
+    # the fit takes g3 through the describing function, so the compiled law and limit must
+    # compress the 2.44 GHz tone as it does
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing, run make model")
+    levels = (-20.0, -15.0, -10.0)
+    model.run_ngspice(tmp_path, "model.sp", model.model_deck(KNOWN, 27.0, ladder=levels))
+    changes = model.ladder_changes(tmp_path, levels)
+    expected = [model.describing_change_db(KNOWN, model.F_HIGH, dbm) for dbm in levels]
+    assert changes["2440"][:2] == pytest.approx(expected[:2], abs=0.05)
+    # at -10 dBm the harmonics, which the describing function leaves out, take a tenth of a dB
+    assert changes["2440"][2] == pytest.approx(expected[2], abs=0.25)
+    assert expected[2] < -1.0
+    assert changes["915"][-1] < changes["915"][0] < 0
+
+
+LIMIT_CASE = CASES / "limit"
+
+
+def stored_limit_case():
+    """The ss_hot card and the transistors' figures that one run of the model bench gave.
+
+    ss_hot, since at tt M1's law alone already comes within 0.8 dB of the transistors.
+    """
+    figures = {}
+    for line in (LIMIT_CASE / "transistors.txt").read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+    return model.read_card(LIMIT_CASE / "model.txt"), figures
+
+
+@pytest.mark.parametrize("limited, passes", [(True, True), (False, False)])
+def test_output_limit_carries_the_915_mhz_compression(tmp_path, limited, passes):
+    if not model.OSDI.is_file():
+        pytest.fail(f"{model.OSDI} is missing, run make model")
+    card, figures = stored_limit_case()
+    if not limited:
+        card = dict(card, **UNLIMITED)
+    model.run_ngspice(tmp_path, "model.sp", model.model_deck(card, 85.0, ladder=()))
+    change, _, _ = model.large_changes(tmp_path)
+    # the project's rows hold the model within 1 dB of the transistors
+    assert (abs(change - figures["transistor_change_915_m15_db"]) <= 1.0) == passes

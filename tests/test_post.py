@@ -68,6 +68,108 @@ def test_missing_folder_fails(tmp_path, capsys, monkeypatch):
     assert post.main(["stability"]) == 2
 
 
+# TOUCHSTONE
+
+def series_resistor(resistance):
+    """S11 and S21 of a series resistor between two 50 ohm ports."""
+    return resistance / (resistance + 100), 100 / (resistance + 100)
+
+
+def stability_run(folder, freq, resistance=30.0, block=1e-9, load=100e-15):
+    """A stability run of a series resistor seen through the bench's mixer load and DC block."""
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = skrf.Frequency.from_f(freq, unit="Hz")
+    reflect, through = series_resistor(resistance)
+    device = np.tile(np.array([[reflect, through], [through, reflect]]), (len(freq), 1, 1))
+    whole = skrf.Network(frequency=frequency, s=device, z0=50)
+    for part in (post.shunt_block(freq, load), post.series_block(freq, block)):
+        whole = whole ** skrf.Network(frequency=frequency, s=part, z0=50)
+    lines = [" frequency" + "".join(f" {name} {name}" for name in ("S_1_1", "S_1_2", "S_2_1",
+                                                                    "S_2_2"))]
+    for index, f in enumerate(freq):
+        fields = [f] + [part for value in whole.s[index].ravel()
+                        for part in (value.real, value.imag)]
+        lines.append(" ".join(f"{field:.12e}" for field in fields))
+    (folder / "sparams.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text("* deck\nCmixer rfout 0 100f\nCblock rfout p2 1n\n")
+
+
+def test_dc_block_and_mixer_load_are_taken_out(tmp_path):
+    freq = np.array([0.1e9, 1e9, 5e9])
+    stability_run(tmp_path, freq)
+    network = post.amplifier_network(tmp_path)
+    reflect, through = series_resistor(30.0)
+    assert network.s[:, 0, 0] == pytest.approx(np.full(3, reflect), abs=1e-9)
+    assert network.s[:, 1, 0] == pytest.approx(np.full(3, through), abs=1e-9)
+    assert network.s[:, 1, 1] == pytest.approx(np.full(3, reflect), abs=1e-9)
+
+
+def test_shunt_capacitor_of_known_admittance():
+    # omega*C*50 = 2, so Y*z0 = 2j
+    freq = np.array([1e9])
+    capacitance = 2 / (2 * math.pi * 1e9 * 50)
+    s = post.shunt_block(freq, capacitance)[0]
+    assert s[0, 0] == pytest.approx(-2j / (2 + 2j))
+    assert s[1, 0] == pytest.approx(2 / (2 + 2j))
+    assert abs(s[0, 0]) ** 2 + abs(s[1, 0]) ** 2 == pytest.approx(1)
+
+
+def test_dc_block_and_load_must_be_named(tmp_path):
+    (tmp_path / "run.sp").write_text("* deck\nCblock rfout p2 1n\n")
+    assert post.deck_capacitance(tmp_path / "run.sp", "Cblock") == pytest.approx(1e-9)
+    with pytest.raises(post.PostError):
+        post.deck_capacitance(tmp_path / "run.sp", "Cmixer")
+    with pytest.raises(post.PostError):
+        post.deck_capacitance(tmp_path / "absent.sp", "Cblock")
+
+
+def touchstone_tree(root):
+    """A git tree with a configuration of two corners."""
+    (root / "signoff").mkdir()
+    (root / "signoff" / "guestband_lna.toml").write_text(
+        '[library]\nlayout = "build/layout/guestband_core.gds"\n\n'
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n\n'
+        '[[corner]]\nname = "ss_cold"\nprocess = "ss"\nvdd = 1.62\ntemp = -40\n'
+        'res = "high"\ncap = "high"\n')
+    for arguments in (["init", "-q"], ["add", "signoff"],
+                      ["-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q",
+                       "-m", "configuration"]):
+        subprocess.run(["git", *arguments], cwd=root, check=True, capture_output=True)
+
+
+def test_touchstone_files_of_an_existing_run(tmp_path):
+    root, run_folder, output = tmp_path / "tree", tmp_path / "run", tmp_path / "s2p"
+    root.mkdir()
+    touchstone_tree(root)
+    freq = np.array([0.5e9, 1e9, 2e9, 4e9])
+    stability_run(run_folder / "tt", freq, resistance=30.0)
+    stability_run(run_folder / "ss_cold", freq, resistance=60.0)
+    post.write_s2p(root, output, run_folder)
+    assert sorted(path.name for path in output.iterdir()) == ["guestband_lna_ss_cold.s2p",
+                                                              "guestband_lna_tt.s2p"]
+    for corner, resistance in (("tt", 30.0), ("ss_cold", 60.0)):
+        network = skrf.Network(str(output / f"guestband_lna_{corner}.s2p"))
+        reflect, through = series_resistor(resistance)
+        assert network.f == pytest.approx(freq)
+        assert network.s[:, 0, 0] == pytest.approx(np.full(4, reflect), abs=1e-9)
+        assert network.s[:, 1, 0] == pytest.approx(np.full(4, through), abs=1e-9)
+    comments = (output / "guestband_lna_ss_cold.s2p").read_text()
+    assert "extracted core (capacitance only) with the three coils" in comments
+    assert "corner ss_cold: ss, 1.62 V, -40 C, res high, cap high" in comments
+    assert "revision unknown (an existing run folder was given)" in comments
+    assert "the 1 nF DC block at port 2 and the 100 fF mixer load" in comments
+
+
+def test_touchstone_of_a_missing_run_fails(tmp_path, capsys, monkeypatch):
+    root = tmp_path / "tree"
+    root.mkdir()
+    touchstone_tree(root)
+    monkeypatch.setattr(post.runs, "ROOT", root)
+    code = post.main(["s2p", "--run", str(tmp_path / "absent"), "--output", str(tmp_path / "s2p")])
+    assert code == 1 and "absent" in capsys.readouterr().err
+    assert not list(tmp_path.glob("s2p/*.s2p"))
+
+
 # WAKE
 
 EDGE = 0.2e-6
@@ -508,3 +610,90 @@ def test_band_fails_on_a_garbled_file(tmp_path, capsys, damage, message):
     path.write_text("\n".join(damage(path.read_text().splitlines())) + "\n")
     code, error = run(capsys, "band", tmp_path, "--rise", RISE, "--fall", FALL)
     assert code == 1 and "band.txt" in error and message in error
+
+
+# LARGE SIGNALS
+
+OP_MA = 4.4
+LARGE_STEP = 20e-12
+
+
+def large_record(folder, run, tones, current_rise=0.0, lead_ma=OP_MA, stop=51.7e-9):
+    """One run of the large-signal decks: tones {freq: amplitude at RFOUT} after the lead-in."""
+    t = np.arange(int(round(stop / LARGE_STEP)) + 1) * LARGE_STEP
+    on = t >= post.LARGE_LEAD
+    rfout = 1.2 + sum(amplitude * np.sin(2 * np.pi * freq * (t - post.LARGE_LEAD)) * on
+                      for freq, amplitude in tones.items())
+    current = np.where(on, OP_MA + current_rise, lead_ma)
+    write_wrdata(folder / f"large_{run}.txt", {"time": t, "v(rfout)": rfout,
+                                              "i(Vdd)": -1e-3 * current})
+
+
+def large_case(folder, low_change=0.9, high_change=1.1, alone_change=(0.8, 1.05)):
+    """BAND-low runs whose wanted tones move by the given amplitude ratios; gain 10 at both."""
+    write_wrdata(folder / "large_op.txt", {"idd_op_ma": np.array([OP_MA])})
+    small = 10 * 2e-3
+    large_record(folder, "reference", {F_LOW: small, F_HIGH: small})
+    large_record(folder, "block_by_915", {F_LOW: 10 * 10e-3, F_HIGH: small * low_change},
+                 current_rise=0.44)
+    large_record(folder, "block_by_2440", {F_LOW: small * high_change, F_HIGH: 10 * 10e-3})
+    large_record(folder, "alone_915", {F_LOW: 10 * 17.785e-3 * alone_change[0]})
+    large_record(folder, "alone_2440", {F_HIGH: 10 * 17.785e-3 * alone_change[1]})
+
+
+@pytest.mark.parametrize("low_change, high_change", [(0.9, 1.1), (1.1, 0.9)])
+def test_large_changes_are_signed_against_the_reference(tmp_path, capsys, low_change, high_change):
+    large_case(tmp_path, low_change, high_change)
+    code, result = run(capsys, "large", tmp_path)
+    assert code == 0
+    assert result["change_2440_by_915_m30_db"] == pytest.approx(20 * math.log10(low_change), abs=2e-3)
+    assert result["change_915_by_2440_m30_db"] == pytest.approx(20 * math.log10(high_change), abs=2e-3)
+    assert result["change_915_m25_db"] == pytest.approx(20 * math.log10(0.8), abs=2e-3)
+    assert result["change_2440_m25_db"] == pytest.approx(20 * math.log10(1.05), abs=2e-3)
+    assert result["gain_915_small_db"] == pytest.approx(20.0, abs=0.05)
+    assert result["rectified_block_by_915_pct"] == pytest.approx(10.0, abs=0.05)
+    assert result["rectified_block_by_2440_pct"] == pytest.approx(0.0, abs=0.05)
+    assert result["idd_op_ma"] == pytest.approx(OP_MA)
+
+
+def test_large_gnss_reads_the_wanted_tone_under_each_blocker(tmp_path, capsys):
+    write_wrdata(tmp_path / "large_op.txt", {"idd_op_ma": np.array([OP_MA])})
+    small = 10 * 2e-3
+    large_record(tmp_path, "reference", {F_GNSS: small})
+    large_record(tmp_path, "block_by_915", {F_GNSS: small * 0.5, F_LOW: 0.3})
+    large_record(tmp_path, "block_by_2440", {F_GNSS: small * 1.2, F_HIGH: 0.2})
+    code, result = run(capsys, "large_gnss", tmp_path)
+    assert code == 0
+    assert result["change_1575_by_915_m30_db"] == pytest.approx(20 * math.log10(0.5), abs=5e-3)
+    assert result["change_1575_by_2440_m30_db"] == pytest.approx(20 * math.log10(1.2), abs=5e-3)
+
+
+def test_large_fails_when_the_lead_in_is_off_the_op(tmp_path, capsys):
+    large_case(tmp_path)
+    large_record(tmp_path, "alone_2440", {F_HIGH: 0.17785}, lead_ma=0.8 * OP_MA)
+    code, error = run(capsys, "large", tmp_path)
+    assert code == 1 and "alone_2440" in error and "lead-in" in error
+
+
+def test_large_fails_short_of_the_window(tmp_path, capsys):
+    large_case(tmp_path)
+    large_record(tmp_path, "block_by_2440", {F_LOW: 0.02, F_HIGH: 0.1}, stop=45e-9)
+    code, error = run(capsys, "large", tmp_path)
+    assert code == 1 and "block_by_2440 ends at 4.5e-08 s" in error
+
+
+@pytest.mark.parametrize("missing", ["large_op.txt", "large_reference.txt", "large_alone_915.txt"])
+def test_large_fails_without_any_of_its_files(tmp_path, capsys, missing):
+    large_case(tmp_path)
+    (tmp_path / missing).unlink()
+    code, error = run(capsys, "large", tmp_path)
+    assert code == 1 and missing in error
+
+
+def test_large_fails_on_a_garbled_file(tmp_path, capsys):
+    large_case(tmp_path)
+    path = tmp_path / "large_block_by_915.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:300] + [lines[300].rsplit(" ", 1)[0]] + lines[301:]) + "\n")
+    code, error = run(capsys, "large", tmp_path)
+    assert code == 1 and "large_block_by_915.txt" in error
