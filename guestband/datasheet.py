@@ -13,7 +13,7 @@ from .measure import MeasureError
 from .runs import (CONFIG, ROOT, RunError, bench_edge, block_diagram, configured_netlist,
                    corners_of, limit_of, listing, model_figures, module_ports, need, read_config,
                    read_json, read_model_card, read_pending, read_text, run_revision, run_sim,
-                   read_bench_figures, same_inputs, same_revision, spec_check, subckt_pins,
+                   read_bench_figures, same_files, same_inputs, same_revision, spec_check, subckt_pins,
                    supply_current_ma, tree_revision)
 from .runs import read_model_line  # noqa: F401, tests/test_model.py reads cards through here
 from .spicedata import SpiceDataError
@@ -425,11 +425,13 @@ def iip3_check_text(sources, corners):
     text = read_text(path)
     recorded = results.iip3_check_revision(text, path)
     # A documents-only commit after the run keeps its inputs, so a record made at an earlier
-    # revision with those same inputs is of the same design.
+    # revision with those same inputs is of the same design. The run lists no Python or
+    # Verilog-A among its inputs, so the model's sources must match as well.
     inputs = getattr(sources, "report", {}).get("inputs", {})
     if not (same_revision(recorded, sources.run_revision, sources.root)
             or (sources.run_revision != "unknown" and inputs
-                and same_inputs(recorded, inputs, sources.root))):
+                and same_inputs(recorded, inputs, sources.root)
+                and same_files(recorded, sources.run_revision, MODEL_SOURCES, sources.root))):
         return [f"{lines[0]} The check was not run at this revision: {IIP3_CHECK} records "
                 f"revision {recorded}, and the sign-off run is of revision "
                 f"{sources.run_revision}.", ""]
@@ -587,6 +589,7 @@ def model_use(card):
 
 # LARGE SIGNALS
 
+MODEL_SOURCES = ("model/guestband_lna.va", "guestband/model.py")
 LARGE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_hot_1v62")
 LARGE_ROWS = (      # bench, figure, row, unit, from
     ("large", "change_2440_by_915_m30_db", "2.44 GHz gain change, 915 MHz CW at -30 dBm", "dB",

@@ -230,6 +230,16 @@ def same_inputs(revision, inputs, root=ROOT):
     return compared > 0
 
 
+def same_files(first, second, paths, root=ROOT):
+    """True when each of paths is tracked and alike at both revisions."""
+    for path in paths:
+        blobs = [_git(root, "rev-parse", "--verify", "--quiet", f"{revision}:{path}")
+                 for revision in (first, second)]
+        if any(code != 0 for code, _ in blobs) or blobs[0][1].strip() != blobs[1][1].strip():
+            return False
+    return True
+
+
 # RUN FOLDERS
 
 def supply_current_ma(folder):

@@ -98,7 +98,10 @@ def test_run_revision_follows_the_inputs(tmp_path):
 
     git("init", "-q")
     (tmp_path / "deck.sp").write_text("* deck\n")
-    git("add", "deck.sp")
+    for path in datasheet.MODEL_SOURCES:
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text(f"{path}\n")
+    git("add", "deck.sp", *datasheet.MODEL_SOURCES)
     git("-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q", "-m", "deck")
     digest = hashlib.sha256(b"* deck\n").hexdigest()
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, check=True,
@@ -342,7 +345,10 @@ def committed_tree(tmp_path):
 
     git("init", "-q")
     (tmp_path / "deck.sp").write_text("* deck\n")
-    git("add", "deck.sp")
+    for path in datasheet.MODEL_SOURCES:
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text(f"{path}\n")
+    git("add", "deck.sp", *datasheet.MODEL_SOURCES)
     git("-c", "user.name=test", "-c", "user.email=test@example.com", "commit", "-q", "-m", "deck")
     return git("rev-parse", "--short", "HEAD")
 
@@ -390,17 +396,20 @@ def test_iip3_check_absent_or_of_another_revision_is_not_run_here(tmp_path):
         assert "ss_hot" not in text.split("outside CI")[1]
 
 
-def test_iip3_check_of_an_earlier_revision_with_the_run_inputs_is_read(tmp_path):
+@pytest.mark.parametrize("changed", ["notes.md", *datasheet.MODEL_SOURCES])
+def test_iip3_check_of_an_earlier_revision_with_the_run_inputs_is_read(tmp_path, changed):
     earlier = committed_tree(tmp_path)
-    (tmp_path / "notes.md").write_text("notes\n")
-    subprocess.run(["git", "add", "notes.md"], cwd=tmp_path, check=True)
+    (tmp_path / changed).write_text("changed\n")
+    subprocess.run(["git", "add", changed], cwd=tmp_path, check=True)
     subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.com", "commit",
                     "-q", "-m", "notes"], cwd=tmp_path, check=True)
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, check=True,
                           capture_output=True, text=True).stdout.strip()
     same = {"deck.sp": hashlib.sha256(b"* deck\n").hexdigest()}
     other = {"deck.sp": "0" * 64}
-    for inputs, read in ((same, True), (other, False)):
+    # the run lists no model source among its inputs, so a changed model needs a new record
+    model_changed = changed in datasheet.MODEL_SOURCES
+    for inputs, read in ((same, not model_changed), (other, False)):
         sources = check_sources(tmp_path, head, earlier)
         sources.report = {"inputs": inputs}
         text = "\n".join(datasheet.iip3_check_text(sources, CHECK_CORNERS))
