@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all venv netlists layout layout-plot model match match-check test signoff sim plots explore spread crossings iip3-check datasheet s2p clean
+.PHONY: all venv netlists layout layout-plot model match match-check test signoff sim plots explore spread crossings iip3-check blocking datasheet s2p clean
 
 all: netlists
 
@@ -105,6 +105,12 @@ crossings: netlists layout venv
 
 iip3-check: netlists layout model venv
 	$(PYTHON) -m guestband.results iip3-check
+
+# the model's blocking curve at the five corners, the transistors at the ends of its span
+BLOCKING_JOBS ?= 6
+
+blocking: netlists layout model venv
+	$(PYTHON) -m guestband.blocking -j $(BLOCKING_JOBS)
 
 clean:
 	rm -rf build spec

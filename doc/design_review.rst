@@ -379,3 +379,94 @@ named in the README, with band_switch drawn in. All are on the extracted core.
        alone with the settle times of the single run (0.209 and 0.148 us), 225 s in the CI run.
        With band_switch drawn in, the wake bench at ss_cold takes 3 min 46 s for both BAND states
        run side by side, and the band bench 22 s.
+
+Fourth review: the model's truth, and large signals
+---------------------------------------------------
+
+The design with band_switch drawn in was run at held-out large-signal points on the extracted core
+and read by one designer, and one reviewer read the plan for large signals (findings 26 to 30, by
+hand calculation). The states below are those of the CI run named in the README, with the model
+bench, the large and large_gnss benches on the extracted core at five corners, and of
+``make blocking`` and ``make iip3-check`` recorded in doc/results at the revision they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 30 28
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - 25
+     - high
+     - Nothing signed off was large-signal, yet one band's signal meets the full gain of the stage and
+       can block the other. The model was an unbounded cubic, which at 915 MHz and -15 dBm gave
+       1.16 V at RFOUT where the transistors clip.
+     - Rows of the project's own on the extracted core at five corners, each gain change held within
+       1 dB either way: 2.44 GHz under a 915 MHz CW at -30 dBm and the reverse, each band alone at
+       -25 dBm, and 1575.42 MHz with BAND high under a -30 dBm CW at 915 MHz or 2.44 GHz
+       (benches/large.sp and benches/large_gnss.sp). The model gained an output limit, agreement rows
+       and ``make blocking``.
+     - Rows block_2440_by_915, block_915_by_2440, compression_915, compression_2440,
+       block_1575_by_915 and block_1575_by_2440. Passes: the largest change is -0.10 dB (2.44 GHz
+       under the 915 MHz CW at ss_hot), and the two bands alone at -25 dBm move by -0.13 dB at most.
+   * - 26
+     - high
+     - An input law anchored at M1's gm/Id has a positive third-order term against the fitted negative
+       one, so it cannot give the 915 MHz compression, and without a limit its drain current runs to
+       several times Id.
+     - M1's law keeps exactly the fitted g3 (gm·v/sqrt(1 - 2(g3/gm)v²) for a negative g3) and its
+       signal current is held within VDD/(2 RL) either way by a limit with no term of order 2 to 8, so
+       the bench can check the law's third-order term against g3 (law_g3_ratio, fails beyond 10%). The
+       plan's bounds, cut-off and the knee of M2 read from the op, were built first and missed by
+       1.97 dB at tt: under a large tone the rectified current takes RFOUT's mean towards mid-rail and
+       the stack conducts below the knee (the note on the model's output limit in doc/notes, three
+       attempts).
+     - Model bench and tests/test_model.py, where the stored ss_hot card fails the 915 MHz agreement
+       by 2.11 dB with the limit moved out of reach and passes with 0.65 dB with it. Rows
+       model_agree_915_m15 (met, 0.65 dB at worst) and model_agree_block_2440_m20 (pending: 1.26 dB at
+       ss_hot, where the -20 dBm blocker takes RFOUT below the knee of M2, which the model does not
+       hold, and within 0.20 dB at the other corners).
+   * - 27
+     - medium
+     - "At most 1 dB" on a signed change passes every compression or every expansion, and references
+       taken by different benches disagree in sign. 1575.42 MHz shares no short period with the
+       blockers.
+     - Every change is signed against a -44 dBm reference in the same deck, with the same step,
+       window and reader, and held between -1 and +1 dB. The GNSS tone is read through a four-term
+       Blackman-Harris window applied to the exact Fourier integral of the record, one blocker a run.
+     - tests/test_post.py (changes of both signs in both orders, a lead-in off the op, short, missing
+       and garbled records) and tests/test_measure.py (a tone read within 0.01% under a blocker 100
+       times larger). Pass.
+   * - 28
+     - medium
+     - The model bench's 10% bias guard would have failed every run with a -20 dBm blocker, whose
+       rectified current raises the mean supply current by about 20%.
+     - Every tone starts after a 2 ns tone-free lead-in, where the bias is checked against the op, and
+       the rectified current is a printed figure.
+     - Model bench and both large benches. Pass. The rectified current with the 915 MHz CW at -20 dBm
+       is 5.7 to 27.7% of the op current (ss_cold the most), and 0.6 to 3.1% at -30 dBm.
+   * - 29
+     - medium
+     - No CPU budget for the new runs, which at 10 ps would take about 10 minutes a corner.
+     - 20 ps steps, checked once against 10 ps at ss_hot (changes within 0.03 dB), short 52 ns decks
+       that share their reference, and each bench timed at ss_cold before it joined CI (the note on
+       the large-signal benches in doc/notes).
+     - The timed CI run. At ss_cold alone the large bench takes 64 s, large_gnss 39 s and the model
+       bench 86 s.
+   * - 30
+     - medium
+     - A blocking curve from 0.1 to 6 GHz would be the model's extrapolation over more than half its
+       span, and the model has no BAND state.
+     - ``make blocking`` draws the model's curve only over the span that transistor runs check, with
+       the transistors run at each end and the model's error recorded beside it. The GNSS figures are
+       transistor rows alone.
+     - doc/results/blocking.md and doc/plots/blocking.png.
+   * - 31
+     - low
+     - Row 3 still described the IIP3 check at two corners, and the corners plot and the datasheet
+       were generated on a tree that was not the run's.
+     - Row 3 follows the five-corner check. The plots and the datasheet are generated in the clean
+       clone of the CI run, at its revision, and copied into the tree.
+     - Reading doc/design_review.rst and the footers of doc/datasheet.md and its plots.

@@ -295,8 +295,15 @@ BAND low. It has no BAND state: the model bench fits it to the extracted amplifi
 the open switch is in it only as capacitance on NB and NG (in the fitted wiring), and every figure
 with BAND high comes from the transistors alone. It holds
 the LLC network with the coils' loss, the shunt and coupling capacitances of the core's wiring, M1
-with gm, gmbs, gds, its gate, junction and overlap capacitances and the cubic g3·vgs³, M2 with its
-own gm, gmbs, gds and capacitances (VCAS at AC ground), and RL with the output capacitance. The drain
+with gm, gmbs, gds and its gate, junction and overlap capacitances, M2 with its own gm, gmbs, gds
+and capacitances (VCAS at AC ground), and RL with the output capacitance. M1's drain current
+follows a law of vgs whose third-order term is the fitted g3 (gm·v/sqrt(1 - 2(g3/gm)v²) for a
+negative g3, gm·v + g3·v³ otherwise), and its signal current is held within VDD/(2 RL) either way,
+with VDD the corner's supply, by x/(1 + (x/L)^8)^(1/8). That limit has no term of order 2 to 8, so
+the cubic stays the only third-order term. Under a large tone M1's rectified current takes the mean
+of RFOUT towards mid-rail and the stack still conducts below the knee of M2, so the swing spans both
+rails. The bounds of the plan, cut-off and the knee of M2, missed the transistors by up to 2 dB
+(the note on the model's output limit in doc/notes). The drain
 currents and every resistor carry white noise at the simulation temperature, the drains' scaled by a
 fitted gamma. The model carries the signal about the bias point only, so RFOUT sits at 0 V in it.
 `make model` compiles it into build/model/guestband_lna.osdi, which a deck loads with `pre_osdi` in
@@ -307,16 +314,21 @@ The model bench (guestband/model.py, a command bench) does at each corner:
 - one ngspice run of the extracted amplifier through the sign-off's header and netlist: an op that
   prints every finger of M1 and M2, .noise and .ac on one grid of 35 points from 0.61 to 3.2 GHz
   with the voltages at RFIN, NA, NB, NG, NS and RFOUT, a 40 ns transient with both tones at -44 dBm,
-  and 30 ns transients at 2.44 GHz alone at -25 and -15 dBm;
+  30 ns transients at 2.44 GHz alone at -25 and -15 dBm, and three 52 ns agreement transients at a
+  20 ps step (a reference with both tones at -44 dBm, 915 MHz alone at -15 dBm, and 2.44 GHz at
+  -44 dBm under a 915 MHz CW at -20 dBm), each tone starting after a 2 ns lead-in in which the bias
+  is checked against the op;
 - the card: M1 and M2 summed over their fingers from the op (each finger found by its gate net and
   the unordered pair of its drain and source nets, reversed fingers minded), the coils from
   spice/match_values.spice, and Cc and C1 as drawn, at the MIM capacitance that the op gives at the
   corner (a cap corner moves them by about 12%); then a least-squares fit of the wiring
   capacitances and the NA conductance to the node voltages, and of gamma to the output noise, both on
   the grid points that lie more than 10% from either centre (25 of 35), and g3 from the 2.44 GHz gain
-  at three levels (a describing function of the cubic);
-- one run of the compiled model: the same .noise, .ac and two-tone transient, then two tones at 2.435
-  and 2.445 GHz for 200 ns at 30 and 20 dB under the IIP3 that the cubic alone predicts.
+  at three levels (a describing function of the same law and limit), with the bench failing when
+  the law's third-order term at the op misses g3 by more than 10%;
+- one run of the compiled model: the same .noise, .ac and transients, then two tones at 2.435 and
+  2.445 GHz for 200 ns at 30 and 20 dB under the IIP3 that the cubic alone predicts, and a ladder of
+  single tones from -30 to -2 dBm at each centre for its input 1 dB compression point.
 
 model.txt in the run folder is the card, with three comment lines naming each parameter's source
 (operating point, drawn, fitted). The bench prints iip3_2440_dbm at the lower level, after checking
