@@ -9,7 +9,7 @@ import sys
 import numpy as np
 from scipy import optimize
 
-from . import llc, measure, sizing
+from . import llc, measure, runs, sizing
 from .netlist import NetlistError, amplifier as amplifier_devices
 from .measure import MeasureError
 from .spicedata import SpiceDataError, read_wrdata
@@ -813,23 +813,13 @@ def card(params, name="lna"):
 
 def read_card(path):
     """{parameter: value} of a card that card() wrote; every parameter must be on it."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}") from None
-    lines = [line for line in text.splitlines() if line.lower().startswith(".model")]
-    if len(lines) != 1:
-        raise ModelError(f"{path}: {len(lines)} .model lines, not one")
-    params = {}
-    for word in lines[0].split()[3:]:
-        name, equals, value = word.partition("=")
-        try:
-            params[name] = float(value)
-        except ValueError:
-            raise ModelError(f"{path}: cannot read {word!r}") from None
-        if not equals or not math.isfinite(params[name]):
-            raise ModelError(f"{path}: cannot read {word!r}")
+        _, _, params = runs.read_model_line(path)
+    except runs.RunError as error:
+        raise ModelError(str(error)) from None
+    bad = [name for name, value in params.items() if not math.isfinite(value)]
+    if bad:
+        raise ModelError(f"{path}: cannot read {', '.join(bad)}")
     missing = [name for _, names in SOURCES for name in names if name not in params]
     if missing:
         raise ModelError(f"{path}: no {', '.join(missing)}")
