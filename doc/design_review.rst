@@ -46,8 +46,10 @@ results table comes from.
      - Row iip3_2440 is taken on the model at five corners in ``signoff run`` (figures in the README).
        The amplifier is far more linear than the estimate, because the gate-source swing is 21 mV
        at -25 dBm and the source coil's feedback lowers the products. ``make iip3-check``
-       (doc/results/iip3-check.md) runs two tones through the transistors at tt and ss_cold: +2.1 and
-       +2.5 dBm at -20 dBm a tone, with the model 1.2 and 1.7 dB above them.
+       (doc/results/iip3-check.md, revision 375f4dd, the model with its output limit) runs two tones
+       through the extracted amplifier at the five corners: +0.49 dBm (ss_hot) to +3.62 dBm (ff_hot)
+       at -20 dBm a tone, with the model 0.35 to 1.30 dB above them and the transistors' IM3 slopes
+       between 2.90 and 3.46 dB/dB.
    * - 4
      - medium
      - The headroom sum was wrong and was taken at ss_cold. RL of 100 ohm cost gain and added noise.

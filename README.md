@@ -208,6 +208,35 @@ recorded in doc/results/.
 The curves come from the sweep bench at tt on the extracted core (`make plots`, which runs `signoff sim`
 for that bench and guestband/plots.py). The dashed lines are the limits of the specification.
 
+### Large signals
+
+A concurrent receiver meets the signal of its other band at the full gain of the stage, so the
+project holds its own large-signal rows on the extracted core at the five corners, each gain change
+between -1 and +1 dB. benches/large.sp (BAND low) and benches/large_gnss.sp (BAND high) run the
+extracted amplifier with EN high from its op, at a 20 ps step, every tone starting after a 2 ns
+lead-in in which the bias is checked against the op. A change is taken against a reference run of
+the same deck with the wanted tone at -44 dBm, read over 6 common periods from 32 ns (3 periods at
+915 MHz are 8 at 2.44 GHz), or for 1575.42 MHz through a four-term Blackman-Harris window over 30 of
+its periods, one blocker a run. The -30 dBm blocker is the Bluetooth Core Specification's
+out-of-band blocking level from 30 MHz to 2 GHz (Vol 6, Part A, section 4.4), and -25 dBm in band
+is the IIP3 limit less 9.6 dB, the 1 dB compression point of a cubic with that intercept.
+
+In the CI run of the results table these changes lie within 0.13 dB at every corner in both
+BAND states (the rows headed "Extracted core").
+
+In the same run the model bench sets the fitted model against the extracted amplifier on
+transients that the fit never sees: 915 MHz alone at -15 dBm, and 2.44 GHz at -44 dBm under a 915 MHz CW at
+-20 dBm. The transistors lose 1.1 to 3.4 dB at 915 MHz and 0.6 to 2.5 dB at 2.44 GHz, and the model
+follows within 0.65 dB at 915 MHz at every corner, and under the blocker within 0.20 dB at four
+corners. At ss_hot it misses by 1.26 dB (the model -1.25 dB, the transistors -2.51 dB), where the
+blocker takes RFOUT below the knee of M2, which the model does not hold. That row stands in
+signoff/pending. The model's input 1 dB compression point is -16.0 to -18.1 dBm at 915 MHz and -6.7
+to -9.6 dBm at 2.44 GHz. A -20 dBm blocker at 915 MHz raises the mean supply current by 5.7 to 27.7%
+through rectification in M1 (0.6 to 3.1% at -30 dBm). `make blocking` draws each band's gain change
+against the blocker frequency at -30 dBm, and the blocker level for a 1 dB change, from the model at
+the five corners over 0.7 to 3.2 GHz, with the extracted amplifier run at both ends of that span
+(doc/results/blocking.md).
+
 ## Match
 
 The sizing routine (guestband/sizing.py and guestband/llc.py, run by `make match`) solves Lg, L1 and
@@ -358,17 +387,20 @@ The card at tt from the same run (model.txt of the model bench), by the source o
 | fitted | c_rfin 15.9 fF, g_na 0.310 mS, c_na 138.1 fF, c_nb 138.3 fF, c_ng 89.5 fF, c_ns 50.8 fF, c_mid 0.0 fF, c_out 86.8 fF, c_rfin_na 82.9 fF, c_nb_ng 71.4 fF, c_ng_ns 116.2 fF, c_ng_mid 49.4 fF, c_ns_mid 157.7 fF, c_mid_rfout 0.0 fF, gamma 1.449, g3 -1.0594 |
 
 The amplifier is far more linear than the plan's estimate of -12 dBm, since the source coil's
-feedback lowers the products. ss_cold is the model's worst corner (+1.80 dBm). `make iip3-check`
-(doc/results/iip3-check.md, revision 57e180b) ran two tones through the extracted amplifier at the
-five corners. The model reads 0.47 to 1.47 dB above the transistors at -20 dBm a tone, and the
+feedback lowers the products. ss_cold is the model's worst corner (+1.58 dBm). `make iip3-check`
+(doc/results/iip3-check.md, revision 375f4dd) ran two tones through the extracted amplifier at the
+five corners. The model reads 0.35 to 1.30 dB above the transistors at -20 dBm a tone, and the
 transistors' IM3 slopes lie between 2.90 and 3.46 dB/dB. Their lowest figure is -2.91 dBm, at ss_hot
 with -10 dBm a tone, 12 dB above the -15 dBm limit.
 
 ## Open items
 
-signoff/pending is empty, and CI prints it so. Every row and planted fault of the specification is
-built, every row is met at the five corners, and so is every row of the project's own with BAND low
-and BAND high. What the figures above do not carry:
+signoff/pending holds one row, and CI prints it: the model's change under a 915 MHz blocker at
+-20 dBm misses the transistors' by 1.26 dB at ss_hot (model_agree_block_2440_m20, met at the other
+four corners), since the model has no knee of M2. Three attempts at the model's output limit are in
+the note on it in doc/notes. Every row and planted fault of the specification is built, every row of
+the specification is met at the five corners, and so is every other row of the project's own with
+BAND low and BAND high, the large-signal rows included. What the figures above do not carry:
 
 - band_switch costs the concurrent state margin, though no limit. Against the CI run at 03eceab,
   before the switch, the worst gain fell by 1.4 dB at 915 MHz and 2.8 dB at 2.44 GHz, S11 at
@@ -392,5 +424,5 @@ and BAND high. What the figures above do not carry:
   passives high).
 - The layout caveats (gate resistance, antenna ratio, the PMOS mirror's centroids) are in the
   Layout section.
-- The model's IIP3 reads high by up to 1.47 dB against the transistors at -20 dBm a tone (ss_hot,
+- The model's IIP3 reads high by up to 1.30 dB against the transistors at -20 dBm a tone (ss_hot,
   doc/results/iip3-check.md).
