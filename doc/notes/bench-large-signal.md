@@ -34,7 +34,11 @@ from 32 ns through the whole-period Fourier reader at 915 MHz and 2.44 GHz, and 
   the four changes by -0.021, +0.030, -0.000 and +0.017 dB (20 ps: -0.101, +0.024, -0.125, +0.006;
   10 ps: -0.080, -0.006, -0.125, -0.011 dB for 2.44 GHz under 915 MHz, 915 MHz under 2.44 GHz, and
   915 MHz and 2.44 GHz alone at -25 dBm). The small-signal gains themselves move by 0.03 and 0.15 dB,
-  which the reference in the same deck takes out. The runs keep 20 ps.
+  which the reference in the same deck takes out. The runs keep 20 ps. The decks leave the step
+  to ngspice's truncation control under TMAX, so a run and its reference may sit on slightly
+  different grids. `make blocking`, whose changes are a few hundredths of a dB, fixes the grid with
+  a large trtol (the note on its time grid); against rows of plus or minus 1 dB the 0.03 dB above
+  bounds the effect here.
 - Reference: at tt, the gain of either tone at -44 dBm alone differs from its gain with the other
   tone also at -44 dBm by +0.004 dB (915 MHz) and -0.001 dB (2.44 GHz), so one reference run with
   both tones serves both bands.
