@@ -101,6 +101,10 @@ class ModelError(Exception):
     pass
 
 
+class NotCompressed(ModelError):
+    """The gain stays within the target over the whole ladder."""
+
+
 # NETWORK
 # The same network as model/guestband_lna.va, solved by nodal analysis. Voltages are
 # for a unit incident wave, so the 50 ohm source is 2 V open circuit.
@@ -1082,7 +1086,7 @@ def compression_point(levels, changes, target=COMPRESSION_DB):
         raise ModelError("levels must rise")
     reached = np.flatnonzero(changes <= target)
     if reached.size == 0:
-        raise ModelError(f"the gain changes by no more than {changes.min():.3g} dB up to "
+        raise NotCompressed(f"the gain changes by no more than {changes.min():.3g} dB up to "
                          f"{levels[-1]:g} dBm")
     first = reached[0]
     if first == 0:
@@ -1273,8 +1277,14 @@ def bench(folder, header, netlist, temp_c, corner="", osdi=OSDI):
     compression = {"corner": corner, "source": "model", "levels_dbm": list(LADDER_DBM),
                    "change_915_db": changes["915"], "change_2440_db": changes["2440"]}
     for band in ("915", "2440"):
-        figures[f"model_p1db_{band}_dbm"] = compression[f"p1db_{band}_dbm"] = (
-            compression_point(LADDER_DBM, changes[band]))
+        # A weak amplifier may not compress by 1 dB within the ladder. That is printed as a
+        # bound rather than failing the bench, whose rows judge other figures.
+        try:
+            figures[f"model_p1db_{band}_dbm"] = compression[f"p1db_{band}_dbm"] = (
+                compression_point(LADDER_DBM, changes[band]))
+        except NotCompressed:
+            figures[f"model_p1db_{band}_above_dbm"] = LADDER_DBM[-1]
+            compression[f"p1db_{band}_dbm"] = None
     compression["transistors"] = {"915": {"levels_dbm": [COMPRESS_DBM],
                                           "change_db": [transistor_compress]}}
     compression["transistors_left_out"] = (

@@ -452,6 +452,14 @@ def test_lead_in_and_rectified_current_of_a_known_supply():
         model.check_lead_in({"blocked": run, "low": low}, 4.45)
 
 
+def test_compression_beyond_the_ladder_is_told_apart_from_garbled_input():
+    with pytest.raises(model.NotCompressed, match="no more than -0.5 dB up to -20 dBm"):
+        model.compression_point([-30.0, -20.0], [0.0, -0.5])
+    with pytest.raises(ModelError) as error:
+        model.compression_point([-30.0, -20.0], [0.0, math.nan])
+    assert not isinstance(error.value, model.NotCompressed)
+
+
 def test_compression_point_between_ladder_steps():
     levels = [-30.0, -20.0, -10.0, 0.0]
     assert model.compression_point(levels, [0.0, -0.2, -0.6, -3.0]) == pytest.approx(-10 + 10 / 6)
