@@ -46,7 +46,7 @@ results table comes from.
      - Row iip3_2440 is taken on the model at five corners in ``signoff run`` (figures in the README).
        The amplifier is far more linear than the estimate, because the gate-source swing is 21 mV
        at -25 dBm and the source coil's feedback lowers the products. ``make iip3-check``
-       (doc/results/iip3-check.md, revision 375f4dd, the model with its output limit) runs two tones
+       (doc/results/iip3-check.md, revision 4915517, the model with its output limit) runs two tones
        through the extracted amplifier at the five corners: +0.49 dBm (ss_hot) to +3.62 dBm (ff_hot)
        at -20 dBm a tone, with the model 0.35 to 1.30 dB above them and the transistors' IM3 slopes
        between 2.90 and 3.46 dB/dB.
@@ -455,8 +455,12 @@ bench, the large and large_gnss benches on the extracted core at five corners, a
      - 20 ps steps, checked once against 10 ps at ss_hot (changes within 0.03 dB), short 52 ns decks
        that share their reference, and each bench timed at ss_cold before it joined CI (the note on
        the large-signal benches in doc/notes).
-     - The timed CI run. At ss_cold alone the large bench takes 64 s, large_gnss 39 s and the model
-       bench 86 s.
+     - The timed CI run. Passes: the clean-clone CI run at 4915517 took 15.6 minutes, with the spec
+       check 577 s and the faults 240 s, and its longest single run was the wake bench at ss_cold
+       (about 3 minutes by the times of its run folder). At ss_cold alone the large bench takes 64 s,
+       large_gnss 39 s and the model bench 86 s. The first CI run with these benches failed the
+       faults check, since the model bench stopped on a starved amplifier (the note on rb_narrow and
+       the compression ladder in doc/notes).
    * - 30
      - medium
      - A blocking curve from 0.1 to 6 GHz would be the model's extrapolation over more than half its

@@ -110,7 +110,7 @@ What the drawn core does not yet carry into the figures:
 ## Results
 
 The table is spec/table.md of `signoff run signoff/guestband_lna.toml` in the CI run of .ci/run in a
-clean clone at revision 57e180b (17.8 minutes in all, with an empty HOME). Every transistor figure
+clean clone at revision 4915517 (15.6 minutes in all, with an empty HOME). Every transistor figure
 comes from the extracted core (capacitance only, as `signoff extract` writes it) with the three coils
 of spice/coil.spice, at tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot
 (1.98 V, 85 C) and ff_hot_1v62 (1.62 V, 85 C). The rows of the specification are judged with BAND
@@ -118,11 +118,15 @@ low. The IIP3 row comes from the model, fitted at each corner to the extracted a
 agreement rows set the model against the extracted amplifier at the band centres, which the fit
 never sees. The rest are the project's own rows, held to the specification's limits: the re-wake,
 the six rows headed "Model alone" (the model's own gain, S11 and noise figure), the neighbouring
-bands at 868 MHz and 2.38 GHz with BAND low, and the rows with BAND high (where says band=1), all on
-the extracted core but the model's. Worst is the worst corner, and the mismatch rows are 30
-fixed-seed samples at tt. Both configurations end in SIGNOFF PASS, and the four planted faults are
-caught: no_startup (spec:function), rb_narrow (spec:model_own_gain_2440), band_extra_inverter
-(spec:s11_1575) and ns_via_missing (lvs of the core).
+bands at 868 MHz and 2.38 GHz with BAND low, the rows with BAND high (where says band=1), the
+large-signal rows headed "Extracted core", and the two rows headed "Model against extracted core",
+which set the model's large-signal changes against the transistors'. All are on the extracted core
+but the model's. Worst is the worst corner, and the mismatch rows are 30 fixed-seed samples at tt.
+signoff/guestband_core.toml ends in SIGNOFF PASS. signoff/guestband_lna.toml ends in SIGNOFF OPEN,
+since the row model_agree_block_2440_m20 is missed at ss_hot and stands in signoff/pending (Open
+items), so it is not signed off. The four planted faults are caught: no_startup (spec:function),
+rb_narrow (spec:model_own_gain_2440), band_extra_inverter (spec:s11_1575) and ns_via_missing (lvs
+of the core).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -144,9 +148,9 @@ caught: no_startup (spec:function), rb_narrow (spec:model_own_gain_2440), band_e
 | Gain at 915 MHz, mismatch, mean less 3 sigma | at least 10 | 25.134 | dB | tt, 3sigma of 30 samples | 25.134 | 25.889 | met |
 | Gain at 2.44 GHz, mismatch, mean less 3 sigma | at least 10 | 14.371 | dB | tt, 3sigma of 30 samples | 14.371 | 15.124 | met |
 | Enabled supply current, mismatch, mean plus 3 sigma | at most 5.5 | 4.8751 | mA | tt, 3sigma of 30 samples | 4.0177 | 4.8751 | met |
-| IIP3 at 2.44 GHz, model two-tone run | at least -15 | 1.796 | dBm | ss_cold | 1.796 | 4.0898 | met |
-| Model against transistors, gain error at 915 MHz | at most 1 | 0.31144 | dB | ff_hot | 0.074239 | 0.31144 | met |
-| Model against transistors, gain error at 2.44 GHz | at most 1 | 0.30987 | dB | ff_hot | 0.1777 | 0.30987 | met |
+| IIP3 at 2.44 GHz, model two-tone run | at least -15 | 1.5767 | dBm | ss_cold | 1.5767 | 3.971 | met |
+| Model against transistors, gain error at 915 MHz | at most 1 | 0.31138 | dB | ff_hot | 0.074139 | 0.31138 | met |
+| Model against transistors, gain error at 2.44 GHz | at most 1 | 0.30978 | dB | ff_hot | 0.17753 | 0.30978 | met |
 | S11 at 915 MHz, stretch | at most -10 | -20.954 | dB | tt | -20.954 | -20.954 | met (stretch) |
 | S11 at 2.44 GHz, stretch | at most -10 | -16.387 | dB | tt | -16.387 | -16.387 | met (stretch) |
 | Noise figure at 915 MHz, stretch | at most 4 | 2.4163 | dB | tt | 2.4163 | 2.4163 | met (stretch) |
@@ -158,6 +162,14 @@ caught: no_startup (spec:function), rb_narrow (spec:model_own_gain_2440), band_e
 | Model alone, S11 at 2.44 GHz | at most -7 | -12.127 | dB | ss_cold | -16.737 | -12.127 | met |
 | Model alone, noise figure at 915 MHz (.noise, 290 K source) | at most 5.5 | 2.9957 | dB | ss_hot | 2.1277 | 2.9957 | met |
 | Model alone, noise figure at 2.44 GHz (.noise, 290 K source) | at most 5.5 | 4.9917 | dB | ss_hot | 3.7001 | 4.9917 | met |
+| Extracted core, 2.44 GHz gain change with a 915 MHz CW at -30 dBm | at least -1, at most 1 | -0.10051 | dB | ss_hot | -0.10051 | -0.063132 | met |
+| Extracted core, 915 MHz gain change with a 2.44 GHz CW at -30 dBm | at least -1, at most 1 | 0.023573 | dB | ss_hot | 0.0082303 | 0.023573 | met |
+| Extracted core, 915 MHz gain change alone at -25 dBm | at least -1, at most 1 | -0.12547 | dB | ss_hot | -0.12547 | -0.039694 | met |
+| Extracted core, 2.44 GHz gain change alone at -25 dBm | at least -1, at most 1 | 0.0071872 | dB | tt | -0.00093471 | 0.0071872 | met |
+| Extracted core, BAND high, 1575.42 MHz gain change with a 915 MHz CW at -30 dBm | at least -1, at most 1 | -0.020559 | dB | ss_hot | -0.020559 | -0.01262 | met |
+| Extracted core, BAND high, 1575.42 MHz gain change with a 2.44 GHz CW at -30 dBm | at least -1, at most 1 | -0.01828 | dB | ss_hot | -0.01828 | -0.013149 | met |
+| Model against extracted core, 915 MHz gain change alone at -15 dBm, difference | at most 1 | 0.64946 | dB | ss_hot | 0.16082 | 0.64946 | met |
+| Model against extracted core, 2.44 GHz gain change with a 915 MHz CW at -20 dBm, difference | at most 1 | 1.2635 | dB | ss_hot | 0.06461 | 1.2635 | missed |
 | Gain at 868 MHz, mixer load over incident wave | at least 10 | 23.877 | dB | ff_hot_1v62 | 23.877 | 26.562 | met |
 | S11 at 868 MHz | at most -7 | -10.079 | dB | ff_hot | -14.653 | -10.079 | met |
 | Noise figure at 868 MHz (.noise, 290 K source) | at most 5.5 | 2.8102 | dB | ss_hot | 1.9863 | 2.8102 | met |
@@ -372,23 +384,23 @@ At each corner the CI run above printed (gains from .ac, errors from the two-ton
 
 | Corner | Gain 915 MHz / 2.44 GHz, transistors .ac / model (dB) | S11 915 MHz / 2.44 GHz, transistors / model (dB) | NF 915 MHz / 2.44 GHz, transistors / model (dB) | Gain error 915 MHz / 2.44 GHz (dB) | Worst gain misfit over the grid (dB) | gamma | IIP3 (dBm) | IM3 slope |
 |---|---|---|---|---|---|---|---|---|
-| tt | 25.47 / 25.65, 14.70 / 14.90 | -21.0 / -20.9, -16.4 / -15.8 | 2.42 / 2.34, 4.28 / 4.11 | 0.185 / 0.229 | 0.235 | 1.45 | +3.68 | 3.10 |
-| ss_cold | 25.62 / 25.71, 14.66 / 14.80 | -19.6 / -19.1, -12.4 / -12.1 | 2.15 / 2.13, 3.81 / 3.70 | 0.092 / 0.181 | 0.214 | 1.60 | +1.80 | 3.11 |
-| ss_hot | 25.92 / 25.99, 14.74 / 14.87 | -19.6 / -19.1, -12.5 / -12.3 | 3.01 / 3.00, 5.13 / 4.99 | 0.074 / 0.178 | 0.224 | 1.75 | +1.96 | 3.11 |
-| ff_hot | 24.39 / 24.70, 13.82 / 14.10 | -17.6 / -17.6, -17.5 / -16.4 | 2.62 / 2.49, 4.81 / 4.53 | 0.311 / 0.310 | 0.365 | 1.26 | +4.09 | 3.08 |
-| ff_hot_1v62 | 23.59 / 23.88, 13.06 / 13.34 | -19.0 / -18.9, -17.8 / -16.7 | 2.68 / 2.55, 5.02 / 4.74 | 0.290 / 0.309 | 0.349 | 1.34 | +3.85 | 3.08 |
+| tt | 25.47 / 25.65, 14.70 / 14.90 | -21.0 / -20.9, -16.4 / -15.8 | 2.42 / 2.34, 4.28 / 4.11 | 0.185 / 0.229 | 0.235 | 1.45 | +3.55 | 3.06 |
+| ss_cold | 25.62 / 25.71, 14.66 / 14.80 | -19.6 / -19.1, -12.4 / -12.1 | 2.15 / 2.13, 3.81 / 3.70 | 0.092 / 0.181 | 0.214 | 1.60 | +1.58 | 3.05 |
+| ss_hot | 25.92 / 25.99, 14.74 / 14.87 | -19.6 / -19.1, -12.5 / -12.3 | 3.01 / 3.00, 5.13 / 4.99 | 0.074 / 0.178 | 0.224 | 1.75 | +1.79 | 3.06 |
+| ff_hot | 24.39 / 24.70, 13.82 / 14.10 | -17.6 / -17.6, -17.5 / -16.4 | 2.62 / 2.49, 4.81 / 4.53 | 0.311 / 0.310 | 0.365 | 1.26 | +3.97 | 3.02 |
+| ff_hot_1v62 | 23.59 / 23.88, 13.06 / 13.34 | -19.0 / -18.9, -17.8 / -16.7 | 2.68 / 2.55, 5.02 / 4.74 | 0.290 / 0.309 | 0.349 | 1.34 | +3.74 | 3.04 |
 
 The card at tt from the same run (model.txt of the model bench), by the source of each parameter. coil_a and coil_b are the loss constants of spice/coil.spice, and g3 is in A/V3:
 
 | Source | Parameters at tt |
 |---|---|
-| operating point | gm 64.81 mS, gmbs 11.04 mS, gds 4.46 mS, cgs 524.9 fF, cgd 172.6 fF, cgb 145.7 fF, csb 335.3 fF, cdb 258.4 fF, gm2 56.64 mS, gmbs2 6.81 mS, gds2 3.01 mS, cgs2 265.4 fF, cgd2 84.9 fF, csb2 129.2 fF, cdb2 103.6 fF, r_load 149.9 ohm |
+| operating point | gm 64.81 mS, gmbs 11.04 mS, gds 4.46 mS, cgs 524.9 fF, cgd 172.6 fF, cgb 145.7 fF, csb 335.3 fF, cdb 258.4 fF, gm2 56.64 mS, gmbs2 6.81 mS, gds2 3.01 mS, cgs2 265.4 fF, cgd2 84.9 fF, csb2 129.2 fF, cdb2 103.6 fF, r_load 149.9 ohm, v_dd 1.8 V |
 | drawn | lg 9.362 nH, l1 11.612 nH, ls 0.956 nH, coil_a 4.173e+08, coil_b 4.744e-12, cc 5.454 pF, c1 0.981 pF |
-| fitted | c_rfin 15.9 fF, g_na 0.310 mS, c_na 138.1 fF, c_nb 138.3 fF, c_ng 89.5 fF, c_ns 50.8 fF, c_mid 0.0 fF, c_out 86.8 fF, c_rfin_na 82.9 fF, c_nb_ng 71.4 fF, c_ng_ns 116.2 fF, c_ng_mid 49.4 fF, c_ns_mid 157.7 fF, c_mid_rfout 0.0 fF, gamma 1.449, g3 -1.0594 |
+| fitted | c_rfin 15.9 fF, g_na 0.310 mS, c_na 138.1 fF, c_nb 138.3 fF, c_ng 89.5 fF, c_ns 50.8 fF, c_mid 0.0 fF, c_out 86.8 fF, c_rfin_na 82.9 fF, c_nb_ng 71.4 fF, c_ng_ns 116.2 fF, c_ng_mid 49.4 fF, c_ns_mid 157.7 fF, c_mid_rfout 0.0 fF, gamma 1.449, g3 -1.0994 |
 
 The amplifier is far more linear than the plan's estimate of -12 dBm, since the source coil's
 feedback lowers the products. ss_cold is the model's worst corner (+1.58 dBm). `make iip3-check`
-(doc/results/iip3-check.md, revision 375f4dd) ran two tones through the extracted amplifier at the
+(doc/results/iip3-check.md, revision 4915517) ran two tones through the extracted amplifier at the
 five corners. The model reads 0.35 to 1.30 dB above the transistors at -20 dBm a tone, and the
 transistors' IM3 slopes lie between 2.90 and 3.46 dB/dB. Their lowest figure is -2.91 dBm, at ss_hot
 with -10 dBm a tone, 12 dB above the -15 dBm limit.
