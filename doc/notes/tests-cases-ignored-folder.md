@@ -12,3 +12,10 @@ The cases sat in tests/cases/results/iip3/spec/, copying the layout of a signoff
 
 - `results.iip3_rows` takes the folder of the benches' runs (RUN/spec in use) rather than the run folder, so the cases sit in tests/cases/results/iip3/BENCH/CORNER.
 - Before a CI run, `git status --ignored` over tests/ and doc/ is checked to be empty.
+
+## Again, with the datasheet's large-signal cases
+
+The first cases of the datasheet's large-signal section sat in tests/cases/datasheet/large/spec/,
+again a folder that .gitignore drops. They were found with `git check-ignore` before any commit and
+moved to tests/cases/datasheet/large/BENCH/CORNER. `datasheet.large_text` takes the folder of the
+bench runs (RUN/spec) for the same reason as `results.iip3_rows`.
